@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py   block runs, code choice and the transistor lane
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure, pda, picode, prbs  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Link and bench constants
+# ------------------------------------------------------------------------------
+
+UI          = 625e-12
+PERIOD      = 2 * UI
+WORD        = 8 * PERIOD
+DRIVE       = 0.4          # open-circuit volts per side, 800 mVppd into a matched load
+DATA_EDGE   = 60e-12
+CLOCK_CM    = 1.2
+CLOCK_SWING = 0.125        # volts per side, 500 mVppd
+CLOCK_EDGE  = 100e-12
+CLOCK_REF   = CLOCK_EDGE / 2
+PRBS_SEED   = 0x5A
+TAP_CODES   = 32
+CTLE_CODES  = 8
+WORDS       = 18           # 144 bits compared
+SETTLE      = 30e-9
+SCAN_STEP   = 5e-12
+
+CODE_PORTS = (
+    [f"ctle{bit}" for bit in range(3)] + [f"tap{bit}" for bit in range(5)]
+    + [f"pi_unit{bit}" for bit in range(16)] + ["pi_sign0", "pi_sign1"]
+    + [f"trim_{name}{bit}" for name in ("de", "do", "ee", "eo") for bit in range(6)]
+    + [f"thr{bit}" for bit in range(7)] + ["cal"]
+)
+OUTPUT_PORTS = [f"{name}{bit}" for name in ("d_e", "d_o", "e_e", "e_o") for bit in range(4)] + ["clk_div"]
+
+
+class LaneError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment and ngspice
+# ------------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise LaneError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+def vdd():
+    return float(setting("VDD"))
+
+
+def files_needed():
+    needed = {
+        "header": Path(setting("HEADER")),
+        "netlist": Path(setting("NETLIST")),
+        "lane": ROOT / "spice" / "lane.spice",
+        "channel": ROOT / "build" / "channel" / "backplane.spice",
+    }
+    for name, path in needed.items():
+        if not path.is_file():
+            raise LaneError(f"the {name} file {path} is missing (run make first)")
+    return needed
+
+
+def preamble(files, title):
+    return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
+
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|singular matrix|unable to open|undefined parameter")
+
+
+def ngspice(deck, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        cause = found.group(0) if found else f"exit code {done.returncode}"
+        raise LaneError(f"ngspice failed in {name} ({cause}); see {folder / name}.log")
+    return log
+
+
+def measured(log, name):
+    match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise LaneError(f"the measure {name} found nothing")
+    return float(match[1])
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+
+def clock_sources():
+    lines = []
+    for phase, delay in (("i", 0.0), ("q", PERIOD / 4)):
+        for side, sign in (("p", 1), ("n", -1)):
+            low, high = CLOCK_CM - sign * CLOCK_SWING, CLOCK_CM + sign * CLOCK_SWING
+            lines.append(f"vck{phase}{side} ck{phase}{side}_src 0 pulse({low} {high} {delay:.6g} {CLOCK_EDGE:.6g} "
+                         f"{CLOCK_EDGE:.6g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+            lines.append(f"rck{phase}{side} ck{phase}{side}_src ck{phase}{side} 50")
+    return lines
+
+
+def driver(bits, name="data"):
+    """Far-end driver: PWL of the bits, 50 ohm and 200 fF per side, AC coupled on the board."""
+    points = [(0.0, 2 * int(bits[0]) - 1)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = index * UI
+            points += [(start, 2 * int(bits[index - 1]) - 1), (start + DATA_EDGE, 2 * int(bits[index]) - 1)]
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        pwl = " ".join(f"{time:.6g} {sign * DRIVE * level:.4g}" for time, level in points)
+        lines += [f"v{name}{side} tx{side}_src 0 pwl({pwl})",
+                  f"rtx{side} tx{side}_src tx{side} 50",
+                  f"ctx{side} tx{side} 0 200f",
+                  f"cac{side} tx{side} ch{side} 100n"]
+    lines.append("xchannel chp chn rxp rxn backplane")
+    return lines
+
+
+def code_levels(codes):
+    """Port name to 1 or 0 for every code input of the lane."""
+    levels = dict.fromkeys(CODE_PORTS, 0)
+    for bit in range(3):
+        levels[f"ctle{bit}"] = codes["ctle"] >> bit & 1
+    for bit in range(5):
+        levels[f"tap{bit}"] = codes["tap"] >> bit & 1
+    units, signs = picode.lines(codes["pi"])
+    for bit in range(16):
+        levels[f"pi_unit{bit}"] = units[bit]
+    levels["pi_sign0"], levels["pi_sign1"] = signs
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Block run: interpolator code table
+# ------------------------------------------------------------------------------
+
+def code_table(files, folder):
+    """Rising edge of clk_e and clk_o at the slicers for every code, after the bench I clock's crossing."""
+    deck = [preamble(files, "interpolator code table"),
+            "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias", *clock_sources()]
+    deck += [f"vu{bit} unit{bit} 0 0" for bit in range(16)] + ["vs0 sign0 0 0", "vs1 sign1 0 0"]
+    deck.append("xclock ckip ckin ckqp ckqn " + " ".join(f"unit{bit}" for bit in range(16))
+                + " sign0 sign1 clk_e clk_o vbn vdd 0 clocking")
+
+    # real loads: both slicers, both deserialisers and a divider on each clock
+    for half in ("e", "o"):
+        for kind in ("d", "x"):
+            deck.append(f"xslice_{kind}{half} vcm_in vcm_in clk_{half} q_{kind}{half} qb_{kind}{half} "
+                        + " ".join(["0"] * 13) + " vdd 0 slicer")
+            deck.append(f"xdes_{kind}{half} q_{kind}{half} clk_{half} ld w{kind}{half}0 w{kind}{half}1 "
+                        f"w{kind}{half}2 w{kind}{half}3 vdd 0 deser4")
+        deck.append(f"xdiv_{half} clk_{half} div_{half} {'ld' if half == 'e' else 'ld_dummy'} vdd 0 div4")
+    deck.append("vcm vcm_in 0 1.3")
+
+    control = [".control", "set noaskquit"]
+    for code in range(picode.CODES):
+        units, signs = picode.lines(code)
+        control += [f"alter vu{bit} = {units[bit] * vdd():.4g}" for bit in range(16)]
+        control += [f"alter vs{bit} = {signs[bit] * vdd():.4g}" for bit in range(2)]
+        control += ["tran 2p 7.5n 0 10p",
+                    f"meas tran edge_e_{code} when v(clk_e)={vdd() / 2:.4g} rise=4",
+                    f"meas tran edge_o_{code} when v(clk_o)={vdd() / 2:.4g} rise=4",
+                    "destroy all"]
+    control += [".endc", ".end"]
+    log = ngspice("\n".join(deck + control) + "\n", folder, "codes")
+
+    table = np.zeros((picode.CODES, 2))
+    for code in range(picode.CODES):
+        for column, half in enumerate("eo"):
+            table[code, column] = (measured(log, f"edge_{half}_{code}") - CLOCK_REF) % PERIOD
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Block runs: pulse response and tap weights
+# ------------------------------------------------------------------------------
+
+FRONT_END = [
+    "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
+    "xterm rxp rxn inp inn vcm vdd 0 rx_term",
+    "xctle inp inn vcm ctp ctn code0 code1 code2 cal vbn vdd 0 ctle",
+]
+QUIET_SLICER = " ".join(["0"] * 13) + " vdd 0 slicer"
+
+
+def pulse_runs(files, folder, launch_bits=6, after_bits=26):
+    """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0.
+
+    The slicers' clocks are held low, so they load the summers as in their reset phase.
+    """
+    bits = [0] * launch_bits + [1] + [0] * after_bits
+    deck = [preamble(files, "pulse response"), *FRONT_END, *driver(bits), "vcal cal 0 0",
+            *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
+            "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
+            + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+            f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
+            f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(CTLE_CODES):
+        control += [f"alter vcode{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(3)]
+        control += [f"tran 2p {len(bits) * UI:.6g} 0 10p",
+                    "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
+                    f"wrdata pulse{code}.txt summer pads", "destroy all"]
+    control += [".endc", ".end"]
+    ngspice("\n".join(deck + control) + "\n", folder, "pulse")
+
+    launch = launch_bits * UI
+    responses = []
+    for code in range(CTLE_CODES):
+        time, waves = measure.read_waveforms(folder / f"pulse{code}.txt", ["summer", "pads"])
+        responses.append((time, pda.pulse_response(time, waves["summer"], launch, UI),
+                          pda.pulse_response(time, waves["pads"], launch, UI)))
+    return launch, responses
+
+
+def tap_weights(files, folder):
+    """Half the differential summer step between tap polarities, for every tap code, CTLE in cal mode."""
+    deck = [preamble(files, "tap weights"), *FRONT_END, "vcal cal 0 {vdd}",
+            *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
+            *[f"vtap{bit} t{bit} 0 0" for bit in range(5)], "vtapp tapp 0 0", "vtapn tapn 0 {vdd}",
+            "xsum ctp ctn tapp tapn sump sumn t0 t1 t2 t3 t4 vbn vdd 0 summer",
+            f"xslice_d sump sumn 0 qd qdb {QUIET_SLICER}", f"xslice_x sump sumn 0 qx qxb {QUIET_SLICER}"]
+    control = [".control"]
+    for code in range(TAP_CODES):
+        control += [f"alter vtap{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(5)]
+        for polarity in (0, 1):
+            control += [f"alter vtapp = {polarity * vdd():.4g}", f"alter vtapn = {(1 - polarity) * vdd():.4g}",
+                        "op", f"let tap_{code}_{polarity} = v(sump) - v(sumn)", f"print tap_{code}_{polarity}",
+                        "destroy all"]
+    control += [".endc", ".end"]
+    log = ngspice("\n".join(deck + control) + "\n", folder, "taps")
+    return np.array([(measured(log, f"tap_{code}_0") - measured(log, f"tap_{code}_1")) / 2
+                     for code in range(TAP_CODES)])
+
+
+# ------------------------------------------------------------------------------
+# Model: first choice of codes
+# ------------------------------------------------------------------------------
+
+def choose_codes(table, launch, responses, weights):
+    """CTLE code with the widest worst-case eye, its tap code, and the interpolator code nearest its centre."""
+    choices = [pda.choose(time, summer, launch, UI, weights) for time, summer, _ in responses]
+    ctle = max(range(CTLE_CODES), key=lambda code: (round(choices[code].width / 1e-12), choices[code].height))
+    choice = choices[ctle]
+
+    def distance(edge):
+        return abs((edge + CLOCK_REF - choice.centre + UI / 2) % UI - UI / 2)
+
+    pi = min(range(picode.CODES), key=lambda code: max(distance(table[code, 0]), distance(table[code, 1])))
+    return {"ctle": ctle, "tap": choice.tap_code, "pi": pi}, choice, choices
+
+
+def latency(responses, code):
+    time, summer, pads = responses[code]
+    return time[int(np.argmax(summer))] - time[int(np.argmax(pads))]
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor lane
+# ------------------------------------------------------------------------------
+
+PROBES = {
+    "sum_e": "v(xip.sum_ep) - v(xip.sum_en)",
+    "sum_o": "v(xip.sum_op) - v(xip.sum_on)",
+    "clk_e": "v(xip.clk_e)",
+    "clk_o": "v(xip.clk_o)",
+    "idd": "-i(vdd)",
+    **{port: f"v({port})" for port in OUTPUT_PORTS},
+}
+
+
+def lane_run(files, folder, codes, sent):
+    stop = SETTLE + (WORDS + 1.5) * WORD
+    levels = code_levels(codes)
+    ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
+             *OUTPUT_PORTS, "vdd 0 iroscan"]
+    deck = [preamble(files, "transistor lane"), "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "iref hi iref 20u",
+            *clock_sources(), *driver(sent), "xip " + " ".join(ports),
+            *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran 2p {stop:.6g} 0 10p",
+               *[f"let {name} = {expression}" for name, expression in PROBES.items()],
+               "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
+    ngspice("\n".join(deck + control) + "\n", folder, "lane")
+    return measure.read_waveforms(folder / "lane.txt", list(PROBES))
+
+
+def received_streams(time, waves, level):
+    """Bits of each deserialiser at the clk_div rising edges after settling, earliest first."""
+    edges = measure.crossings(time, waves["clk_div"], level)
+    edges = edges[edges > SETTLE][:WORDS]
+    if edges.size < WORDS or edges[-1] > time[-1]:
+        raise MeasureError(f"clk_div gave {edges.size} rising edges after settling, {WORDS} are needed")
+    streams = {}
+    for name in ("d_e", "d_o", "e_e", "e_o"):
+        samples = np.stack([measure.sample(time, waves[f"{name}{bit}"], edges) for bit in range(4)], axis=1)
+        streams[name] = measure.logic_levels(samples.reshape(-1), 2 * level)
+    return edges, streams
+
+
+def compare(streams, sent):
+    """Errors of both data streams against the sent bits; each half is aligned on its own."""
+    found = {}
+    for half in ("d_e", "d_o"):
+        received = streams[half]
+        best = None
+        for parity in (0, 1):
+            shift, errors = measure.align(received, sent[parity::2], range(len(sent) // 2))
+            if best is None or errors < best[1]:
+                best = (2 * shift + parity, errors)
+        found[half] = best
+    start_e, start_o = found["d_e"][0], found["d_o"][0]
+    apart = min(abs(start_o + 127 * turn - start_e) for turn in (-2, -1, 0, 1, 2))
+    if apart % 2 == 0 or apart > 7:
+        raise MeasureError(f"the even and odd bits align {apart} bits apart, so they are not one stream")
+    return found
+
+
+def eye(time, value, instants, sent, centre):
+    """Eye at the summer output around the slicer's clock edges, with the bits mapped by the model's latency."""
+    nearest = np.rint((instants - centre) / UI).astype(int)
+    usable = (nearest >= 3) & (nearest < len(sent) - 3)
+    instants, nearest = instants[usable], nearest[usable]
+    mapping = max(range(-3, 4), key=lambda shift: measure.eye_height(
+        measure.sample(time, value, instants), sent[nearest + shift]))
+    bits = sent[nearest + mapping]
+    offsets = np.arange(-0.75 * UI, 0.75 * UI + SCAN_STEP / 2, SCAN_STEP)
+    heights = measure.eye_scan(time, value, instants, bits, offsets)
+    width, middle = measure.eye_width(offsets, heights)
+    height = measure.eye_height(measure.sample(time, value, instants), bits)
+    return {"height": height, "width": width, "middle": middle, "instants": instants, "bits": bits,
+            "offsets": offsets, "heights": heights}
+
+
+def energy(time, current, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few points to average the supply current")
+    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return average * vdd() * UI
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(setting("DIR"))
+    files = files_needed()
+
+    table = code_table(files, folder / "codes")
+    launch, responses = pulse_runs(files, folder / "pulse")
+    weights = tap_weights(files, folder / "taps")
+    codes, choice, choices = choose_codes(table, launch, responses, weights)
+
+    for code, one in enumerate(choices):
+        report(f"model_width_ps_ctle{code}", one.width / 1e-12)
+    report("ctle_code", codes["ctle"])
+    report("tap_code", codes["tap"])
+    report("pi_code", codes["pi"])
+    report("latency_ps", latency(responses, codes["ctle"]) / 1e-12)
+    report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
+    report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
+
+    count = int(np.ceil((SETTLE + (WORDS + 2) * WORD) / UI))
+    sequence = prbs.prbs(7, count, PRBS_SEED)
+    time, waves = lane_run(files, folder / "lane", codes, sequence)
+
+    level = vdd() / 2
+    edges, streams = received_streams(time, waves, level)
+    found = compare(streams, sequence)
+    errors = sum(errors for _, errors in found.values())
+    bits = sum(streams[half].size for half in ("d_e", "d_o"))
+
+    eyes = {}
+    for half in ("e", "o"):
+        instants = measure.crossings(time, waves[f"clk_{half}"], level)
+        instants = instants[(instants > SETTLE) & (instants < time[-1] - UI)]
+        eyes[half] = eye(time, waves[f"sum_{half}"], instants, sequence, choice.centre)
+    np.savez(folder / "eye.npz", time=time, sum_e=waves["sum_e"], sum_o=waves["sum_o"],
+             instants_e=eyes["e"]["instants"], instants_o=eyes["o"]["instants"],
+             offsets=eyes["e"]["offsets"], heights_e=eyes["e"]["heights"], heights_o=eyes["o"]["heights"])
+
+    lane_instant = np.mean((eyes["e"]["instants"] - CLOCK_REF) % PERIOD)
+    report("errors", errors)
+    report("bits", bits)
+    report("errors_even", found["d_e"][1])
+    report("errors_odd", found["d_o"][1])
+    report("eye_height_mv", measure.worst([eyes[half]["height"] * 1e3 for half in eyes], min))
+    report("eye_width_ui", measure.worst([eyes[half]["width"] / UI for half in eyes], min))
+    report("instant_lane_ps", lane_instant / 1e-12)
+    report("instant_eye_ps", ((lane_instant + eyes["e"]["middle"]) % PERIOD) / 1e-12)
+    report("energy_pj_per_bit", energy(time, waves["idd"], edges[0], edges[-1]) / 1e-12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, MeasureError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

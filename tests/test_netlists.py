@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_netlists.py   the IP holds transistors and kit parts only
+# ==============================================================================
+
+import re
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "iroscan.toml").read_text())
+CELLS = CONFIG["library"]["cells"]
+LEVELS = sorted((ROOT / "spice").glob("*.spice"))
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+
+def elements(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        line = line.strip()
+        if line and line[0] not in "*.":
+            yield line.split()
+
+
+def own_subcircuits():
+    names = set(CELLS)
+    for path in LEVELS:
+        names |= set(re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text()))
+    return {name.lower() for name in names}
+
+
+def netlists():
+    paths = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"netlists missing (run make): {', '.join(missing)}")
+    return paths + LEVELS
+
+
+@pytest.mark.parametrize("path", netlists(), ids=lambda path: path.name)
+def test_no_ideal_element_in_the_ip(path):
+    own = own_subcircuits()
+    for words in elements(path):
+        name, letter = words[0], words[0][0].upper()
+        if letter == "C":
+            assert name.lower().startswith("cw"), f"{path.name}: {name} is an ideal capacitor but no wire load"
+            continue
+        assert letter == "X", f"{path.name}: {name} is an ideal element"
+        model = [word for word in words[1:] if "=" not in word][-1]
+        assert KIT_DEVICE.fullmatch(model) or KIT_CELL.fullmatch(model) or model.lower() in own, \
+            f"{path.name}: {name} is a {model}, neither a kit part nor a cell of the IP"
+
+
+@pytest.mark.parametrize("path", netlists(), ids=lambda path: path.name)
+def test_every_mosfet_has_junction_areas(path):
+    for words in elements(path):
+        if any(MOSFET.fullmatch(word) for word in words):
+            keys = {word.split("=", 1)[0].lower() for word in words if "=" in word}
+            assert {"ad", "as", "pd", "ps"} <= keys, f"{path.name}: {words[0]} has no junction areas"
+
+
+def test_every_cell_has_a_schematic():
+    missing = [cell for cell in CELLS if not (ROOT / "cells" / f"{cell}.sch").is_file()]
+    assert not missing, f"no schematic for {', '.join(missing)}"
