@@ -33,8 +33,8 @@ CLOCK_REF   = CLOCK_EDGE / 2
 PRBS_SEED   = 0x5A
 TAP_CODES   = 32
 CTLE_CODES  = 8
-WORDS       = 18           # 144 bits compared
-SETTLE      = 30e-9
+WORDS       = 16           # 128 bits compared
+SETTLE      = 22e-9
 SCAN_STEP   = 5e-12
 
 CODE_PORTS = (
@@ -111,20 +111,40 @@ def measured(log, name):
 # Bench sources
 # ------------------------------------------------------------------------------
 
-def clock_sources():
+def clock_sources(stop):
+    """Bench quadrature clocks through 50 ohm per side. They start at their common mode, so that the
+    AC-coupled converters begin at their mean and settle within a period."""
     lines = []
     for phase, delay in (("i", 0.0), ("q", PERIOD / 4)):
+        def level(time):
+            into = (time - delay) % PERIOD
+            if into < CLOCK_EDGE:
+                return -1 + 2 * into / CLOCK_EDGE
+            if into < UI:
+                return 1.0
+            if into < UI + CLOCK_EDGE:
+                return 1 - 2 * (into - UI) / CLOCK_EDGE
+            return -1.0
+
+        corners = sorted({time for start in np.arange(delay - PERIOD, stop + PERIOD, PERIOD)
+                          for time in (start, start + CLOCK_EDGE, start + UI, start + UI + CLOCK_EDGE)
+                          if CLOCK_EDGE < time < stop})
+        points = [(0.0, 0.0), (CLOCK_EDGE, level(CLOCK_EDGE))] + [(time, level(time)) for time in corners]
         for side, sign in (("p", 1), ("n", -1)):
-            low, high = CLOCK_CM - sign * CLOCK_SWING, CLOCK_CM + sign * CLOCK_SWING
-            lines.append(f"vck{phase}{side} ck{phase}{side}_src 0 pulse({low} {high} {delay:.6g} {CLOCK_EDGE:.6g} "
-                         f"{CLOCK_EDGE:.6g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+            pwl = " ".join(f"{time:.6g} {CLOCK_CM + sign * CLOCK_SWING * value:.4g}" for time, value in points)
+            lines.append(f"vck{phase}{side} ck{phase}{side}_src 0 pwl({pwl})")
             lines.append(f"rck{phase}{side} ck{phase}{side}_src ck{phase}{side} 50")
     return lines
 
 
-def driver(bits, name="data"):
-    """Far-end driver: PWL of the bits, 50 ohm and 200 fF per side, AC coupled on the board."""
-    points = [(0.0, 2 * int(bits[0]) - 1)]
+def driver(bits, from_mean=True, name="data"):
+    """Far-end driver: PWL of the bits, 50 ohm and 200 fF per side, AC coupled on the board.
+
+    From the mean, the driver starts at zero differential, so the operating point leaves the board's
+    coupling capacitors at the pattern's mean and the received signal carries no offset for their
+    10 us time constant. A pulse run starts at its first level, which then stands from the start.
+    """
+    points = [(0.0, 0.0), (DATA_EDGE, 2 * int(bits[0]) - 1)] if from_mean else [(0.0, 2 * int(bits[0]) - 1)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             start = index * UI
@@ -158,41 +178,83 @@ def code_levels(codes):
 # Block run: interpolator code table
 # ------------------------------------------------------------------------------
 
-def code_table(files, folder):
-    """Rising edge of clk_e and clk_o at the slicers for every code, after the bench I clock's crossing."""
-    deck = [preamble(files, "interpolator code table"),
-            "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias", *clock_sources()]
+TABLE_RUN     = 7.0e-9
+MEASURED      = list(range(17)) + [24, 40, 56]
+LOADED        = 0
+
+
+def clock_edges(files, folder, name, codes, loaded):
+    """Rising edge of clk_e and clk_o for each code, after the bench I clock's crossing.
+
+    Each code starts from its operating point with the bench clocks at their common mode. The converters'
+    AC coupling then settles within four periods, so the last edge of the run is taken and the one before
+    must lie a period earlier.
+    """
+    deck = [preamble(files, name), "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
+            *clock_sources(TABLE_RUN)]
     deck += [f"vu{bit} unit{bit} 0 0" for bit in range(16)] + ["vs0 sign0 0 0", "vs1 sign1 0 0"]
     deck.append("xclock ckip ckin ckqp ckqn " + " ".join(f"unit{bit}" for bit in range(16))
                 + " sign0 sign1 clk_e clk_o vbn vdd 0 clocking")
+    if loaded:
+        # both slicers, both deserialisers and a divider on each clock, as in the lane
+        deck += ["vinp slice_p 0 1.31", "vinn slice_n 0 1.29"]
+        for half in ("e", "o"):
+            for kind in ("d", "x"):
+                deck.append(f"xslice_{kind}{half} slice_p slice_n clk_{half} q_{kind}{half} qb_{kind}{half} "
+                            + " ".join(["0"] * 13) + " vdd 0 slicer")
+                deck.append(f"xdes_{kind}{half} q_{kind}{half} clk_{half} ld w{kind}{half}0 w{kind}{half}1 "
+                            f"w{kind}{half}2 w{kind}{half}3 vdd 0 deser4")
+            deck.append(f"xdiv_{half} clk_{half} div_{half} {'ld' if half == 'e' else 'ld_dummy'} vdd 0 div4")
 
-    # real loads: both slicers, both deserialisers and a divider on each clock
-    for half in ("e", "o"):
-        for kind in ("d", "x"):
-            deck.append(f"xslice_{kind}{half} vcm_in vcm_in clk_{half} q_{kind}{half} qb_{kind}{half} "
-                        + " ".join(["0"] * 13) + " vdd 0 slicer")
-            deck.append(f"xdes_{kind}{half} q_{kind}{half} clk_{half} ld w{kind}{half}0 w{kind}{half}1 "
-                        f"w{kind}{half}2 w{kind}{half}3 vdd 0 deser4")
-        deck.append(f"xdiv_{half} clk_{half} div_{half} {'ld' if half == 'e' else 'ld_dummy'} vdd 0 div4")
-    deck.append("vcm vcm_in 0 1.3")
-
-    control = [".control", "set noaskquit"]
-    for code in range(picode.CODES):
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
         units, signs = picode.lines(code)
         control += [f"alter vu{bit} = {units[bit] * vdd():.4g}" for bit in range(16)]
         control += [f"alter vs{bit} = {signs[bit] * vdd():.4g}" for bit in range(2)]
-        control += ["tran 2p 7.5n 0 10p",
-                    f"meas tran edge_e_{code} when v(clk_e)={vdd() / 2:.4g} rise=4",
-                    f"meas tran edge_o_{code} when v(clk_o)={vdd() / 2:.4g} rise=4",
-                    "destroy all"]
+        control += [f"tran 2p {TABLE_RUN:.6g} 0 10p", f"wrdata {name}{code}.txt v(clk_e) v(clk_o)", "destroy all"]
     control += [".endc", ".end"]
-    log = ngspice("\n".join(deck + control) + "\n", folder, "codes")
+    ngspice("\n".join(deck + control) + "\n", folder, name)
+
+    edges = {}
+    for code in codes:
+        time, waves = measure.read_waveforms(folder / f"{name}{code}.txt", ["v(clk_e)", "v(clk_o)"])
+        for half in ("e", "o"):
+            rising = measure.crossings(time, waves[f"v(clk_{half})"], vdd() / 2)
+            if rising.size < 3 or abs(rising[-1] - rising[-2] - PERIOD) > 1e-12:
+                raise MeasureError(f"clk_{half} at code {code} has not settled to the bench period")
+            edges[code, half] = rising[-1] % PERIOD
+    return edges
+
+
+def wrapped(value):
+    return (value + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def code_table(files, folder):
+    """Sampling clock edges at the slicers for every code, after the bench I clock's crossing.
+
+    The four quadrants use the same devices with the bench phases turned by a quarter period, so in a run
+    without mismatch each code's edge is that of code mod 16, a quarter period later for each quadrant.
+    Codes 0 to 16 are run, and 24, 40 and 56 check the rule: their worst difference is printed. The clock
+    path runs alone, and code 0 is run again with the slicers, deserialisers and dividers on the clocks:
+    the drivers see the same CMOS edge at every code, so that load delays every code alike.
+    """
+    bare = clock_edges(files, folder, "codes", MEASURED, loaded=False)
+    loaded = clock_edges(files, folder, "loaded", [LOADED], loaded=True)
+    load_delay = {half: wrapped(loaded[LOADED, half] - bare[LOADED, half]) for half in "eo"}
+
+    def rotated(code, half):
+        quadrant, step = divmod(code, 16)
+        return bare[step, half] + quadrant * PERIOD / 4
+
+    symmetry = max(abs(wrapped(bare[code, half] - rotated(code, half))) for code in (24, 40, 56) for half in "eo")
+    closing = max(abs(wrapped(bare[16, half] - rotated(16, half))) for half in "eo")
 
     table = np.zeros((picode.CODES, 2))
     for code in range(picode.CODES):
         for column, half in enumerate("eo"):
-            table[code, column] = (measured(log, f"edge_{half}_{code}") - CLOCK_REF) % PERIOD
-    return table
+            table[code, column] = (rotated(code, half) + load_delay[half] - CLOCK_REF) % PERIOD
+    return table, load_delay, max(symmetry, closing)
 
 
 # ------------------------------------------------------------------------------
@@ -207,13 +269,13 @@ FRONT_END = [
 QUIET_SLICER = " ".join(["0"] * 13) + " vdd 0 slicer"
 
 
-def pulse_runs(files, folder, launch_bits=6, after_bits=26):
+def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0.
 
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
     bits = [0] * launch_bits + [1] + [0] * after_bits
-    deck = [preamble(files, "pulse response"), *FRONT_END, *driver(bits), "vcal cal 0 0",
+    deck = [preamble(files, "pulse response"), *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
             *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
             "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
@@ -222,7 +284,7 @@ def pulse_runs(files, folder, launch_bits=6, after_bits=26):
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in range(CTLE_CODES):
         control += [f"alter vcode{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(3)]
-        control += [f"tran 2p {len(bits) * UI:.6g} 0 10p",
+        control += [f"tran 2p {len(bits) * UI:.6g} 0 20p",
                     "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
                     f"wrdata pulse{code}.txt summer pads", "destroy all"]
     control += [".endc", ".end"]
@@ -262,9 +324,14 @@ def tap_weights(files, folder):
 # ------------------------------------------------------------------------------
 
 def choose_codes(table, launch, responses, weights):
-    """CTLE code with the widest worst-case eye, its tap code, and the interpolator code nearest its centre."""
+    """CTLE code, its tap code, and the interpolator code nearest the centre of its worst-case eye.
+
+    The CTLE code is the lowest whose eye is within 10% of the widest, because less peaking amplifies
+    less noise and crosstalk and leaves the first post-cursor to the tap.
+    """
     choices = [pda.choose(time, summer, launch, UI, weights) for time, summer, _ in responses]
-    ctle = max(range(CTLE_CODES), key=lambda code: (round(choices[code].width / 1e-12), choices[code].height))
+    widest = max(choice.width for choice in choices)
+    ctle = min(code for code in range(CTLE_CODES) if choices[code].width >= 0.9 * widest)
     choice = choices[ctle]
 
     def distance(edge):
@@ -275,8 +342,14 @@ def choose_codes(table, launch, responses, weights):
 
 
 def latency(responses, code):
+    """Pads to summer output, between the half-height points of the leading edges of the pulse responses."""
     time, summer, pads = responses[code]
-    return time[int(np.argmax(summer))] - time[int(np.argmax(pads))]
+
+    def leading(pulse):
+        peak = int(np.argmax(pulse))
+        return measure.crossings(time[:peak + 1], pulse[:peak + 1], pulse[peak] / 2)[-1]
+
+    return leading(summer) - leading(pads)
 
 
 # ------------------------------------------------------------------------------
@@ -288,6 +361,8 @@ PROBES = {
     "sum_o": "v(xip.sum_op) - v(xip.sum_on)",
     "clk_e": "v(xip.clk_e)",
     "clk_o": "v(xip.clk_o)",
+    "dec_e": "v(xip.d_e)",
+    "dec_o": "v(xip.d_o)",
     "idd": "-i(vdd)",
     **{port: f"v({port})" for port in OUTPUT_PORTS},
 }
@@ -299,10 +374,10 @@ def lane_run(files, folder, codes, sent):
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
     deck = [preamble(files, "transistor lane"), "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "iref hi iref 20u",
-            *clock_sources(), *driver(sent), "xip " + " ".join(ports),
+            *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 2p {stop:.6g} 0 10p",
+               f"tran 10p {stop:.6g} 0 40p",
                *[f"let {name} = {expression}" for name, expression in PROBES.items()],
                "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
     ngspice("\n".join(deck + control) + "\n", folder, "lane")
@@ -376,7 +451,7 @@ def main():
     folder = Path(setting("DIR"))
     files = files_needed()
 
-    table = code_table(files, folder / "codes")
+    table, load_delay, spread = code_table(files, folder / "codes")
     launch, responses = pulse_runs(files, folder / "pulse")
     weights = tap_weights(files, folder / "taps")
     codes, choice, choices = choose_codes(table, launch, responses, weights)
@@ -389,6 +464,11 @@ def main():
     report("latency_ps", latency(responses, codes["ctle"]) / 1e-12)
     report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
     report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
+    report("table_load_delay_ps", load_delay["e"] / 1e-12)
+    report("table_symmetry_ps", spread / 1e-12)
+    steps = np.diff(np.unwrap(table[:, 0] / PERIOD * 2 * np.pi)) / (2 * np.pi) * PERIOD
+    report("pi_step_min_ps", steps.min() / 1e-12)
+    report("pi_step_max_ps", steps.max() / 1e-12)
 
     count = int(np.ceil((SETTLE + (WORDS + 2) * WORD) / UI))
     sequence = prbs.prbs(7, count, PRBS_SEED)

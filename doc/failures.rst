@@ -6,3 +6,80 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and its fix.
+
+1. Channel ladder with split losses
+-----------------------------------
+
+The first channel ladder put the skin effect only in its series R-L pairs and the dielectric loss only in
+its shunt R-C branches. With the delay taken out, each section has far more loss than reactance, so its
+loss grew as the square root of R times G and its impedance fell to about 85 ohm. The netlist was 1.2 to
+6 dB off at 800 MHz. Each shunt branch is now the dual of its section's series pair (Z0 squared over R,
+L over Z0 squared), so every section is a matched attenuator, and both branches are fitted together to
+the total loss. The netlist is within 0.13 dB of the line up to 3 GHz.
+
+2. ESD diode model
+------------------
+
+With the plain n-well diode model at the pads the centre tap settled at 0.71 V in place of 1.20 V and a
+transient stopped with a time step too small. The model carries a series resistance of 600e-12 ohm, which
+makes the matrix ill-conditioned. The kit's ESD variants of the same junctions (diode_pd2nw_05v5_esd and
+diode_pw2nd_05v5_esd) are used instead.
+
+3. CTLE calibration switches
+----------------------------
+
+The first series transmission gates at the CTLE inputs (W 4 and 8 um) lost 2.4 dB at 1.6 GHz. They were
+widened to 8 and 24 um, which costs 0.35 dB.
+
+4. Load enable across the half-period crossing
+----------------------------------------------
+
+The load enable, launched by clk_e and taken straight into the enable pins of the odd half's word
+flip-flops, missed setup by about 40 ps at tt by the Liberty figures (625 ps less 0.38 ns clock to output
+and 0.28 ns enable setup). A retiming flip-flop on each deserialiser's own clock now takes ld into a D pin,
+and the divider drives ld from a dfxtp_4. The deserialiser bench gives 301 ps of margin at tt and 173 ps at
+ss.
+
+5. Code table read while the converters settled
+-----------------------------------------------
+
+The first code table stepped the interpolator through every code in one run, two periods a code. The
+AC coupling of the clock converters (29 kohm and 0.1 pF) moves the edge for several nanoseconds after a
+step, so the second period still carried a quarter of a one-step change and up to 30 ps after a jump. Each
+measured code now starts from its own operating point with the bench clocks at their common mode, runs
+7 ns, and the last two edges must lie one period apart to within 1 ps.
+
+6. Interpolator edges and linearity
+-----------------------------------
+
+With a single RC pole at the clock buffer output the edges were exponential and the interpolator DNL
+was -0.7 to +1.75 steps. The clock buffer now has two poles (a series poly resistor and a MIM capacitor)
+and the interpolator pairs are longer (L 0.3 um). The AC-coupled converter's delay also moved by about
+20 ps with the interpolator's output amplitude, which changes with the code. A 600 ohm interpolator load,
+a stronger first converter stage and unit tails weighted by the order in which they move keep the DNL
+within -0.40 and +0.22 steps at tt.
+
+7. Slicer hysteresis from the SR latch
+--------------------------------------
+
+A NAND latch straight on the StrongARM outputs gave 11.5 mV of hysteresis, because the gate that is about
+to switch loads its input more and favours the previous decision. Inverter buffers, whose load does not
+depend on the state, now stand between the StrongARM and the latch. At ss a reset PMOS of 1 um did not
+reset the StrongARM within a half period and left 17 mV of hysteresis. It is now 2 um wide, which also
+brought the clock to output delay at ss from 373 ps to 328 ps.
+
+8. Trim by switched devices
+---------------------------
+
+A minimum device switched in parallel with one side of the StrongARM input pair moved the threshold by
+about 80 mV, far above the 1.3 mV step wanted, and long-channel weighting gave an offset of the opposite
+sign from the channel charge of the switched devices. Trim and threshold now drive the two gates of an
+auxiliary pair from R-2R ladders.
+
+9. Lane received with a board-coupling offset
+---------------------------------------------
+
+The first transistor lane decided every bit as zero. Its far-end driver started at the level of the
+first bit, so the operating point charged the board's coupling capacitors to half the swing, and with
+their 10 us time constant the whole pattern arrived 200 mV below its mean. The driver now starts at zero
+differential and steps to the first bit after the operating point.

@@ -15,6 +15,7 @@ LEVELS = sorted((ROOT / "spice").glob("*.spice"))
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
 KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
 
 
 def elements(path):
@@ -22,7 +23,7 @@ def elements(path):
     for line in text.splitlines():
         line = line.strip()
         if line and line[0] not in "*.":
-            yield line.split()
+            yield WORD.findall(re.sub(r"\s*=\s*", "=", line))
 
 
 def own_subcircuits():
