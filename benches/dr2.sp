@@ -109,6 +109,8 @@ while w < 4
       let high = fall_a - rise_a
       let low = rise_b - fall_a
       let period = rise_b - rise_a
+      let period_ps = period * 1e12
+      echo "clkdiv_period_ps = $&period_ps"
       if high < high_min
         let high_min = high
       end

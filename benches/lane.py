@@ -113,7 +113,7 @@ def measured(log, name):
 
 def clock_sources(stop):
     """Bench quadrature clocks through 50 ohm per side. They start at their common mode, so that the
-    AC-coupled converters begin at their mean and settle within a period."""
+    AC-coupled converters begin at their mean."""
     lines = []
     for phase, delay in (("i", 0.0), ("q", PERIOD / 4)):
         def level(time):
@@ -178,7 +178,7 @@ def code_levels(codes):
 # Block run: interpolator code table
 # ------------------------------------------------------------------------------
 
-TABLE_RUN     = 7.0e-9
+TABLE_RUN     = 9.5e-9
 MEASURED      = list(range(17)) + [24, 40, 56]
 LOADED        = 0
 
@@ -187,8 +187,8 @@ def clock_edges(files, folder, name, codes, loaded):
     """Rising edge of clk_e and clk_o for each code, after the bench I clock's crossing.
 
     Each code starts from its operating point with the bench clocks at their common mode. The converters'
-    AC coupling then settles within four periods, so the last edge of the run is taken and the one before
-    must lie a period earlier.
+    AC coupling then settles within six periods at ss, so the last edge of the run is taken and the one
+    before must lie a period earlier.
     """
     deck = [preamble(files, name), "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
             *clock_sources(TABLE_RUN)]

@@ -47,7 +47,7 @@ The first code table stepped the interpolator through every code in one run, two
 AC coupling of the clock converters (29 kohm and 0.1 pF) moves the edge for several nanoseconds after a
 step, so the second period still carried a quarter of a one-step change and up to 30 ps after a jump. Each
 measured code now starts from its own operating point with the bench clocks at their common mode, runs
-7 ns, and the last two edges must lie one period apart to within 1 ps.
+9.5 ns (the settling is slowest at ss), and the last two edges must lie one period apart to within 1 ps.
 
 6. Interpolator edges and linearity
 -----------------------------------
