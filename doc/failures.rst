@@ -83,3 +83,31 @@ The first transistor lane decided every bit as zero. Its far-end driver started 
 first bit, so the operating point charged the board's coupling capacitors to half the swing, and with
 their 10 us time constant the whole pattern arrived 200 mV below its mean. The driver now starts at zero
 differential and steps to the first bit after the operating point.
+
+10. Lane simulation cost
+------------------------
+
+The whole transistor lane costs about 1,400 CPU seconds at tt (lane, tt), against a budget of about one
+CPU second a bit, or 400 seconds. The deck holds about 1,800 transistors and 10,000 circuit equations,
+and model evaluation takes three quarters of the time. The standard-cell deserialisers and dividers are
+1,200 of those transistors. A maximum time step of 40 ps in the lane transient (the error control sets
+the step at the edges) halved the cost from the first run. The miss is listed in signoff/pending. Leaner
+deserialisers in custom dynamic flip-flops, with their own review, are the next step.
+
+11. Even/odd skew with mismatch
+-------------------------------
+
+Six mismatch samples of the clock path at code 8, run outside the project benches, gave skews of +10.4,
+-23.8, -1.7, +8.3, 0.0 and +4.9 ps, about 11.5 ps sigma against a budget of 3 ps. The interpolator's
+own duty error does not reach the skew, because the AC coupling removes it. The converter's second stage,
+a plain inverter whose trip point sets the duty, gives most of it (-19 ps of -22 ps in one sample).
+AC coupling and self-biasing that stage as well, and removing the cross-coupled pair, did not help. The
+fix is still open: larger converter devices or the clk_o trim of the plan, set during CENTRE. The skew
+bench that will judge it is not built yet.
+
+12. Error slicer threshold range
+--------------------------------
+
+The threshold moves one gate of the auxiliary pair by up to 0.45 V, so by the square law the range is
+about three times larger upwards than downwards, and at ss it reaches only -135 mV (slicer, ss). A
+complementary ladder on the other gate, so that each gate moves half as far, is the planned fix.

@@ -17,11 +17,34 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
  ck I/Q --[ckbuf]--[pi]--[c2c_e, c2c_o]--[clkbuf]--> slicer and deserialiser clocks, div4 --> clk_div
 ```
 
-Every leaf block is an xschem schematic in `cells/`, with the reason for each size beside the device. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
+The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 700 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor, giving 2.4 to 10.4 dB of peaking at 800 MHz in monotonic steps (ctle_ac, tt). Each summer has unit gain, and its 5-bit tap spans 140 mV (dr3, tt). The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair driven by R-2R ladders. The interpolator steers sixteen weighted unit tails between four pairs, and each converter is AC-coupled into a self-biased inverter. The deserialisers and the divider are kit standard cells, and each deserialiser loads its word on its own clock from a retimed load enable, so no flip-flop races a divided clock.
+
+Every leaf block is an xschem schematic in `cells/`, with the reason for each size beside the device. The schematics are written by the scripts in `cells/gen/` (`make schematics`), and the tests check that they match. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
 
 ## 2. Results
 
-RESULTS
+The figures below come from transistor schematics (no layout is drawn yet) or from the channel model, as each row says. Each names the bench and corner of the run that made it. Every run was made on 2026-12-19 from the sources of this release. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate.
+
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, tt |
+| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, ff |
+| Vertical eye at the summer output, at the sampling instant (worse half) | 337 mVppd | schematic | lane, tt |
+| Horizontal eye at the summer output (worse half) | 0.90 UI | schematic | lane, tt |
+| Vertical and horizontal eye | 239 mVppd, 0.88 UI | schematic | lane, ff |
+| Supply energy per bit | 8.5 pJ/bit | schematic | lane, tt |
+| Codes from the model's first search (CTLE, tap, interpolator) | 4, 0, 50 | schematic blocks, model | lane, tt |
+| Sampling instant of the chosen code: table, lane, eye centre | 342, 345, 356 ps after the I clock | schematic | lane, tt (DR1) |
+| Interpolator step, smallest and largest | 14.4, 23.5 ps | schematic | lane, tt |
+| Worst differential return loss, 50 to 800 MHz | -27.5 dB (tt), -17.8 dB (ss), -19.7 dB (ff) | schematic | input |
+| clk_div period through the code steps of DR2 | 4979 to 5009 ps, shortest high 2433 ps, shortest low 2531 ps | schematic | dr2, tt |
+| Clock edge to 95% of the tap step, 20 mV in | 296 ps (tt), 383 ps (ss) | schematic | dr3 (DR3) |
+| Slicer clock to later SR output, 20 mV in | 258 ps | schematic | slicer, tt |
+| Slicer trim step and range | 1.76 mV, +51 to -60 mV | schematic | slicer, tt |
+| Deserialiser word margins around the clk_div edge | 2521 ps before, 1788 ps after | schematic | deser, tt |
+| Channel loss at 800 MHz | 14.00 dB | model | make channel |
+
+The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt, against a budget of 400, and that miss is listed in `signoff/pending`.
 
 ## 3. Ports
 
