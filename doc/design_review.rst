@@ -31,7 +31,7 @@ test or run that covers it and the release that brings that test.
        clock for every interpolator code and the latency from the pads to the summer output, and the
        model picks the code on that table.
      - ``lane`` prints ``instant_table_ps``, ``instant_lane_ps`` and ``instant_eye_ps`` for the chosen
-       code (tt in release 1, every corner in release 2).
+       code at every corner. At tt they are 342, 345 and 356 ps after the I clock (lane, tt).
      - 1
    * - DR2
      - A binary interpolator bus passes through codes half a period away while its bits settle, so
@@ -39,8 +39,9 @@ test or run that covers it and the release that brings that test.
      - high
      - Sixteen unit lines and two sign lines, in a code map where one line changes per step and a sign
        flips only while its pair carries no current.
-     - ``tests/test_codes.py`` on the code map, ``dr2`` transistor run through 7 to 8, 15 to 16, 31 to
-       32 and 63 to 0 both ways (tt), an RTL assertion with the logic.
+     - ``tests/test_codes.py`` on the code map, and the ``dr2`` transistor run through 7 to 8, 15 to 16,
+       31 to 32 and 63 to 0 both ways at eight clock phases (tt, ss, ff: no runt, periods 4975 to
+       5009 ps). An RTL assertion comes with the logic.
      - 1 (RTL 2)
    * - DR3
      - Budgeted with the typical time constant and the first SR output, the first-tap loop takes
@@ -48,7 +49,8 @@ test or run that covers it and the release that brings that test.
      - high
      - The loop is budgeted at ss against the later SR output, with a summer time constant of at most
        50 ps at ss and settling to 95%.
-     - ``dr3`` decision-core run prints ``tap_settle_ps``, at most 575 ps at ss (tt in release 1).
+     - ``dr3`` decision-core run prints ``tap_settle_ps``, at most 575 ps at ss: 296 ps (tt), 383 ps
+       (ss), 226 ps (ff).
      - 1
    * - DR4
      - Two DC-coupled clock converters give about 19 ps sigma of even/odd skew, and one divider on

@@ -1,0 +1,63 @@
+# ==============================================================================
+# test_benches.py   known answers for measurements inside bench decks
+# ==============================================================================
+
+import math
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+
+def run_ngspice(deck, folder):
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
+    return log
+
+
+def figure(log, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+    assert match, f"no {name} in the ngspice log"
+    return float(match[1])
+
+
+# ------------------------------------------------------------------------------
+# Return loss of the input bench
+# ------------------------------------------------------------------------------
+
+def input_deck(load):
+    """The input bench with its cells taken out and a known load across the pads."""
+    text = (ROOT / "benches" / "input.sp").read_text()
+    lines = [line for line in text.splitlines() if not re.match(r"(?i)^x", line)]
+    body = "\n".join(lines).replace(".control", ".control\nset num_threads=1", 1)
+    dc_path = "rdcp rxp 0 1e9\nrdcn rxn 0 1e9"
+    return body.rstrip().removesuffix(".end") + f"\n.param vdd=1.8\n{dc_path}\n{load}\n.end\n"
+
+
+@pytest.mark.parametrize("ohms", [150, 50, 400])
+def test_return_loss_of_a_resistor(tmp_path, ohms):
+    gamma = abs((ohms - 100) / (ohms + 100))
+    log = run_ngspice(input_deck(f"rload rxp rxn {ohms}"), tmp_path)
+    assert figure(log, "return_loss_db") == pytest.approx(20 * math.log10(gamma), abs=0.01)
+
+
+def test_return_loss_takes_the_worst_frequency(tmp_path):
+    capacitance = 1e-12
+    log = run_ngspice(input_deck(f"rload rxp rxn 100\ncload rxp rxn {capacitance}"), tmp_path)
+    admittance = complex(1 / 100, 2 * math.pi * 800e6 * capacitance)
+    impedance = 1 / admittance
+    expected = 20 * math.log10(abs((impedance - 100) / (impedance + 100)))
+    assert figure(log, "return_loss_db") == pytest.approx(expected, abs=0.05)
+
+
+def test_return_loss_without_a_load_fails(tmp_path):
+    deck = input_deck("").replace("let return_loss_db", "let return_loss_db = vecmax(nosuchvector)\n* ")
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert not re.search(r"(?m)^\s*return_loss_db\s*=\s*[-+0-9.]", done.stdout)

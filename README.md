@@ -28,23 +28,26 @@ The figures below come from transistor schematics (no layout is drawn yet) or fr
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 128 | schematic | lane, tt |
+| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, ss |
 | PRBS7 errors, bits compared | 0 of 128 | schematic | lane, ff |
 | Vertical eye at the summer output, at the sampling instant (worse half) | 337 mVppd | schematic | lane, tt |
 | Horizontal eye at the summer output (worse half) | 0.90 UI | schematic | lane, tt |
+| Vertical and horizontal eye (rows at the slow corner: at least 60 mVppd and 0.40 UI) | 553 mVppd, 0.88 UI | schematic | lane, ss |
 | Vertical and horizontal eye | 239 mVppd, 0.88 UI | schematic | lane, ff |
-| Supply energy per bit | 8.5 pJ/bit | schematic | lane, tt |
-| Codes from the model's first search (CTLE, tap, interpolator) | 4, 0, 50 | schematic blocks, model | lane, tt |
+| Supply energy per bit | 8.5 pJ/bit (tt), 7.7 (ss), 9.4 (ff) | schematic | lane |
+| Codes from the model's first search (CTLE, tap, interpolator) | 4, 0, 50 (tt), 3, 4, 43 (ss), 4, 5, 24 (ff) | schematic blocks, model | lane |
 | Sampling instant of the chosen code: table, lane, eye centre | 342, 345, 356 ps after the I clock | schematic | lane, tt (DR1) |
 | Interpolator step, smallest and largest | 14.4, 23.5 ps | schematic | lane, tt |
 | Worst differential return loss, 50 to 800 MHz | -27.5 dB (tt), -17.8 dB (ss), -19.7 dB (ff) | schematic | input |
-| clk_div period through the code steps of DR2 | 4979 to 5009 ps, shortest high 2433 ps, shortest low 2531 ps | schematic | dr2, tt |
-| Clock edge to 95% of the tap step, 20 mV in | 296 ps (tt), 383 ps (ss) | schematic | dr3 (DR3) |
+| clk_div period through the code steps of DR2 | 4979 to 5009 ps (tt), 4978 to 5003 ps (ss), 4975 to 5002 ps (ff) | schematic | dr2 |
+| Shortest clk_div high and low time in DR2 | 2433 and 2531 ps (tt), 2452 and 2526 ps (ss), 2460 and 2515 ps (ff) | schematic | dr2 |
+| Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 296 ps (tt), 383 ps (ss), 226 ps (ff) | schematic | dr3 |
 | Slicer clock to later SR output, 20 mV in | 258 ps | schematic | slicer, tt |
 | Slicer trim step and range | 1.76 mV, +51 to -60 mV | schematic | slicer, tt |
 | Deserialiser word margins around the clk_div edge | 2521 ps before, 1788 ps after | schematic | deser, tt |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
-The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt, against a budget of 400, and that miss is listed in `signoff/pending`.
+The largest clk_div period error in DR2 is 25 ps at ff, where the largest interpolator step is 27 ps (lane, ff), so every period stays within one step of 5 ns. The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt, against a budget of 400, and that miss is listed in `signoff/pending`.
 
 ## 3. Ports
 
@@ -94,4 +97,3 @@ The following parts of the specification are not built in this release. Each has
 - The skew and offset benches with mismatch.
 - The drawn decision core and its extraction.
 - The eye scan, the datasheet and the four planted faults.
-- The slow and fast corners of the lane.
