@@ -92,7 +92,9 @@ CPU second a bit, or 400 seconds. The deck holds about 1,800 transistors and 10,
 and model evaluation takes three quarters of the time. The standard-cell deserialisers and dividers are
 1,200 of those transistors. A maximum time step of 40 ps in the lane transient (the error control sets
 the step at the edges) halved the cost from the first run. The miss is listed in signoff/pending. Leaner
-deserialisers in custom dynamic flip-flops, with their own review, are the next step.
+deserialisers in custom dynamic flip-flops, with their own review, are the next step. The fast corner is
+the slowest to simulate, about 1,800 CPU seconds (lane, ff), and it overran the bench's first time-out of
+30 minutes in a whole sign-off run, so the lane bench now has 90 minutes.
 
 11. Even/odd skew with mismatch
 -------------------------------
