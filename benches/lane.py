@@ -361,8 +361,6 @@ PROBES = {
     "sum_o": "v(xip.sum_op) - v(xip.sum_on)",
     "clk_e": "v(xip.clk_e)",
     "clk_o": "v(xip.clk_o)",
-    "dec_e": "v(xip.d_e)",
-    "dec_o": "v(xip.d_o)",
     "idd": "-i(vdd)",
     **{port: f"v({port})" for port in OUTPUT_PORTS},
 }

@@ -5,7 +5,9 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix.
+Each note gives what failed, its cause and its fix. A figure followed by a bench and corner in
+parentheses comes from that project bench. The other figures come from scratch runs made while the
+fault was being found, which are not kept.
 
 1. Channel ladder with split losses
 -----------------------------------
@@ -37,8 +39,7 @@ widened to 8 and 24 um, which costs 0.35 dB.
 The load enable, launched by clk_e and taken straight into the enable pins of the odd half's word
 flip-flops, missed setup by about 40 ps at tt by the Liberty figures (625 ps less 0.38 ns clock to output
 and 0.28 ns enable setup). A retiming flip-flop on each deserialiser's own clock now takes ld into a D pin,
-and the divider drives ld from a dfxtp_4. The deserialiser bench gives 301 ps of margin at tt and 173 ps at
-ss.
+and the divider drives ld from a dfxtp_4. The margin is 301 ps at tt (deser, tt) and 173 ps at ss.
 
 5. Code table read while the converters settled
 -----------------------------------------------

@@ -47,7 +47,7 @@ The figures below come from transistor schematics (no layout is drawn yet) or fr
 | Deserialiser word margins around the clk_div edge | 2521 ps before, 1788 ps after | schematic | deser, tt |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
-The largest clk_div period error in DR2 is 25 ps at ff, where the largest interpolator step is 27 ps (lane, ff), so every period stays within one step of 5 ns. The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt, against a budget of 400, and that miss is listed in `signoff/pending`.
+The largest clk_div period error in DR2 is 25 ps at ff, where the largest interpolator step is 27 ps (lane, ff), so every period stays within one step of 5 ns. The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt (lane, tt), against a budget of 400, and that miss is listed in `signoff/pending`.
 
 ## 3. Ports
 
