@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup schematics netlists channel lane figures input dr2 dr3 test signoff clean
+.PHONY: all setup netlists channel lane figures input dr2 dr3 test signoff clean
 
 all: netlists channel
 
@@ -23,15 +23,6 @@ setup: .venv/.installed
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
-
-# ------------------------------------------------------------------------------
-# Leaf schematics
-# ------------------------------------------------------------------------------
-
-# The schematics are committed, so netlisting never rewrites them. Run
-# `make schematics netlists` after changing a generator in cells/gen.
-schematics:
-	python3 -m cells.gen
 
 # ------------------------------------------------------------------------------
 # Leaf netlists

@@ -19,7 +19,7 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
 
 The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 700 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor, giving 2.4 to 10.4 dB of peaking at 800 MHz in monotonic steps (ctle_ac, tt). Each summer has unit gain, and its 5-bit tap spans 140 mV (dr3, tt). The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair driven by R-2R ladders. The interpolator steers sixteen weighted unit tails between four pairs, and each converter is AC-coupled into a self-biased inverter. The deserialisers and the divider are kit standard cells, and each deserialiser loads its word on its own clock from a retimed load enable, so no flip-flop races a divided clock.
 
-Every leaf block is an xschem schematic in `cells/`, with the reason for each size beside the device. The schematics are written by the scripts in `cells/gen/` (`make schematics`), and the tests check that they match. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
+Every leaf block is an xschem schematic in `cells/`, with the reason for each size beside the device. The schematics are edited by hand. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
 
 ## 2. Results
 
