@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane figures input dr2 dr3 test signoff clean
+.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 test signoff clean
 
 all: netlists channel
 
@@ -57,6 +57,10 @@ lane: all
 figures: lane
 	$(PYTHON) -m model.eyeplot build/signoff/iroscan.sim.lane/spec/lane/tt/eye.npz doc/figures/eye_tt.png \
 	    --title "summer output, transistor lane, tt"
+
+# Review run at ss, 1.71 V and -40 C, a point inside the range that no row holds
+lane-cold: all
+	signoff sim review/cold.toml lane --corner ss_cold
 
 input: all
 	signoff sim $(CONFIG) input --corner tt
