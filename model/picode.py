@@ -25,3 +25,23 @@ def weights(code):
     units, signs = lines(code)
     on_i = sum(units)
     return (-1 if signs[0] else 1) * on_i, (-1 if signs[1] else 1) * (UNITS - on_i)
+
+
+
+def _key(units, signs):
+    on_i = sum(int(bool(unit)) for unit in units)
+    free = (on_i == 0, on_i == UNITS)
+    return tuple(int(bool(unit)) for unit in units), tuple(None if free[pair] else int(bool(signs[pair]))
+                                                          for pair in range(2))
+
+
+CODE_OF_LINES = {_key(*lines(code)): code for code in range(CODES)}
+
+
+def code_of(units, signs):
+    """The code that the lines hold, or None for lines that neither a code nor a walking step holds.
+
+    A sign line is free while its pair holds no unit, so a walk that moves the unit line first and the
+    sign a step later passes only through the lines of codes.
+    """
+    return CODE_OF_LINES.get(_key(units, signs))

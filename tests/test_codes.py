@@ -65,3 +65,11 @@ def test_phase_rises_with_the_code():
 def test_code_outside_the_range_fails():
     with pytest.raises(ValueError):
         picode.lines(64)
+
+
+def test_code_of_inverts_the_map_and_accepts_a_free_sign():
+    assert all(picode.code_of(*picode.lines(code)) == code for code in range(picode.CODES))
+    units, _ = picode.lines(16)
+    assert picode.code_of(units, [0, 0]) == 16
+    units, _ = picode.lines(15)
+    assert picode.code_of(units, [1, 0]) is None
