@@ -99,8 +99,103 @@ test or run that covers it and the release that brings that test.
        IDLE with no failure cause).
      - 2
 
-2. Status
+2. Findings on release 1
+------------------------
+
+The first release was read as netlists, benches and waveforms, and the plan for
+the later releases was read again, hunting failures at limits, errors and mode
+changes. Its findings are given in the following table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Release
+   * - R3.1
+     - The summer output carries a data level near 220 mV at tt and 370 mV at ss with flat tops, while
+       the error slicer's threshold reaches only -135 mV at ss. The threshold saturates under the LMS,
+       the error slicer always agrees with the data and the tap wanders.
+     - high
+     - The data level lies inside the threshold range with 25% to spare at every corner, with the CTLE
+       and summer linear there.
+     - ``model`` prints ``data_level_mv`` and ``threshold_range_mv`` at each corner, ``slicer`` prints
+       both ends of the threshold, and a ``logic`` case converges the tap from both ends with the data
+       level at 80% of the range.
+     - 2
+   * - R3.2
+     - Six mismatch samples of the clock path gave about 11.5 ps sigma of even/odd skew, so the worst
+       of ten seeds at three corners is near 25 ps.
+     - high
+     - Converter device area where the slope is lowest, for 3 ps sigma.
+     - ``skew``, ten seeds at tt, ss and ff.
+     - 2
+   * - R3.3
+     - The lane simulated two clk_div cycles a word, 197 ns to compare 80 ns of bits, at 1,400 CPU
+       seconds against 400.
+     - medium
+     - One word a clk_div cycle, and the transient stops once the compared words are out.
+     - ``lane`` prints its CPU seconds at each corner.
+     - 2
+   * - R3.4
+     - The leaf schematics were grids of labels written by a program.
+     - medium
+     - The schematics are hand-edited sources, and the generator's checks are tests on the netlists.
+     - ``tests/test_netlists.py``.
+     - 2
+   * - R3.5
+     - A jump of several interpolator codes, or a unit and a sign line moving together, passes through a
+       phase half a period away, so the divider slips.
+     - high
+     - The register holds a target, and the logic walks the lines one step every two clk_div cycles,
+       the shorter way, with the unit line first and the sign a step later.
+     - A monitor in every ``logic`` case, and the walked sequences in ``dr2``.
+     - 2
+   * - R3.6
+     - A time-out in READY fails a healthy link after training, and one in IDLE contradicts R2.1.
+     - high
+     - Time-outs on CAL to ADAPT and on READY's first check only, and 1 ms on training from the start
+       bit.
+     - ``logic`` cases that hold READY and IDLE for 2 ms with no cause.
+     - 2
+   * - R3.7
+     - The eye scan moves the data slicers, so the checker loses lock and fails the link.
+     - high
+     - In scan mode the checker's generator runs free from its last good state with its count frozen.
+     - A ``logic`` case that scans from READY and returns to READY.
+     - 4
+   * - R3.8
+     - The core's skew bench reads a slicer's offset as skew.
+     - medium
+     - Each half's instant is the mean of a rising-edge and a falling-edge sweep.
+     - ``core`` with 20 mV planted on one data slicer.
+     - 3
+   * - R3.9
+     - A pclk sampler of clk_div aliases whenever pclk divides 200 MHz.
+     - medium
+     - A request and echo heartbeat between the domains.
+     - ``logic`` cases at 100, 50, 25 and 12.5 MHz and 100 MHz plus 100 ppm, and the stopped clock.
+     - 2
+   * - R3.10
+     - At ss, 1.71 V and -40 C the load enable's edges fall on clk_o's sampling edges, so the odd
+       deserialisers never load.
+     - high
+     - The load enable crosses into the clk_o domain with margin at every delay.
+     - ``deser`` prints the load enable's setup and hold margins in both domains, and ``make
+       lane-cold`` runs the lane at that point.
+     - 2
+   * - R3.11
+     - At ss, 1.71 V and -40 C the code table runs backwards near the quadrant edges.
+     - high
+     - The interpolator's input edges are kept slow against the 312 ps phase spacing.
+     - The code table printed by ``model`` and ``lane`` at each corner, and ``make lane-cold``.
+     - 2
+
+3. Status
 ---------
 
-The findings whose test comes in release 2 are listed in ``signoff/pending``
-until that test runs.
+A finding whose test has not run yet is listed in ``signoff/pending``.
