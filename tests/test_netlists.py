@@ -66,3 +66,41 @@ def test_every_mosfet_has_junction_areas(path):
 def test_every_cell_has_a_schematic():
     missing = [cell for cell in CELLS if not (ROOT / "cells" / f"{cell}.sch").is_file()]
     assert not missing, f"no schematic for {', '.join(missing)}"
+
+
+# ------------------------------------------------------------------------------
+# Even and odd halves
+# ------------------------------------------------------------------------------
+
+# Each even element of the levels above the leaves and its odd mirror
+HALVES = {
+    "dcore.spice":    [("x_sum_e", "x_sum_o"), ("x_slice_de", "x_slice_do"), ("Cw1", "Cw3"), ("Cw2", "Cw4")],
+    "clocking.spice": [("xc2c_e", "xc2c_o"), ("xclkbuf_e", "xclkbuf_o"), ("Cw5", "Cw6"), ("Cw7", "Cw8"),
+                       ("Cw9", "Cw10")],
+    "lane.spice":     [("xslice_ee", "xslice_eo"), ("xdiv", "xdiv_dummy"), ("xdes_de", "xdes_do"),
+                       ("xdes_ee", "xdes_eo"), ("Cw1", "Cw3"), ("Cw2", "Cw4"), ("Cw5", "Cw6"), ("Cw8", "Cw9")],
+}
+
+
+def element_table(path):
+    return {words[0].lower(): words for words in elements(path)}
+
+
+@pytest.mark.parametrize("name", sorted(HALVES))
+def test_halves_are_mirror_images(name):
+    table = element_table(ROOT / "spice" / name)
+    for even, odd in HALVES[name]:
+        assert even.lower() in table and odd.lower() in table, f"{name}: {even} or {odd} is missing"
+        first, second = table[even.lower()], table[odd.lower()]
+        if even[0].upper() == "C":
+            assert first[3:] == second[3:], f"{name}: {even} and {odd} load their nets differently"
+        else:
+            assert first[-1] == second[-1] and len(first) == len(second), \
+                f"{name}: {even} and {odd} are not the same cell"
+
+
+def test_every_level_net_with_a_route_has_a_wire_load():
+    for name in HALVES:
+        loads = [words for words in elements(ROOT / "spice" / name) if words[0].lower().startswith("cw")]
+        assert loads, f"{name}: no estimated wire load"
+        assert all(float(re.sub(r"f$", "e-15", words[3])) > 0 for words in loads), f"{name}: a wire load is not positive"
