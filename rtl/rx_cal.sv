@@ -44,7 +44,14 @@ module rx_cal #(
     assign done   = &found;
     assign failed = |missed;
 
-    function automatic logic [8:0] gap(input logic [8:0] value);
+    // ones of each slicer in this cycle
+    logic [3:0][2:0] fresh;
+    assign fresh[0] = 3'(samples[0][0]) + 3'(samples[0][1]) + 3'(samples[0][2]) + 3'(samples[0][3]);
+    assign fresh[1] = 3'(samples[1][0]) + 3'(samples[1][1]) + 3'(samples[1][2]) + 3'(samples[1][3]);
+    assign fresh[2] = 3'(samples[2][0]) + 3'(samples[2][1]) + 3'(samples[2][2]) + 3'(samples[2][3]);
+    assign fresh[3] = 3'(samples[3][0]) + 3'(samples[3][1]) + 3'(samples[3][2]) + 3'(samples[3][3]);
+
+    function logic [8:0] gap(input logic [8:0] value);
         return (value >= HALF) ? value - HALF : HALF - value;
     endfunction
 
@@ -72,19 +79,19 @@ module rx_cal #(
                         trim[slicer] <= code;
                         ones[slicer] <= '0;
                     end else if (cycle != 7'(CYCLES - 1)) begin
-                        ones[slicer] <= ones[slicer] + 9'($countones(samples[slicer]));
+                        ones[slicer] <= ones[slicer] + 9'(fresh[slicer]);
                     end else begin
                         // judge this code with its last samples
-                        if (ones[slicer] + 9'($countones(samples[slicer])) >= HALF) begin
+                        if (ones[slicer] + 9'(fresh[slicer]) >= HALF) begin
                             found[slicer] <= 1'b1;
                             if (code == 6'h20)
                                 missed[slicer] <= 1'b1;
-                            else if (gap(previous[slicer]) < gap(ones[slicer] + 9'($countones(samples[slicer]))))
+                            else if (gap(previous[slicer]) < gap(ones[slicer] + 9'(fresh[slicer])))
                                 trim[slicer] <= code - 1'b1;
                         end else if (code == 6'h1f) begin
                             missed[slicer] <= 1'b1;
                         end
-                        previous[slicer] <= ones[slicer] + 9'($countones(samples[slicer]));
+                        previous[slicer] <= ones[slicer] + 9'(fresh[slicer]);
                     end
                 end
             end

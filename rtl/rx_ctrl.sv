@@ -281,7 +281,7 @@ module rx_ctrl (
     rx_lms u_lms (
         .clk      (clk_div),
         .rst_n    (drst_n),
-        .run      (lms_run),
+        .run      (lms_run && progress),
         .seed     (lms_seed),
         .tap_seed (div_tap_seed),
         .data     (data),

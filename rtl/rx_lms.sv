@@ -35,17 +35,16 @@ module rx_lms #(
 
     assign previous = {data[6:0], last};
 
-    // votes of one byte
-    always_comb begin
-        level_votes = '0;
-        tap_votes   = '0;
-        for (int index = 0; index < 8; index++) begin
-            if (data[index]) begin
-                level_votes = level_votes + (error[index] ? 5'sd1 : -5'sd1);
-                tap_votes   = tap_votes + ((error[index] == previous[index]) ? 5'sd1 : -5'sd1);
-            end
-        end
-    end
+    // votes of one byte: ones that agree less ones that disagree
+    logic [3:0] ones;
+    logic [3:0] level_up;
+    logic [3:0] tap_up;
+
+    rx_ones u_ones     (.bits(data),                        .count(ones));
+    rx_ones u_level_up (.bits(data & error),                .count(level_up));
+    rx_ones u_tap_up   (.bits(data & ~(error ^ previous)),  .count(tap_up));
+    assign level_votes = 5'(level_up) + 5'(level_up) - 5'(ones);
+    assign tap_votes   = 5'(tap_up) + 5'(tap_up) - 5'(ones);
 
     assign level_total = level_sum + 8'(level_votes);
     assign tap_total   = tap_sum + 8'(tap_votes);

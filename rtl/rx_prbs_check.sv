@@ -50,8 +50,8 @@ module rx_prbs_check (
     assign received = {reference[22:0], data[0], data[1], data[2], data[3], data[4], data[5], data[6], data[7]};
 
     assign mismatch   = expected ^ data;
-    assign mismatches = 4'($countones(mismatch));
-    assign ones       = 4'($countones(data));
+    rx_ones u_mismatches (.bits(mismatch), .count(mismatches));
+    rx_ones u_ones       (.bits(data),     .count(ones));
     assign seed_ok    = prbs31 ? (reference != 31'd0) : (reference[6:0] != 7'd0);
     assign bit_errors = locked ? mismatches : 4'd8;
 

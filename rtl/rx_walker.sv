@@ -16,14 +16,14 @@ module rx_walker (
     output logic        at_target
 );
 
-    function automatic logic [15:0] units_of(input logic [4:0] value);
+    function logic [15:0] units_of(input logic [4:0] value);
         logic [15:0] lines;
         for (int line = 0; line < 16; line++)
             lines[line] = (line < int'(value[3:0])) ? value[4] : ~value[4];
         return lines;
     endfunction
 
-    function automatic logic [1:0] signs_of(input logic [1:0] quadrant);
+    function logic [1:0] signs_of(input logic [1:0] quadrant);
         return {quadrant[1], quadrant[1] ^ quadrant[0]};
     endfunction
 
