@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 test signoff clean
+.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 logic test signoff clean
 
 all: netlists channel
 
@@ -70,6 +70,9 @@ dr2: all
 
 dr3: all
 	signoff sim $(CONFIG) dr3 --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
