@@ -27,7 +27,7 @@ MISSES  = ROOT / "tb" / "misses"
 
 # The reset case must come first, while the flip-flops still hold x.
 CASES = ["reset", "normal", "calfail_high", "calfail_low", "dr6_stuck_zero", "dr6_stuck_one",
-         "dr6_reset_generator", "dr7_clock_stopped", "dr7_clock_stopped_slow_host", "r21_late_start",
+         "dr6_reset_generator", "prbs7_lock", "dr7_clock_stopped", "dr7_clock_stopped_slow_host", "r21_late_start",
          "idle_hold", "r36_ready_hold", "r39_pclk_50", "r39_pclk_25", "r39_pclk_12m5", "r39_pclk_100_ppm",
          "r31_tap_from_zero", "r31_tap_from_top", "timeout_cal", "timeout_coarse", "timeout_centre",
          "timeout_adapt", "timeout_ready_check", "timeout_training"]

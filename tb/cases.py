@@ -228,6 +228,23 @@ async def dr6_reset_generator(dut):
     await dead(dut, "dr6_reset_generator", source=Constant(0))
 
 
+@cocotb.test()
+async def prbs7_lock(dut):
+    # PRBS7 from the far end with the checker set to PRBS7: locked through COARSE
+    harness = Harness(dut)
+    await harness.reset()
+    lane = Lane(harness, parameters(), Prbs(7, 0x5A))
+    lane.start()
+    await harness.configure(CTLE_CODE, prbs31=False)
+    await harness.start()
+    state = await wait_state(harness, lane, (CENTRE, FAIL), 200, poll_us=0.5)
+    locked = int(dut.dut.u_check.locked.value)
+    found = await summary(harness)
+    lane.stop()
+    passed = state == CENTRE and locked == 1 and found["cause"] == [] and lines_clean(found)
+    record_result("prbs7_lock", passed, locked=locked, **found)
+
+
 # ------------------------------------------------------------------------------
 # clk_div stopped during CAL
 # ------------------------------------------------------------------------------
