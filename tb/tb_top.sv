@@ -143,26 +143,27 @@ module tb_top (
     // ---------------------------------------------------------------------------
 
     logic [17:0] lines;
-    logic [17:0] last_lines;
+    logic [17:0] last_lines = '0;
     logic [17:0] changed;
-    logic        armed;
-    logic        moved;
+    logic        armed = 1'b0;
+    logic        moved = 1'b0;
 
     assign lines   = {pi_sign, pi_unit};
     assign changed = lines ^ last_lines;
 
-    always @(posedge clk_div or posedge monitor_clear) begin
-        if (monitor_clear) begin
-            monitor_violations <= '0;
-            monitor_steps      <= '0;
-            armed              <= 1'b0;
-            moved              <= 1'b0;
-        end else if (!presetn) begin
+    initial begin
+        monitor_violations = '0;
+        monitor_steps      = '0;
+    end
+
+    // Only edges that move a line, and the edge after one, need a look.
+    always @(posedge clk_div) begin
+        if (monitor_clear || !presetn) begin
             armed <= 1'b0;
             moved <= 1'b0;
-        end else begin
-            armed      <= 1'b1;
-            moved      <= changed != 18'd0;
+        end else if (changed != 18'd0 || moved || !armed) begin
+            armed <= 1'b1;
+            moved <= changed != 18'd0;
             if (armed && changed != 18'd0) begin
                 monitor_steps <= monitor_steps + 1;
                 if ((changed & (changed - 18'd1)) != 18'd0 || moved
@@ -171,7 +172,13 @@ module tb_top (
                     monitor_violations <= monitor_violations + 1'b1;
             end
         end
-        last_lines <= lines;
+        if (changed != 18'd0)
+            last_lines <= lines;
+    end
+
+    always @(posedge monitor_clear) begin
+        monitor_violations <= '0;
+        monitor_steps      <= '0;
     end
 
 endmodule
