@@ -374,10 +374,13 @@ async def tap_ends(dut, name, tap_seed):
         cursors = table["matrix"][:, 0]
         first_post = float(cursors[table["high"] - 1])
         ideal = int(np.argmin(np.abs(link.tap_weights - first_post)))
-    passed = (ready_us is not None and ideal is not None and abs(found["tap"] - ideal) <= 1
+    # the tap must be seen at its starting end once the LMS has begun
+    taps = [point["tap"] for point in lane.trace if point["state"] in ("COARSE", "CENTRE")]
+    start_seen = bool(taps) and (max(taps) >= 24 if tap_seed == 31 else min(taps) <= 3)
+    passed = (ready_us is not None and ideal is not None and abs(found["tap"] - ideal) <= 1 and start_seen
               and found["errors"] == 0 and lines_clean(found))
-    record_result(name, passed, tap_seed=tap_seed, tap_ideal=ideal, ready_us=ready_us, scale=round(scale, 3),
-                  **found)
+    record_result(name, passed, tap_seed=tap_seed, tap_ideal=ideal, tap_range_seen=[min(taps), max(taps)],
+                  ready_us=ready_us, scale=round(scale, 3), **found)
 
 
 @cocotb.test()
