@@ -60,10 +60,6 @@ class Constant:
 # Decisions
 # ------------------------------------------------------------------------------
 
-def signed(port, bits):
-    return port - (1 << bits) if port >= 1 << (bits - 1) else port
-
-
 class Decisions:
     """Slicer decisions of one clk_div cycle for the codes on the lines.
 
@@ -190,6 +186,8 @@ class Decisions:
         if block is None or block[0] != (ctle, code) or not block[1] <= first < block[1] + 8 * cycles \
                 or (first - block[1]) % 8:
             start = first - table["high"]
+            if start < self.origin:
+                raise DecisionError("the phase walked back past the start of the bit record")
             length = table["span"] + 8 * cycles - 1
             self.ensure(start + length - 1)
             segment = self.symbols[start - self.origin:start - self.origin + length]
