@@ -140,12 +140,36 @@ def state_times(lane, ready_us):
     return times
 
 
+async def words(dut, count=64):
+    """Words of the 8:16 gearbox, and the clk_div cycles between their strobes."""
+    found = []
+    gaps = []
+    gap = 0
+    while len(found) < count:
+        await RisingEdge(dut.clk_div)
+        await FallingEdge(dut.clk_div)
+        gap += 1
+        if dut.word_valid.value == 1:
+            found.append(dut.word.value.to_unsigned())
+            gaps.append(gap)
+            gap = 0
+    return found, gaps[1:]
+
+
+def prbs31_holds(words):
+    bits = np.array([word >> index & 1 for word in words for index in range(16)])
+    return bool(np.array_equal(bits[31:], bits[:-31] ^ bits[3:-28]))
+
+
 @cocotb.test()
 async def normal(dut):
     harness, lane, ready_us, found = await train_once(dut, parameters(), "normal")
+    stream, gaps = await words(dut)
+    gearbox = prbs31_holds(stream) and set(gaps) == {2}
     passed = (ready_us is not None and ready_us <= TRAIN_US and found["state"] == "READY" and found["errors"] == 0
-              and found["bits"] >= 65536 and lines_clean(found))
-    record_result("normal", passed, ready_us=ready_us, state_us=state_times(lane, ready_us), **found)
+              and found["bits"] >= 65536 and gearbox and lines_clean(found))
+    record_result("normal", passed, ready_us=ready_us, state_us=state_times(lane, ready_us),
+                  gearbox_prbs31=gearbox, **found)
 
 
 @cocotb.test()
