@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# blocks.py   block runs that complete the model's link parameters
+# ==============================================================================
+
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from lane import UI, PERIOD, LaneError, ngspice, preamble, vdd  # noqa: E402
+from model import agreement, measure, stateye  # noqa: E402
+from model.link import LinkParameters  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+# A StrongARM integrates its input over an aperture of about 50 ps (the plan's budget), whose noise
+# bandwidth is 1 / (2 x 50 ps).
+SLICER_BANDWIDTH = 10e9
+NOISE_START      = 1e6
+SUMMER_WIRE      = "9f"        # summer output to the error slicer, 60 um
+PULSE_STEP       = 2e-12
+RANDOM_JITTER    = stateye.RJ_RMS
+
+TAP_SWING        = 0.1         # V single-sided at the summer input, a data level's worth at its output
+TAP_WINDOW       = 1.2e-9
+TAP_STEP         = 2e-12
+TAP_CLEAR        = 10e-3       # V, smallest tap step that is normalised
+
+SEARCH_CLOCK     = 1.25e-9
+SEARCH_START     = 2.5e-9
+SEARCH_CYCLES    = 8
+SEARCH_PASSES    = 4
+SEARCH_SPAN      = 0.3         # V either side of zero in the first pass
+TRIM_SEARCHED    = (-32, 31)
+THRESHOLD_SEARCHED = (-64, -32, 32, 63)
+
+QUIET_SLICER = " ".join(["0"] * 13) + " vdd 0 slicer"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def code_sources(prefix, count, value):
+    """DC sources for the bits of a two's complement code, named prefix0 upwards."""
+    port = value & ((1 << count) - 1)
+    return [f"v{prefix}{bit} {prefix}{bit} 0 {(port >> bit & 1) * vdd():.4g}" for bit in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Input-referred noise at the slicer
+# ------------------------------------------------------------------------------
+
+def noise_run(files, folder, codes):
+    """Noise at the even summer output, from the far-end driver's 50 ohm through channel, rx_term, CTLE
+    and summer, integrated to the slicer's noise bandwidth. Both summers and their slicers load the CTLE,
+    the tap pair is switched to one side at the trained code, and the slicer clocks are held low.
+    Returns the rms noise and the summer output's common mode."""
+    deck = [preamble(files, "noise at the slicer input"), ".option sparse", *lane.FRONT_END, "vcal cal 0 0",
+            *code_sources("code", 3, codes["ctle"]), *code_sources("t", 5, codes["tap"]),
+            "vtapp tapp 0 {vdd}", "vtapn tapn 0 0"]
+    for side, phase in (("p", 0), ("n", 180)):
+        deck += [f"vtx{side} tx{side}_src 0 dc 0 ac 0.5 {phase}", f"rtx{side} tx{side}_src tx{side} 50",
+                 f"ctx{side} tx{side} 0 200f", f"cac{side} tx{side} ch{side} 100n"]
+    deck.append("xchannel chp chn rxp rxn backplane")
+    for half in ("e", "o"):
+        deck += [f"xsum_{half} ctp ctn tapp tapn sum_{half}p sum_{half}n t0 t1 t2 t3 t4 vbn vdd 0 summer",
+                 f"xslice_d{half} sum_{half}p sum_{half}n 0 qd{half} qdb{half} {QUIET_SLICER}",
+                 f"xslice_x{half} sum_{half}p sum_{half}n 0 qx{half} qxb{half} {QUIET_SLICER}",
+                 f"Cw_{half}p sum_{half}p 0 {SUMMER_WIRE}", f"Cw_{half}n sum_{half}n 0 {SUMMER_WIRE}"]
+    control = [".control", "op", "let common = (v(sum_ep) + v(sum_en)) / 2", "print common",
+               f"noise v(sum_ep, sum_en) vtxp dec 40 {NOISE_START:.4g} {SLICER_BANDWIDTH:.4g}",
+               "setplot noise2", "print onoise_total", ".endc", ".end"]
+    log = ngspice("\n".join(deck + control) + "\n", folder, "noise")
+    if "SPARSE" not in log.upper():
+        raise LaneError("the noise run did not use the sparse solver, so its figure can't be trusted")
+    total = lane.measured(log, "onoise_total")
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError(f"the integrated noise is {total}")
+    return total, lane.measured(log, "common")
+
+
+# ------------------------------------------------------------------------------
+# First-tap settling after the deciding slicer's clock edge
+# ------------------------------------------------------------------------------
+
+def tap_code_for_settling(weights, trained):
+    """The trained tap code, or the smallest code with a clear step where the trained one has none."""
+    weights = np.asarray(weights, dtype=float)
+    if weights[trained] >= TAP_CLEAR:
+        return trained
+    clear = np.flatnonzero(weights >= TAP_CLEAR)
+    if not clear.size:
+        raise MeasureError(f"no tap code moves the summer by {TAP_CLEAR * 1e3:.0f} mV")
+    return int(clear[0])
+
+
+def tap_run(files, folder, tap_code, weight):
+    """The even summer's output step when the odd decision flips, normalised 0 to 1 from the odd clock edge.
+
+    The input runs in blocks of four bits, so the odd decision flips every second odd edge while the
+    even summer's input stays put. clk_e is held low: the even slicers would otherwise kick back onto
+    the even summer one UI after the odd edge and that step would be read as tap settling. The even
+    decision then stays put and its tap offsets the odd summer, so the input swing is raised by the
+    tap weight (the summer's gain is near one) to keep the odd slicer's overdrive near TAP_SWING.
+    """
+    swing = TAP_SWING + weight
+    deck = [preamble(files, "first-tap settling"), "vdd vdd 0 {vdd}", "iref vdd iref 20u",
+            "xbias iref vbn vdd 0 bias"]
+    deck += [
+        ".subckt clkinv a y vdd vss",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 " + DEVICE_AREAS,
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 " + DEVICE_AREAS,
+        ".ends",
+        "vclk_e ck_e_in 0 {vdd}",
+        f"vclk_o ck_o_in 0 pulse({{vdd}} 0 {SEARCH_START - UI - 50e-12:.6g} 50p 50p {UI - 50e-12:.6g} {PERIOD:.6g})",
+        "xdrv_e ck_e_in clk_e vdd 0 clkinv", "xdrv_o ck_o_in clk_o vdd 0 clkinv",
+        "cck_e clk_e 0 30f", "cck_o clk_o 0 30f",
+    ]
+    levels = []
+    for block in range(8):
+        start = SEARCH_START + 4 * block * UI + 0.35 * UI
+        level = 1 if block % 2 else -1
+        levels += [(start, -level), (start + 40e-12, level)]
+    pwl = " ".join(f"{time:.6g} {value}" for time, value in [(0.0, -1), *levels[1:]])
+    deck += [f"vcursor cursor 0 pwl({pwl})",
+             f"bsource_p srcp 0 v=1.27+0.5*{swing}*v(cursor)", f"bsource_n srcn 0 v=1.27-0.5*{swing}*v(cursor)",
+             "rsource_p srcp inp 600", "rsource_n srcn inn 600", "csource_p inp 0 20f", "csource_n inn 0 20f",
+             "xdut inp inn clk_e clk_o t0 t1 t2 t3 t4 " + " ".join(["0"] * 12)
+             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+             *code_sources("t", 5, tap_code),
+             "xerr_e sum_ep sum_en clk_e e_e e_eb " + " ".join(["0"] * 13) + " vdd 0 slicer",
+             "xerr_o sum_op sum_on clk_o e_o e_ob " + " ".join(["0"] * 13) + " vdd 0 slicer",
+             "cdeser_e d_e 0 10f", "cdeser_o d_o 0 10f", "cerr_e e_e 0 10f", "cerr_o e_o 0 10f"]
+    stop = SEARCH_START + 4 * 4 * UI + TAP_WINDOW
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 10p",
+               "let summer = v(sum_ep) - v(sum_en)", "let odd = v(sum_op) - v(sum_on)",
+               "wrdata tap.txt summer odd v(clk_o) v(d_o) v(d_ob)", ".endc", ".end"]
+    ngspice("\n".join(deck + control) + "\n", folder, "tap")
+    time, waves = measure.read_waveforms(folder / "tap.txt", ["summer", "odd", "v(clk_o)"])
+    edges = measure.crossings(time, waves["v(clk_o)"], vdd() / 2)
+    flips = [edge for edge in edges if any(abs(edge - (SEARCH_START + 4 * block * UI + UI)) < UI / 2
+                                           for block in range(1, 4))]
+    return settling_shape(time, waves["summer"], flips), odd_overdrive(time, waves["odd"], flips)
+
+
+DEVICE_AREAS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+
+
+def settling_shape(time, summer, edges, window=TAP_WINDOW, step=TAP_STEP):
+    """Mean of the summer's steps after each edge, each normalised from 0 at its edge to 1 a window later."""
+    if not len(edges):
+        raise MeasureError("no decision edge to measure the tap's settling from")
+    elapsed = np.arange(0, window + step / 2, step)
+    shapes = []
+    for edge in edges:
+        if edge + window > time[-1]:
+            raise MeasureError("the record ends before the tap has settled")
+        values = np.interp(edge + elapsed, time, summer)
+        change = values[-1] - values[0]
+        if abs(change) < 5e-3:
+            raise MeasureError(f"the summer moved {change * 1e3:.2f} mV after a decision, so the tap did not switch")
+        shapes.append((values - values[0]) / change)
+    return elapsed, np.mean(shapes, axis=0)
+
+
+def odd_overdrive(time, odd, edges):
+    return float(min(abs(np.interp(edge, time, odd)) for edge in edges))
+
+
+# ------------------------------------------------------------------------------
+# Slicer offset, trim and threshold tables
+# ------------------------------------------------------------------------------
+
+def cell_preamble(files, title):
+    return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist")), ""])
+
+
+def slicer_deck(files, common, cases, span, centres):
+    """One slicer a case, each on the summer's source impedance with its own clock driver and codes, its
+    input ramped across span either side of its centre. The slicers share the time steps of their common
+    clock edges, which costs about half as much as a run a case."""
+    deck = [cell_preamble(files, "slicer flip points"), "vsupply vdd 0 {vdd}",
+            ".subckt clkinv a y vdd vss",
+            "xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 " + DEVICE_AREAS,
+            "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 " + DEVICE_AREAS,
+            ".ends",
+            f"vclock clk_in 0 pulse({{vdd}} 0 {SEARCH_CLOCK - 50e-12:.6g} 50p 50p {SEARCH_CLOCK / 2 - 50e-12:.6g} "
+            f"{SEARCH_CLOCK:.6g})"]
+    ramp_end = SEARCH_START + SEARCH_CYCLES * SEARCH_CLOCK
+    columns = []
+    for index, (trim, threshold, upward) in enumerate(cases):
+        low, high = centres[index] - span, centres[index] + span
+        if not upward:
+            low, high = high, low
+        for side, sign in (("p", 1), ("n", -1)):
+            start, end = common + sign * low / 2, common + sign * high / 2
+            deck += [f"vsrc{side}{index} src{side}{index} 0 pwl(0 {start:.6f} {SEARCH_START:.6g} {start:.6f} "
+                     f"{ramp_end:.6g} {end:.6f})",
+                     f"rsrc{side}{index} src{side}{index} in{side}{index} 800",
+                     f"csrc{side}{index} in{side}{index} 0 30f"]
+        deck += [f"xdriver{index} clk_in clk{index} vdd 0 clkinv", f"cclock{index} clk{index} 0 30f"]
+        deck += code_sources(f"trim{index}_", 6, trim) + code_sources(f"thr{index}_", 7, threshold)
+        deck += [f"xslice{index} inp{index} inn{index} clk{index} q{index} qb{index} "
+                 + " ".join(f"trim{index}_{bit}" for bit in range(6)) + " "
+                 + " ".join(f"thr{index}_{bit}" for bit in range(7)) + " vdd 0 slicer",
+                 f"cload_q{index} q{index} 0 30f", f"cload_qb{index} qb{index} 0 30f"]
+        columns += [f"v(clk{index})", f"v(q{index})", f"in{index}"]
+    stop = ramp_end + 1.5 * SEARCH_CLOCK
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 50p",
+               *[f"let in{index} = v(inp{index}) - v(inn{index})" for index in range(len(cases))],
+               "wrdata flips.txt " + " ".join(columns), ".endc", ".end"]
+    return "\n".join(deck + control) + "\n"
+
+
+def flip_point(time, clock, output, differential, upward, level, start=SEARCH_START, clear=100e-12):
+    """Input at the clock edge whose decision first turns the output, on a ramp that starts at start.
+
+    A decision shows at the output some time after its edge, so the flip is credited to the last rising
+    clock edge at least `clear` before the output moves.
+    """
+    moves = measure.crossings(time, output, level, rising=upward)
+    moves = moves[moves > start]
+    if not moves.size:
+        raise MeasureError("the slicer never turned on the ramp")
+    edges = measure.crossings(time, clock, level)
+    edges = edges[(edges > start - SEARCH_CLOCK) & (edges < moves[0] - clear)]
+    if not edges.size:
+        raise MeasureError("the slicer turned before the first clock edge of the ramp")
+    return float(np.interp(edges[-1], time, differential))
+
+
+def slicer_search(files, folder, common):
+    """Flip points of the slicer cell by ramps of narrowing span, each centred on the last flip.
+
+    An upward ramp credits the flip to the first edge above the flip point, so each ramp overshoots by up
+    to one step and the next one is centred half a step back.
+    """
+    cases = [(0, 0, True), (0, 0, False)]
+    cases += [(trim, 0, True) for trim in TRIM_SEARCHED]
+    cases += [(0, threshold, True) for threshold in THRESHOLD_SEARCHED]
+    centres = [0.0] * len(cases)
+    span = SEARCH_SPAN
+    for number in range(SEARCH_PASSES):
+        ngspice(slicer_deck(files, common, cases, span, centres), folder / f"pass{number}", "flips")
+        names = [name for index in range(len(cases)) for name in (f"v(clk{index})", f"v(q{index})", f"in{index}")]
+        time, waves = measure.read_waveforms(folder / f"pass{number}" / "flips.txt", names)
+        step = 2 * span / SEARCH_CYCLES
+        found = [flip_point(time, waves[f"v(clk{index})"], waves[f"v(q{index})"], waves[f"in{index}"], upward,
+                            vdd() / 2) for index, (_, _, upward) in enumerate(cases)]
+        centres = [value - step / 2 if upward else value + step / 2 for value, (_, _, upward) in zip(found, cases)]
+        span = 0.6 * step
+    return cases, centres
+
+
+def ladder_run(files, folder):
+    """Gate voltages of the auxiliary pair for every trim code and every threshold code, by operating point."""
+    deck = [cell_preamble(files, "trim and threshold ladders"), "vsupply vdd 0 {vdd}", "vin inp 0 1.3", "vref inn 0 1.3",
+            "vclk clk 0 0", *[f"vtrim{bit} trim{bit} 0 0" for bit in range(6)],
+            *[f"vthr{bit} thr{bit} 0 0" for bit in range(7)],
+            "xdut inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 thr6 vdd 0 slicer"]
+    control = [".control"]
+    for port in range(64):
+        control += [f"alter vtrim{bit} = {(port >> bit & 1) * vdd():.4g}" for bit in range(6)]
+        control += ["op", f"let trim_{port} = v(xdut.aux1)", f"print trim_{port}", "destroy all"]
+    control += [f"alter vtrim{bit} = 0" for bit in range(6)]
+    for port in range(128):
+        control += [f"alter vthr{bit} = {(port >> bit & 1) * vdd():.4g}" for bit in range(7)]
+        control += ["op", f"let thr_{port} = v(xdut.aux2)", f"print thr_{port}", "destroy all"]
+    log = ngspice("\n".join(deck + control + [".endc", ".end"]) + "\n", folder, "ladders")
+    trims = np.array([lane.measured(log, f"trim_{port}") for port in range(64)])
+    thresholds = np.array([lane.measured(log, f"thr_{port}") for port in range(128)])
+    return trims, thresholds
+
+
+def code_table_of(searched, flips, gates, bits):
+    """Flip point for every port code, from a polynomial in the ladder voltage through the searched codes.
+
+    The ladder's own steps are exact from its operating points. The pair's transfer from gate voltage to
+    flip point is smooth, so a polynomial of at most third order carries it between the searched codes.
+    """
+    ports = [code & ((1 << bits) - 1) for code in searched]
+    known = np.array([gates[port] for port in ports])
+    values = np.asarray(flips, dtype=float)
+    order = np.argsort(known)
+    if np.any(np.diff(known[order]) <= 0):
+        raise MeasureError("two searched codes give the same ladder voltage")
+    if np.ptp(values) < 1e-4:
+        raise MeasureError("the searched codes flip at the same input, so the ladder does not reach the slicer")
+    outside = (gates < known[order][0] - 1e-9) | (gates > known[order][-1] + 1e-9)
+    if np.any(outside):
+        raise MeasureError("a code's ladder voltage lies outside the searched codes")
+    degree = min(3, known.size - 1)
+    return np.polyval(np.polyfit(known, values, degree), gates)
+
+
+def slicer_tables(files, folder, common):
+    """Offset of the slicer cell, and the trim and threshold tables in the link parameters' convention.
+
+    A slicer decides one when input + offset + trim exceeds its threshold. The offset is the mean of the
+    upward and downward flips at codes 0, which cancels hysteresis. Trim and threshold are differences of
+    upward flips from the upward flip at code 0, so both tables are zero there.
+    """
+    cases, flips = slicer_search(files, folder, common)
+    gates_trim, gates_threshold = ladder_run(files, folder)
+    up, down = flips[0], flips[1]
+    offset = -(up + down) / 2
+    trim_cases = [(0, up)] + [(case[0], flip) for case, flip in zip(cases, flips) if case[0]]
+    threshold_cases = [(0, up)] + [(case[1], flip) for case, flip in zip(cases, flips) if case[1]]
+    trim_flips = code_table_of([code for code, _ in trim_cases], [flip for _, flip in trim_cases], gates_trim, 6)
+    threshold_flips = code_table_of([code for code, _ in threshold_cases], [flip for _, flip in threshold_cases],
+                                    gates_threshold, 7)
+    return {"offset": offset, "hysteresis": up - down, "trim": trim_flips[0] - trim_flips,
+            "threshold": threshold_flips - threshold_flips[0]}
+
+
+# ------------------------------------------------------------------------------
+# Link parameters of one corner
+# ------------------------------------------------------------------------------
+
+def pulse_grid(launch, responses, step=PULSE_STEP):
+    """Summer pulse responses of every CTLE code on one time grid from the launch."""
+    stop = min(time[-1] for time, _, _ in responses)
+    pulse_time = step * np.arange(-np.floor(launch / step), np.floor((stop - launch) / step))
+    return pulse_time, np.array([np.interp(launch + pulse_time, time, summer) for time, summer, _ in responses])
+
+
+def nominal_skew(table):
+    """Worst of odd edge less even edge less one UI over the code table, without mismatch."""
+    return float(max((lane.wrapped(table[code, 1] - table[code, 0] - UI) for code in range(table.shape[0])), key=abs))
+
+
+def assemble(corner, table, launch, responses, weights, settling, noise, slicers, skew=None, jitter=RANDOM_JITTER):
+    """LinkParameters from code_table, pulse_runs, tap_weights, tap_run, noise_run and slicer_tables.
+
+    The four slicers are one cell, so the nominal schematic gives them one offset and one trim table.
+    Without a skew bench, the code table's own skew stands for the measured skew.
+    """
+    pulse_time, pulses = pulse_grid(launch, responses)
+    tap_time, tap_step = settling
+    parameters = LinkParameters(
+        corner=corner, ui=UI, pulse_time=pulse_time, pulses=pulses, tap_weights=np.asarray(weights, dtype=float),
+        tap_time=tap_time, tap_step=tap_step, instants=(np.asarray(table) + lane.CLOCK_REF) % PERIOD,
+        offsets=np.full(4, slicers["offset"]), trim=np.tile(slicers["trim"], (4, 1)),
+        threshold=np.asarray(slicers["threshold"], dtype=float), noise=float(noise), jitter=float(jitter),
+        skew=nominal_skew(table) if skew is None else float(skew))
+    parameters.check()
+    return parameters
+
+
+def trained_codes(codes):
+    return stateye.Codes(ctle=codes["ctle"], tap=codes["tap"], pi=codes["pi"])
+
+
+def code_steps(table):
+    """Smallest and largest step of the even edge over the code table, and the worst DNL in steps."""
+    edges = np.unwrap(np.asarray(table)[:, 0] / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
+    steps = np.diff(np.append(edges, edges[0] + PERIOD))
+    nominal = PERIOD / steps.size
+    return float(steps.min()), float(steps.max()), float(max(np.abs(steps / nominal - 1)))
+
+
+# ------------------------------------------------------------------------------
+# Main: block runs and the model eye at one corner
+# ------------------------------------------------------------------------------
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(lane.setting("DIR"))
+    files = lane.files_needed()
+    spent = {}
+
+    def timed(name, run, *arguments):
+        before = cpu_seconds()
+        result = run(*arguments)
+        spent[name] = cpu_seconds() - before
+        return result
+
+    table, load_delay, spread = timed("codes", lane.code_table, files, folder / "codes")
+    launch, responses = timed("pulse", lane.pulse_runs, files, folder / "pulse")
+    weights = timed("taps", lane.tap_weights, files, folder / "taps")
+    codes, choice, _ = lane.choose_codes(table, launch, responses, weights)
+    noise, common = timed("noise", noise_run, files, folder / "noise", codes)
+    tap_code = tap_code_for_settling(weights, codes["tap"])
+    settling, overdrive = timed("tap", tap_run, files, folder / "tap", tap_code, weights[tap_code])
+    slicers = timed("slicer", slicer_tables, files, folder / "slicer", common)
+
+    parameters = assemble(lane.setting("CORNER"), table, launch, responses, weights, settling, noise, slicers)
+    parameters.save(folder / "link.npz")
+    trained = trained_codes(codes)
+    (folder / "codes.json").write_text(json.dumps(codes) + "\n")
+    result = stateye.estimate(parameters, trained)
+    print("\n".join(result.describe()))
+
+    for name, value in result.figures().items():
+        report(name, value)
+    report("data_level_mv", agreement.data_level(parameters, trained) * 1e3)
+    report("threshold_range_mv", agreement.threshold_range(parameters) * 1e3)
+    smallest, largest, dnl = code_steps(table)
+    report("pi_step_min_ps", smallest / 1e-12)
+    report("pi_step_max_ps", largest / 1e-12)
+    report("pi_dnl_steps", dnl)
+    report("noise_uv", noise * 1e6)
+    report("summer_common_v", common)
+    report("tap_overdrive_mv", overdrive * 1e3)
+    report("tap_settled_at_ui", float(np.interp(UI, *settling)))
+    report("slicer_offset_mv", slicers["offset"] * 1e3)
+    report("slicer_hysteresis_mv", slicers["hysteresis"] * 1e3)
+    report("trim_min_mv", slicers["trim"].min() * 1e3)
+    report("trim_max_mv", slicers["trim"].max() * 1e3)
+    report("threshold_min_mv", slicers["threshold"].min() * 1e3)
+    report("threshold_max_mv", slicers["threshold"].max() * 1e3)
+    report("ctle_code", codes["ctle"])
+    report("tap_code", codes["tap"])
+    report("pi_code", codes["pi"])
+    for name, seconds in spent.items():
+        report(f"cpu_{name}_s", seconds)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, MeasureError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)

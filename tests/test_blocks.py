@@ -1,0 +1,184 @@
+# ==============================================================================
+# test_blocks.py   measurements of the model's block runs
+# ==============================================================================
+
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from model.measure import MeasureError
+
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import lane  # noqa: E402
+
+VDD = 1.8
+UI = lane.UI
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+# ------------------------------------------------------------------------------
+# Tap settling
+# ------------------------------------------------------------------------------
+
+def exponential_steps(edges, delay, tau, change, stop=8e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    value = np.full(time.size, 0.2)
+    for number, edge in enumerate(edges):
+        sign = -1 if number % 2 == 0 else 1
+        started = np.clip(time - edge - delay, 0, None)
+        value += sign * change * (1 - np.exp(-started / tau)) * (time > edge + delay)
+    return time, value
+
+
+def test_settling_is_normalised_from_the_edge_for_both_directions():
+    edges = [1e-9, 3.5e-9]
+    time, value = exponential_steps(edges, 100e-12, 50e-12, 0.07)
+    elapsed, shape = blocks.settling_shape(time, value, edges)
+    assert shape[0] == pytest.approx(0, abs=1e-9)
+    assert shape[-1] == pytest.approx(1, abs=1e-9)
+    expected = 1 - np.exp(-(250e-12 - 100e-12) / 50e-12)
+    assert np.interp(250e-12, elapsed, shape) == pytest.approx(expected, abs=0.01)
+    assert np.interp(90e-12, elapsed, shape) == pytest.approx(0, abs=1e-6)
+
+
+def test_a_slower_tap_reads_slower():
+    edges = [1e-9]
+    fast = blocks.settling_shape(*exponential_steps(edges, 100e-12, 50e-12, 0.07), edges)
+    slow = blocks.settling_shape(*exponential_steps(edges, 100e-12, 100e-12, 0.07), edges)
+    assert np.interp(200e-12, *fast) > np.interp(200e-12, *slow) + 0.2
+
+
+def test_a_tap_that_does_not_move_fails():
+    edges = [1e-9]
+    time, value = exponential_steps(edges, 100e-12, 50e-12, 0.001)
+    with pytest.raises(MeasureError):
+        blocks.settling_shape(time, value, edges)
+    with pytest.raises(MeasureError):
+        blocks.settling_shape(time, value, [])
+    with pytest.raises(MeasureError):
+        blocks.settling_shape(time, value, [7.5e-9])
+
+
+def test_tap_code_for_settling_keeps_a_clear_trained_code():
+    weights = np.arange(32) * 4e-3
+    assert blocks.tap_code_for_settling(weights, 7) == 7
+    assert blocks.tap_code_for_settling(weights, 1) == 3
+    with pytest.raises(MeasureError):
+        blocks.tap_code_for_settling(np.zeros(32), 0)
+
+
+# ------------------------------------------------------------------------------
+# Slicer flip points and code tables
+# ------------------------------------------------------------------------------
+
+def ramp_record(threshold, upward, delay=150e-12, period=blocks.SEARCH_CLOCK, step=2e-12):
+    """Clock rising every period from period; input ramps 1 mV a period from the ramp's start; the output
+    follows the decision at each clock edge after a delay."""
+    start = blocks.SEARCH_START
+    time = np.arange(0, start + 50 * period, step)
+    slope = (1e-3 if upward else -1e-3) / period
+    differential = np.where(time < start, 0.0, (time - start) * slope) + (-0.02 if upward else 0.02)
+    clock = np.where(((time - period) % period) < period / 2, VDD, 0.0) * (time >= period)
+    output = np.zeros_like(time) if upward else np.full(time.size, VDD)
+    edges = period * np.arange(1, int(time[-1] / period) + 1)
+    for edge in edges:
+        sampled = np.interp(edge, time, differential)
+        if (sampled > threshold) == upward:
+            output[time >= edge + delay] = VDD if upward else 0.0
+            break
+    return time, clock, output, differential
+
+
+@pytest.mark.parametrize("threshold", [-0.0052, 0.0031])
+def test_flip_point_of_an_upward_ramp(threshold):
+    time, clock, output, differential = ramp_record(threshold, True)
+    found = blocks.flip_point(time, clock, output, differential, True, VDD / 2)
+    assert threshold < found <= threshold + 1e-3 + 1e-6
+
+
+def test_flip_point_of_a_downward_ramp():
+    time, clock, output, differential = ramp_record(0.0042, False)
+    found = blocks.flip_point(time, clock, output, differential, False, VDD / 2)
+    assert 0.0042 - 1e-3 - 1e-6 <= found < 0.0042
+
+
+def test_flip_point_fails_when_the_slicer_never_turns():
+    time, clock, output, differential = ramp_record(1.0, True)
+    with pytest.raises(MeasureError):
+        blocks.flip_point(time, clock, output, differential, True, VDD / 2)
+
+
+def curved(gate):
+    return 0.1 * (gate - 0.6) + 0.05 * (gate - 0.6) ** 2 - 0.2 * (gate - 0.6) ** 3
+
+
+def test_code_table_carries_a_smooth_transfer_between_five_searched_codes():
+    gates = 0.2 + 0.8 * (np.arange(128) / 127) ** 1.2
+    searched = [0, 32, 64, 96, 127]
+    table = blocks.code_table_of(searched, [curved(gates[code]) for code in searched], gates, 7)
+    assert np.allclose(table, curved(gates), atol=1e-9)
+
+
+def test_code_table_of_three_codes_is_exact_for_a_parabola():
+    gates = np.linspace(0.2, 1.0, 64)
+    parabola = 0.08 * (gates - 0.5) + 0.03 * (gates - 0.5) ** 2
+    table = blocks.code_table_of([0, 20, 63], parabola[[0, 20, 63]], gates, 6)
+    assert np.allclose(table, parabola, atol=1e-9)
+    assert not np.allclose(2 * table, parabola, atol=1e-3)
+
+
+def test_code_table_maps_negative_codes_to_their_port():
+    gates = np.concatenate([np.linspace(0.6, 1.0, 32), np.linspace(0.2, 0.6, 32, endpoint=False)])
+    table = blocks.code_table_of([-32, 0, 31], [-0.03, 0.0, 0.03], gates, 6)
+    assert table[32] == pytest.approx(-0.03)
+    assert table[31] == pytest.approx(0.03)
+
+
+def test_code_table_fails_on_a_ladder_outside_the_searched_codes_or_a_dead_ladder():
+    gates = np.linspace(0.2, 1.0, 64)
+    with pytest.raises(MeasureError):
+        blocks.code_table_of([8, 32, 50], [-0.04, 0.0, 0.05], gates, 6)
+    with pytest.raises(MeasureError):
+        blocks.code_table_of([0, 32, 63], [0.01, 0.01, 0.01], gates, 6)
+
+
+# ------------------------------------------------------------------------------
+# Code table and pulse grid
+# ------------------------------------------------------------------------------
+
+def test_code_steps_find_the_smallest_and_largest_step():
+    nominal = lane.PERIOD / 64
+    edges = np.arange(64) * nominal
+    edges[20] += 0.4 * nominal
+    smallest, largest, dnl = blocks.code_steps(np.stack([edges % lane.PERIOD, edges % lane.PERIOD], axis=1))
+    assert largest == pytest.approx(1.4 * nominal)
+    assert smallest == pytest.approx(0.6 * nominal)
+    assert dnl == pytest.approx(0.4)
+
+
+def test_nominal_skew_keeps_its_sign():
+    table = np.zeros((64, 2))
+    table[:, 1] = UI + 3e-12
+    table[10, 1] = UI - 5e-12
+    assert blocks.nominal_skew(table) == pytest.approx(-5e-12)
+
+
+def test_pulse_grid_puts_every_code_on_one_grid_from_the_launch():
+    launch = 1.875e-9
+    responses = []
+    for code in range(8):
+        time = np.sort(np.random.default_rng(code).uniform(0, 10e-9, 3000))
+        time = np.concatenate([[0.0], time, [10e-9]])
+        responses.append((time, (code + 1) * time, None))
+    pulse_time, pulses = blocks.pulse_grid(launch, responses)
+    assert pulse_time[0] == pytest.approx(-launch, abs=blocks.PULSE_STEP)
+    assert pulses.shape == (8, pulse_time.size)
+    index = np.argmin(np.abs(pulse_time))
+    assert pulses[3, index] == pytest.approx(4 * launch, rel=1e-6)
