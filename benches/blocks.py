@@ -40,8 +40,9 @@ TAP_CLEAR        = 10e-3       # V, smallest tap step that is normalised
 SEARCH_CLOCK     = 1.25e-9
 SEARCH_START     = 2.5e-9
 SEARCH_CYCLES    = 8
-SEARCH_PASSES    = 4
-SEARCH_SPAN      = 0.3         # V either side of zero in the first pass
+SEARCH_PASSES    = 6
+SEARCH_RETRIES   = 3
+SEARCH_SPAN      = 0.8         # V either side of zero in the first pass
 TRIM_SEARCHED    = (-32, 31)
 THRESHOLD_SEARCHED = (-64, -32, 32, 63)
 
@@ -190,7 +191,7 @@ def cell_preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist")), ""])
 
 
-def slicer_deck(files, common, cases, span, centres):
+def slicer_deck(files, common, cases, spans, centres):
     """One slicer a case, each on the summer's source impedance with its own clock driver and codes, its
     input ramped across span either side of its centre. The slicers share the time steps of their common
     clock edges, which costs about half as much as a run a case."""
@@ -204,7 +205,7 @@ def slicer_deck(files, common, cases, span, centres):
     ramp_end = SEARCH_START + SEARCH_CYCLES * SEARCH_CLOCK
     columns = []
     for index, (trim, threshold, upward) in enumerate(cases):
-        low, high = centres[index] - span, centres[index] + span
+        low, high = centres[index] - spans[index], centres[index] + spans[index]
         if not upward:
             low, high = high, low
         for side, sign in (("p", 1), ("n", -1)):
@@ -227,43 +228,73 @@ def slicer_deck(files, common, cases, span, centres):
     return "\n".join(deck + control) + "\n"
 
 
+class NoFlip(MeasureError):
+    """The slicer did not turn within the ramp; side is +1 past its end and -1 before its start."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
+
+
 def flip_point(time, clock, output, differential, upward, level, start=SEARCH_START, clear=100e-12):
     """Input at the clock edge whose decision first turns the output, on a ramp that starts at start.
 
     A decision shows at the output some time after its edge, so the flip is credited to the last rising
     clock edge at least `clear` before the output moves.
     """
+    turned = np.interp(start, time, output) > level
+    if turned == upward:
+        raise NoFlip("the slicer had turned before the ramp started", -1)
     moves = measure.crossings(time, output, level, rising=upward)
     moves = moves[moves > start]
     if not moves.size:
-        raise MeasureError("the slicer never turned on the ramp")
+        raise NoFlip("the slicer never turned on the ramp", +1)
     edges = measure.crossings(time, clock, level)
-    edges = edges[(edges > start - SEARCH_CLOCK) & (edges < moves[0] - clear)]
+    edges = edges[(edges > start) & (edges < moves[0] - clear)]
     if not edges.size:
-        raise MeasureError("the slicer turned before the first clock edge of the ramp")
+        raise NoFlip("the slicer turned before the first clock edge of the ramp", -1)
     return float(np.interp(edges[-1], time, differential))
 
 
 def slicer_search(files, folder, common):
     """Flip points of the slicer cell by ramps of narrowing span, each centred on the last flip.
 
-    An upward ramp credits the flip to the first edge above the flip point, so each ramp overshoots by up
-    to one step and the next one is centred half a step back.
+    An upward ramp credits the flip to the first edge above the flip point, so the point lies up to one
+    step below it. The next ramp is centred half a step back and spans a step either side, because a
+    slicer near its flip point can regenerate slowly and credit the edge after. A ramp that misses the
+    flip point is moved by its own width and run again, up to SEARCH_RETRIES times.
     """
     cases = [(0, 0, True), (0, 0, False)]
     cases += [(trim, 0, True) for trim in TRIM_SEARCHED]
     cases += [(0, threshold, True) for threshold in THRESHOLD_SEARCHED]
     centres = [0.0] * len(cases)
-    span = SEARCH_SPAN
-    for number in range(SEARCH_PASSES):
-        ngspice(slicer_deck(files, common, cases, span, centres), folder / f"pass{number}", "flips")
-        names = [name for index in range(len(cases)) for name in (f"v(clk{index})", f"v(q{index})", f"in{index}")]
-        time, waves = measure.read_waveforms(folder / f"pass{number}" / "flips.txt", names)
-        step = 2 * span / SEARCH_CYCLES
-        found = [flip_point(time, waves[f"v(clk{index})"], waves[f"v(q{index})"], waves[f"in{index}"], upward,
-                            vdd() / 2) for index, (_, _, upward) in enumerate(cases)]
-        centres = [value - step / 2 if upward else value + step / 2 for value, (_, _, upward) in zip(found, cases)]
-        span = 0.6 * step
+    spans = [SEARCH_SPAN] * len(cases)
+    passes = [0] * len(cases)
+    for number in range(SEARCH_PASSES + SEARCH_RETRIES):
+        open_cases = [index for index in range(len(cases)) if passes[index] < SEARCH_PASSES]
+        if not open_cases:
+            break
+        subset = [cases[index] for index in open_cases]
+        run = folder / f"pass{number}"
+        ngspice(slicer_deck(files, common, subset, [spans[index] for index in open_cases],
+                            [centres[index] for index in open_cases]), run, "flips")
+        names = [name for place in range(len(subset)) for name in (f"v(clk{place})", f"v(q{place})", f"in{place}")]
+        time, waves = measure.read_waveforms(run / "flips.txt", names)
+        for place, index in enumerate(open_cases):
+            upward = cases[index][2]
+            try:
+                found = flip_point(time, waves[f"v(clk{place})"], waves[f"v(q{place})"], waves[f"in{place}"],
+                                   upward, vdd() / 2)
+            except NoFlip as missed:
+                centres[index] += 2 * spans[index] * missed.side * (1 if upward else -1)
+                continue
+            step = 2 * spans[index] / SEARCH_CYCLES
+            centres[index] = found - step / 2 if upward else found + step / 2
+            spans[index] = step
+            passes[index] += 1
+    if any(done < SEARCH_PASSES for done in passes):
+        missed = [cases[index] for index in range(len(cases)) if passes[index] < SEARCH_PASSES]
+        raise MeasureError(f"the slicer search did not converge for trim, threshold and direction {missed}")
     return cases, centres
 
 

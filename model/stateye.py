@@ -320,3 +320,34 @@ def plot_bathtub(result: Estimate, ui, output, title):
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main():
+    import argparse
+    import json
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="Statistical eye of a corner's link parameters at 1e-12.")
+    parser.add_argument("link", type=Path, help="link.npz written by the block runs")
+    parser.add_argument("codes", type=Path, help="codes.json written by the block runs")
+    parser.add_argument("--offset", type=float, default=TRIMMED_OFFSET, help="trimmed slicer offset, V")
+    parser.add_argument("--plot", type=Path, help="bathtub figure to write")
+    parser.add_argument("--title", default=None)
+    arguments = parser.parse_args()
+
+    parameters = LinkParameters.load(arguments.link)
+    chosen = json.loads(arguments.codes.read_text())
+    codes = Codes(ctle=chosen["ctle"], tap=chosen["tap"], pi=chosen["pi"])
+    result = estimate(parameters, codes, offset=arguments.offset)
+    print("\n".join(result.describe()))
+    if arguments.plot:
+        title = arguments.title or f"model bathtub, {parameters.corner}"
+        plot_bathtub(result, parameters.ui, arguments.plot, title)
+
+
+if __name__ == "__main__":
+    main()

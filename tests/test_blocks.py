@@ -111,8 +111,18 @@ def test_flip_point_of_a_downward_ramp():
 
 def test_flip_point_fails_when_the_slicer_never_turns():
     time, clock, output, differential = ramp_record(1.0, True)
-    with pytest.raises(MeasureError):
+    with pytest.raises(blocks.NoFlip) as missed:
         blocks.flip_point(time, clock, output, differential, True, VDD / 2)
+    assert missed.value.side == 1
+
+
+@pytest.mark.parametrize("upward", [True, False])
+def test_flip_point_tells_a_flip_before_the_ramp(upward):
+    time, clock, output, differential = ramp_record(-0.5 if upward else 0.5, upward)
+    output[:] = VDD if upward else 0.0
+    with pytest.raises(blocks.NoFlip) as missed:
+        blocks.flip_point(time, clock, output, differential, upward, VDD / 2)
+    assert missed.value.side == -1
 
 
 def curved(gate):
