@@ -24,14 +24,15 @@ from model.measure import MeasureError  # noqa: E402
 # Constants
 # ------------------------------------------------------------------------------
 
-# A StrongARM integrates its input over an aperture of about 50 ps (the plan's budget), whose noise
-# bandwidth is 1 / (2 x 50 ps).
+# A StrongARM integrates its input over an aperture of about 50 ps, whose noise bandwidth is
+# 1 / (2 x 50 ps).
 SLICER_BANDWIDTH = 10e9
 NOISE_START      = 1e6
 SUMMER_WIRE      = "9f"        # summer output to the error slicer, 60 um
 PULSE_STEP       = 2e-12
 RANDOM_JITTER    = stateye.RJ_RMS
 
+TAP_START        = 2.5e-9
 TAP_SWING        = 0.1         # V single-sided at the summer input, a data level's worth at its output
 TAP_WINDOW       = 1.2e-9
 TAP_STEP         = 2e-12
@@ -126,16 +127,16 @@ def tap_run(files, folder, tap_code, weight):
         "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 " + DEVICE_AREAS,
         ".ends",
         "vclk_e ck_e_in 0 {vdd}",
-        f"vclk_o ck_o_in 0 pulse({{vdd}} 0 {SEARCH_START - UI - 50e-12:.6g} 50p 50p {UI - 50e-12:.6g} {PERIOD:.6g})",
+        f"vclk_o ck_o_in 0 pulse({{vdd}} 0 {TAP_START - UI - 50e-12:.6g} 50p 50p {UI - 50e-12:.6g} {PERIOD:.6g})",
         "xdrv_e ck_e_in clk_e vdd 0 clkinv", "xdrv_o ck_o_in clk_o vdd 0 clkinv",
         "cck_e clk_e 0 30f", "cck_o clk_o 0 30f",
     ]
-    levels = []
-    for block in range(8):
-        start = SEARCH_START + 4 * block * UI + 0.35 * UI
+    points = [(0.0, -1)]
+    for block in range(1, 5):
+        edge = TAP_START + (4 * block + 0.35) * UI
         level = 1 if block % 2 else -1
-        levels += [(start, -level), (start + 40e-12, level)]
-    pwl = " ".join(f"{time:.6g} {value}" for time, value in [(0.0, -1), *levels[1:]])
+        points += [(edge, -level), (edge + 40e-12, level)]
+    pwl = " ".join(f"{time:.6g} {value}" for time, value in points)
     deck += [f"vcursor cursor 0 pwl({pwl})",
              f"bsource_p srcp 0 v=1.27+0.5*{swing}*v(cursor)", f"bsource_n srcn 0 v=1.27-0.5*{swing}*v(cursor)",
              "rsource_p srcp inp 600", "rsource_n srcn inn 600", "csource_p inp 0 20f", "csource_n inn 0 20f",
@@ -145,14 +146,14 @@ def tap_run(files, folder, tap_code, weight):
              "xerr_e sum_ep sum_en clk_e e_e e_eb " + " ".join(["0"] * 13) + " vdd 0 slicer",
              "xerr_o sum_op sum_on clk_o e_o e_ob " + " ".join(["0"] * 13) + " vdd 0 slicer",
              "cdeser_e d_e 0 10f", "cdeser_o d_o 0 10f", "cerr_e e_e 0 10f", "cerr_o e_o 0 10f"]
-    stop = SEARCH_START + 4 * 4 * UI + TAP_WINDOW
+    stop = TAP_START + 4 * 4 * UI + TAP_WINDOW
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 10p",
                "let summer = v(sum_ep) - v(sum_en)", "let odd = v(sum_op) - v(sum_on)",
                "wrdata tap.txt summer odd v(clk_o) v(d_o) v(d_ob)", ".endc", ".end"]
     ngspice("\n".join(deck + control) + "\n", folder, "tap")
     time, waves = measure.read_waveforms(folder / "tap.txt", ["summer", "odd", "v(clk_o)"])
     edges = measure.crossings(time, waves["v(clk_o)"], vdd() / 2)
-    flips = [edge for edge in edges if any(abs(edge - (SEARCH_START + 4 * block * UI + UI)) < UI / 2
+    flips = [edge for edge in edges if any(abs(edge - (TAP_START + 4 * block * UI + UI)) < UI / 2
                                            for block in range(1, 4))]
     return settling_shape(time, waves["summer"], flips), odd_overdrive(time, waves["odd"], flips)
 

@@ -192,3 +192,35 @@ def test_pulse_grid_puts_every_code_on_one_grid_from_the_launch():
     assert pulses.shape == (8, pulse_time.size)
     index = np.argmin(np.abs(pulse_time))
     assert pulses[3, index] == pytest.approx(4 * launch, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Noise run log
+# ------------------------------------------------------------------------------
+
+NOISE_LOG = """Using SPARSE 1.3 as Direct Linear Solver
+common = 1.3851922078e+00
+Using SPARSE 1.3 as Direct Linear Solver
+onoise_total = 1.3173743147e-03
+"""
+
+
+def noise_from(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(blocks, "ngspice", lambda deck, folder, name: log)
+    files = {name: tmp_path / name for name in ("header", "netlist", "lane", "channel")}
+    return blocks.noise_run(files, tmp_path, {"ctle": 4, "tap": 0})
+
+
+def test_noise_run_reads_the_integrated_noise_and_common_mode(monkeypatch, tmp_path):
+    assert noise_from(monkeypatch, tmp_path, NOISE_LOG) == pytest.approx((1.3173743147e-3, 1.3851922078))
+
+
+def test_noise_run_without_the_sparse_solver_fails(monkeypatch, tmp_path):
+    with pytest.raises(lane.LaneError):
+        noise_from(monkeypatch, tmp_path, NOISE_LOG.replace("SPARSE", "KLU"))
+
+
+@pytest.mark.parametrize("total", ["0", "-1e-3", "nan"])
+def test_noise_run_with_a_garbled_total_fails(monkeypatch, tmp_path, total):
+    with pytest.raises((MeasureError, lane.LaneError)):
+        noise_from(monkeypatch, tmp_path, NOISE_LOG.replace("1.3173743147e-03", total))
