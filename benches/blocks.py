@@ -237,24 +237,24 @@ class NoFlip(MeasureError):
         self.side = side
 
 
-def flip_point(time, clock, output, differential, upward, level, start=SEARCH_START, clear=100e-12):
-    """Input at the clock edge whose decision first turns the output, on a ramp that starts at start.
+def flip_point(time, clock, output, differential, upward, level, start=SEARCH_START, late=0.9 * SEARCH_CLOCK):
+    """Input at the first clock edge on a ramp whose decision has turned the output.
 
-    A decision shows at the output some time after its edge, so the flip is credited to the last rising
-    clock edge at least `clear` before the output moves.
+    Each decision is read from the output `late` after its edge, just before the next decision can show,
+    because a slicer near its flip point regenerates slowly and the latch can start from a level between
+    its rails.
     """
-    turned = np.interp(start, time, output) > level
-    if turned == upward:
-        raise NoFlip("the slicer had turned before the ramp started", -1)
-    moves = measure.crossings(time, output, level, rising=upward)
-    moves = moves[moves > start]
-    if not moves.size:
-        raise NoFlip("the slicer never turned on the ramp", +1)
     edges = measure.crossings(time, clock, level)
-    edges = edges[(edges > start) & (edges < moves[0] - clear)]
+    edges = edges[(edges > start) & (edges + late < time[-1])]
     if not edges.size:
-        raise NoFlip("the slicer turned before the first clock edge of the ramp", -1)
-    return float(np.interp(edges[-1], time, differential))
+        raise MeasureError("no clock edge on the ramp")
+    high = np.interp(edges + late, time, output) > level
+    turned = high if upward else ~high
+    if turned[0]:
+        raise NoFlip("the slicer had turned before the ramp started", -1)
+    if not turned.any():
+        raise NoFlip("the slicer never turned on the ramp", +1)
+    return float(np.interp(edges[int(np.argmax(turned))], time, differential))
 
 
 def slicer_search(files, folder, common):
@@ -414,33 +414,42 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
-    folder = Path(lane.setting("DIR"))
-    files = lane.files_needed()
-    spent = {}
+def complete(files, folder, corner, table, launch, responses, weights, codes):
+    """Noise, tap and slicer runs after the code table, pulse and tap weight runs, then the corner's
+    link parameters. Returns the parameters and what the runs found on the way, CPU seconds included."""
+    found = {"seconds": {}}
 
     def timed(name, run, *arguments):
         before = cpu_seconds()
         result = run(*arguments)
-        spent[name] = cpu_seconds() - before
+        found["seconds"][name] = cpu_seconds() - before
         return result
 
-    table, load_delay, spread = timed("codes", lane.code_table, files, folder / "codes")
-    launch, responses = timed("pulse", lane.pulse_runs, files, folder / "pulse")
-    weights = timed("taps", lane.tap_weights, files, folder / "taps")
-    codes, choice, _ = lane.choose_codes(table, launch, responses, weights)
-    noise, common = timed("noise", noise_run, files, folder / "noise", codes)
+    found["noise"], found["common"] = timed("noise", noise_run, files, folder / "noise", codes)
     tap_code = tap_code_for_settling(weights, codes["tap"])
-    settling, overdrive = timed("tap", tap_run, files, folder / "tap", tap_code, weights[tap_code])
-    slicers = timed("slicer", slicer_tables, files, folder / "slicer", common)
+    settling, found["overdrive"] = timed("tap", tap_run, files, folder / "tap", tap_code, weights[tap_code])
+    found["slicers"] = timed("slicer", slicer_tables, files, folder / "slicer", found["common"])
+    parameters = assemble(corner, table, launch, responses, weights, settling, found["noise"], found["slicers"])
+    return parameters, found
 
-    parameters = assemble(lane.setting("CORNER"), table, launch, responses, weights, settling, noise, slicers)
+
+def main():
+    folder = Path(lane.setting("DIR"))
+    files = lane.files_needed()
+
+    before = cpu_seconds()
+    table, _, _ = lane.code_table(files, folder / "codes")
+    launch, responses = lane.pulse_runs(files, folder / "pulse")
+    weights = lane.tap_weights(files, folder / "taps")
+    shared = cpu_seconds() - before
+    codes, _, _ = lane.choose_codes(table, launch, responses, weights)
+    parameters, found = complete(files, folder, lane.setting("CORNER"), table, launch, responses, weights, codes)
     parameters.save(folder / "link.npz")
-    trained = trained_codes(codes)
     (folder / "codes.json").write_text(json.dumps(codes) + "\n")
+
+    trained = trained_codes(codes)
     result = stateye.estimate(parameters, trained)
     print("\n".join(result.describe()))
-
     for name, value in result.figures().items():
         report(name, value)
     report("data_level_mv", agreement.data_level(parameters, trained) * 1e3)
@@ -449,20 +458,19 @@ def main():
     report("pi_step_min_ps", smallest / 1e-12)
     report("pi_step_max_ps", largest / 1e-12)
     report("pi_dnl_steps", dnl)
-    report("noise_uv", noise * 1e6)
-    report("summer_common_v", common)
-    report("tap_overdrive_mv", overdrive * 1e3)
-    report("tap_settled_at_ui", float(np.interp(UI, *settling)))
-    report("slicer_offset_mv", slicers["offset"] * 1e3)
-    report("slicer_hysteresis_mv", slicers["hysteresis"] * 1e3)
-    report("trim_min_mv", slicers["trim"].min() * 1e3)
-    report("trim_max_mv", slicers["trim"].max() * 1e3)
-    report("threshold_min_mv", slicers["threshold"].min() * 1e3)
-    report("threshold_max_mv", slicers["threshold"].max() * 1e3)
-    report("ctle_code", codes["ctle"])
-    report("tap_code", codes["tap"])
-    report("pi_code", codes["pi"])
-    for name, seconds in spent.items():
+    report("noise_uv", found["noise"] * 1e6)
+    report("summer_common_v", found["common"])
+    report("tap_overdrive_mv", found["overdrive"] * 1e3)
+    report("tap_settled_at_ui", float(np.interp(UI, parameters.tap_time, parameters.tap_step)))
+    report("slicer_offset_mv", found["slicers"]["offset"] * 1e3)
+    report("slicer_hysteresis_mv", found["slicers"]["hysteresis"] * 1e3)
+    for name in ("trim", "threshold"):
+        report(f"{name}_min_mv", found["slicers"][name].min() * 1e3)
+        report(f"{name}_max_mv", found["slicers"][name].max() * 1e3)
+    for name, value in codes.items():
+        report(f"{name}_code", value)
+    report("cpu_shared_s", shared)
+    for name, seconds in found["seconds"].items():
         report(f"cpu_{name}_s", seconds)
 
 
