@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 test signoff clean
+.PHONY: all setup netlists channel lane lane-cold blocks figures input dr2 dr3 test signoff clean
 
 all: netlists channel
 
@@ -61,6 +61,14 @@ figures: lane
 # Review run at ss, 1.71 V and -40 C, a point inside the range that no row holds
 lane-cold: all
 	signoff sim review/cold.toml lane --corner ss_cold
+
+# Block runs of the model at ss, and the bathtub of its statistical eye
+BLOCKS_SS := build/signoff/blocks.sim.blocks/spec/blocks/ss
+
+blocks: all
+	signoff sim review/blocks.toml blocks --corner ss
+	$(PYTHON) -m model.stateye $(BLOCKS_SS)/link.npz $(BLOCKS_SS)/codes.json --plot doc/figures/bathtub_ss.png \
+	    --title "model statistical eye, block runs (blocks) at ss"
 
 input: all
 	signoff sim $(CONFIG) input --corner tt

@@ -43,6 +43,7 @@ SEARCH_START     = 2.5e-9
 SEARCH_CYCLES    = 8
 SEARCH_PASSES    = 6
 SEARCH_RETRIES   = 3
+SEARCH_SPARED    = 2
 SEARCH_SPAN      = 0.8         # V either side of zero in the first pass
 TRIM_SEARCHED    = (-32, 31)
 THRESHOLD_SEARCHED = (-64, -32, 32, 63)
@@ -263,7 +264,9 @@ def slicer_search(files, folder, common):
     An upward ramp credits the flip to the first edge above the flip point, so the point lies up to one
     step below it. The next ramp is centred half a step back and spans a step either side, because a
     slicer near its flip point can regenerate slowly and credit the edge after. A ramp that misses the
-    flip point is moved by its own width and run again, up to SEARCH_RETRIES times.
+    flip point is moved by its own width and run again, up to SEARCH_RETRIES times. Near some codes the
+    slicer's decision depends on its last one over a few millivolts, so the last SEARCH_SPARED passes
+    may be missing, and the widest final step is returned as the search's resolution.
     """
     cases = [(0, 0, True), (0, 0, False)]
     cases += [(trim, 0, True) for trim in TRIM_SEARCHED]
@@ -293,10 +296,10 @@ def slicer_search(files, folder, common):
             centres[index] = found - step / 2 if upward else found + step / 2
             spans[index] = step
             passes[index] += 1
-    if any(done < SEARCH_PASSES for done in passes):
-        missed = [cases[index] for index in range(len(cases)) if passes[index] < SEARCH_PASSES]
+    missed = [cases[index] for index in range(len(cases)) if passes[index] < SEARCH_PASSES - SEARCH_SPARED]
+    if missed:
         raise MeasureError(f"the slicer search did not converge for trim, threshold and direction {missed}")
-    return cases, centres
+    return cases, centres, max(spans)
 
 
 def ladder_run(files, folder):
@@ -347,7 +350,7 @@ def slicer_tables(files, folder, common):
     upward and downward flips at codes 0, which cancels hysteresis. Trim and threshold are differences of
     upward flips from the upward flip at code 0, so both tables are zero there.
     """
-    cases, flips = slicer_search(files, folder, common)
+    cases, flips, resolution = slicer_search(files, folder, common)
     gates_trim, gates_threshold = ladder_run(files, folder)
     up, down = flips[0], flips[1]
     offset = -(up + down) / 2
@@ -357,7 +360,7 @@ def slicer_tables(files, folder, common):
     threshold_flips = code_table_of([code for code, _ in threshold_cases], [flip for _, flip in threshold_cases],
                                     gates_threshold, 7)
     return {"offset": offset, "hysteresis": up - down, "trim": trim_flips[0] - trim_flips,
-            "threshold": threshold_flips - threshold_flips[0]}
+            "threshold": threshold_flips - threshold_flips[0], "resolution": resolution}
 
 
 # ------------------------------------------------------------------------------
@@ -464,6 +467,7 @@ def main():
     report("tap_settled_at_ui", float(np.interp(UI, parameters.tap_time, parameters.tap_step)))
     report("slicer_offset_mv", found["slicers"]["offset"] * 1e3)
     report("slicer_hysteresis_mv", found["slicers"]["hysteresis"] * 1e3)
+    report("slicer_search_step_mv", found["slicers"]["resolution"] * 1e3)
     for name in ("trim", "threshold"):
         report(f"{name}_min_mv", found["slicers"][name].min() * 1e3)
         report(f"{name}_max_mv", found["slicers"][name].max() * 1e3)

@@ -309,12 +309,13 @@ def plot_bathtub(result: Estimate, ui, output, title):
     offsets, bers = bathtub(result)
     eye = next(eye for eye in result.halves if ("even", "odd")[eye.half] == result.half)
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=80)
-    axes.semilogy(offsets / ui, np.clip(bers, 1e-30, 1), color="tab:blue", label="ISI, noise and offset")
+    axes.semilogy(offsets / ui, np.clip(bers, 1e-30, 1), color="tab:blue",
+                  label=f"ISI, {result.noise_mv:.2f} mV rms noise, {result.offset_mv:.0f} mV offset")
     axes.axhline(TARGET_BER, color="k", lw=0.8, ls="--", label="1e-12")
     if result.eye_width_ui > 0:
         left = eye.centre / ui - result.eye_width_ui / 2
         axes.axvspan(left, left + result.eye_width_ui, color="tab:green", alpha=0.2,
-                     label=f"after timing terms, {result.eye_width_ui:.3f} UI")
+                     label=f"less RJ {result.jitter_ps:.1f} ps rms, DJ, skew, PI: {result.eye_width_ui:.3f} UI")
     axes.set(xlabel="sampling offset (UI)", ylabel="BER (estimate)", ylim=(1e-30, 1), title=title)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
