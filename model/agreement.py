@@ -142,6 +142,14 @@ class Agreement:
     halves: dict
     model_errors: int
 
+    def figures(self):
+        """Printed figures: the errors against the transistor lane, and the same after the fitted compression."""
+        return {"height_error_pct": self.height_error_pct, "width_error_pct": self.width_error_pct,
+                "height_error_compressed_pct": self.compressed_height_error_pct,
+                "width_error_compressed_pct": self.compressed_width_error_pct,
+                "model_height_mv": min(half["height"] for half in self.halves.values()) * 1e3,
+                "model_decision_errors": self.model_errors}
+
 
 def compare(parameters, codes, sent, eyes, transistor_waves, stop):
     """The model's eye against the transistor lane's, half by half, at the lane's own instants and bits.

@@ -115,7 +115,7 @@ def cursor_weights(parameters, codes, place, offset):
     weights = dict(zip((-indices).tolist(), weights.tolist()))
 
     tap = parameters.tap_weights[codes.tap]
-    parity = int(round((place.other - place.other_main + 2 * ui) / ui)) - 2
+    parity = int(round((place.other - place.other_main) / ui))
     for step in range(-TAP_REACH, TAP_REACH + 1):
         edge = place.other + 2 * step * ui
         held = settling(parameters, instant - edge) - settling(parameters, instant - edge - 2 * ui)

@@ -167,3 +167,6 @@ def test_compare_splits_off_compression():
     assert result.height_error_pct == pytest.approx(100 * (2 * HEIGHT - lane_height) / lane_height, rel=1e-2)
     assert result.compressed_height_error_pct < 0.5
     assert result.model_errors == 0
+    figures = result.figures()
+    assert figures["height_error_pct"] == result.height_error_pct
+    assert figures["model_height_mv"] == pytest.approx(2e3 * HEIGHT, abs=0.1)
