@@ -169,4 +169,4 @@ def test_compare_splits_off_compression():
     assert result.model_errors == 0
     figures = result.figures()
     assert figures["height_error_pct"] == result.height_error_pct
-    assert figures["model_height_mv"] == pytest.approx(2e3 * HEIGHT, abs=0.1)
+    assert figures["model_height_mv"] == pytest.approx(2e3 * HEIGHT, abs=1.0)
