@@ -48,7 +48,10 @@ SEARCH_SPAN      = 0.8         # V either side of zero in the first pass
 TRIM_SEARCHED    = (-32, 31)
 THRESHOLD_SEARCHED = (-64, -32, 32, 63)
 
-QUIET_SLICER = " ".join(["0"] * 13) + " vdd 0 slicer"
+QUIET_SLICER = lane.QUIET_SLICER
+DEVICE_AREAS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
 def cpu_seconds():
@@ -157,11 +160,6 @@ def tap_run(files, folder, tap_code, weight):
     flips = [edge for edge in edges if any(abs(edge - (TAP_START + 4 * block * UI + UI)) < UI / 2
                                            for block in range(1, 4))]
     return settling_shape(time, waves["summer"], flips), odd_overdrive(time, waves["odd"], flips)
-
-
-DEVICE_AREAS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-                "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
 def settling_shape(time, summer, edges, window=TAP_WINDOW, step=TAP_STEP):
