@@ -3,8 +3,10 @@
 # lane.py   block runs, code choice and the transistor lane
 # ==============================================================================
 
+import contextlib
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, pda, picode, prbs  # noqa: E402
+from model import agreement, measure, pda, picode, prbs, stateye  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -171,6 +173,11 @@ def code_levels(codes):
     for bit in range(16):
         levels[f"pi_unit{bit}"] = units[bit]
     levels["pi_sign0"], levels["pi_sign1"] = signs
+    for slicer, trim in zip(("de", "do", "ee", "eo"), codes.get("trims", (0, 0, 0, 0))):
+        for bit in range(6):
+            levels[f"trim_{slicer}{bit}"] = (trim & 63) >> bit & 1
+    for bit in range(7):
+        levels[f"thr{bit}"] = (codes.get("thr", 0) & 127) >> bit & 1
     return levels
 
 
@@ -445,47 +452,105 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
-    folder = Path(setting("DIR"))
-    files = files_needed()
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
-    table, load_delay, spread = code_table(files, folder / "codes")
-    launch, responses = pulse_runs(files, folder / "pulse")
-    weights = tap_weights(files, folder / "taps")
-    codes, choice, choices = choose_codes(table, launch, responses, weights)
+
+class Progress:
+    """One line a stage on standard error, with the CPU seconds that the stage took."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        print(f"lane: {name} ...", file=sys.stderr, flush=True)
+        before = cpu_seconds()
+        yield
+        self.seconds[name] = cpu_seconds() - before
+        print(f"lane: {name} took {self.seconds[name]:.0f} CPU s", file=sys.stderr, flush=True)
+
+
+def model_stages(files, folder, progress):
+    """Block runs, the corner's link parameters, the logic trained on them and the model's eye."""
+    with progress.stage("block runs"):
+        table, load_delay, spread = code_table(files, folder / "codes")
+        launch, responses = pulse_runs(files, folder / "pulse")
+        weights = tap_weights(files, folder / "taps")
+        first, choice, choices = choose_codes(table, launch, responses, weights)
+        parameters, found = blocks.complete(files, folder, setting("CORNER"), table, launch, responses, weights,
+                                            first)
+        parameters.save(folder / "link.npz")
+
+    with progress.stage("training"):
+        trained = train.train(folder / "link.npz", first["ctle"], folder / "train")
+    if trained["ready_us"] is None:
+        raise LaneError(f"the logic did not train on the model: {trained['state']}, cause {trained['cause']}")
+    codes = {"ctle": first["ctle"], "tap": trained["tap"], "pi": trained["pi"], "trims": trained["trims"],
+             "thr": trained["thr"]}
+    model_codes = stateye.Codes(ctle=codes["ctle"], tap=codes["tap"], pi=codes["pi"], trims=tuple(codes["trims"]),
+                                threshold=codes["thr"])
+
+    with progress.stage("model eye"):
+        estimate = stateye.estimate(parameters, model_codes)
+    print("\n".join(estimate.describe()), file=sys.stderr)
 
     for code, one in enumerate(choices):
         report(f"model_width_ps_ctle{code}", one.width / 1e-12)
+    for name, value in estimate.figures().items():
+        report(name, value)
+    report("ready_us", trained["ready_us"])
+    report("prbs31_bits", trained["prbs31_bits"])
+    report("prbs31_errors", trained["prbs31_errors"])
+    report("data_level_mv", agreement.data_level(parameters, model_codes) * 1e3)
+    report("threshold_range_mv", agreement.threshold_range(parameters) * 1e3)
+    report("noise_uv", found["noise"] * 1e6)
+    for name in ("trim", "threshold"):
+        report(f"{name}_min_mv", found["slicers"][name].min() * 1e3)
+        report(f"{name}_max_mv", found["slicers"][name].max() * 1e3)
     report("ctle_code", codes["ctle"])
     report("tap_code", codes["tap"])
     report("pi_code", codes["pi"])
+    report("thr_code", codes["thr"])
+    for slicer, trim in zip(("de", "do", "ee", "eo"), codes["trims"]):
+        report(f"trim_{slicer}_code", trim)
     report("latency_ps", latency(responses, codes["ctle"]) / 1e-12)
     report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
     report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
     report("table_load_delay_ps", load_delay["e"] / 1e-12)
     report("table_symmetry_ps", spread / 1e-12)
-    steps = np.diff(np.unwrap(table[:, 0] / PERIOD * 2 * np.pi)) / (2 * np.pi) * PERIOD
-    report("pi_step_min_ps", steps.min() / 1e-12)
-    report("pi_step_max_ps", steps.max() / 1e-12)
+    smallest, largest, dnl = blocks.code_steps(table)
+    report("pi_step_min_ps", smallest / 1e-12)
+    report("pi_step_max_ps", largest / 1e-12)
+    report("pi_dnl_steps", dnl)
+    return parameters, model_codes, codes, choice, trained
 
+
+def lane_stages(files, folder, progress, parameters, model_codes, codes, choice):
+    """The corner's whole transistor deck with the trained codes, the compare, the eye and the model beside it."""
     count = int(np.ceil((SETTLE + (WORDS + 2) * WORD) / UI))
     sequence = prbs.prbs(7, count, PRBS_SEED)
-    time, waves = lane_run(files, folder / "lane", codes, sequence)
+    with progress.stage("transistor deck"):
+        time, waves = lane_run(files, folder / "lane", codes, sequence)
 
-    level = vdd() / 2
-    edges, streams = received_streams(time, waves, level)
-    found = compare(streams, sequence)
-    errors = sum(errors for _, errors in found.values())
-    bits = sum(streams[half].size for half in ("d_e", "d_o"))
+    with progress.stage("compare"):
+        level = vdd() / 2
+        edges, streams = received_streams(time, waves, level)
+        found = compare(streams, sequence)
+        errors = sum(errors for _, errors in found.values())
+        bits = sum(streams[half].size for half in ("d_e", "d_o"))
 
-    eyes = {}
-    for half in ("e", "o"):
-        instants = measure.crossings(time, waves[f"clk_{half}"], level)
-        instants = instants[(instants > SETTLE) & (instants < time[-1] - UI)]
-        eyes[half] = eye(time, waves[f"sum_{half}"], instants, sequence, choice.centre)
-    np.savez(folder / "eye.npz", time=time, sum_e=waves["sum_e"], sum_o=waves["sum_o"],
-             instants_e=eyes["e"]["instants"], instants_o=eyes["o"]["instants"],
-             offsets=eyes["e"]["offsets"], heights_e=eyes["e"]["heights"], heights_o=eyes["o"]["heights"])
+        eyes = {}
+        for half in ("e", "o"):
+            instants = measure.crossings(time, waves[f"clk_{half}"], level)
+            instants = instants[(instants > SETTLE) & (instants < time[-1] - UI)]
+            eyes[half] = eye(time, waves[f"sum_{half}"], instants, sequence, choice.centre)
+        np.savez(folder / "eye.npz", time=time, sum_e=waves["sum_e"], sum_o=waves["sum_o"],
+                 instants_e=eyes["e"]["instants"], instants_o=eyes["o"]["instants"],
+                 offsets=eyes["e"]["offsets"], heights_e=eyes["e"]["heights"], heights_o=eyes["o"]["heights"])
+        against = agreement.compare(parameters, model_codes, sequence, eyes,
+                                    {"time": time, "e": waves["sum_e"], "o": waves["sum_o"]}, time[-1])
 
     lane_instant = np.mean((eyes["e"]["instants"] - CLOCK_REF) % PERIOD)
     report("errors", errors)
@@ -494,14 +559,37 @@ def main():
     report("errors_odd", found["d_o"][1])
     report("eye_height_mv", measure.worst([eyes[half]["height"] * 1e3 for half in eyes], min))
     report("eye_width_ui", measure.worst([eyes[half]["width"] / UI for half in eyes], min))
+    for name, value in against.figures().items():
+        report(name, value)
     report("instant_lane_ps", lane_instant / 1e-12)
     report("instant_eye_ps", ((lane_instant + eyes["e"]["middle"]) % PERIOD) / 1e-12)
     report("energy_pj_per_bit", energy(time, waves["idd"], edges[0], edges[-1]) / 1e-12)
 
 
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        raise LaneError("usage: lane.py model|lane")
+    folder = Path(setting("DIR"))
+    files = files_needed()
+    progress = Progress()
+
+    parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress)
+    if sys.argv[1] == "lane":
+        lane_stages(files, folder, progress, parameters, model_codes, codes, choice)
+
+    for name, seconds in progress.seconds.items():
+        report(f"cpu_{name.replace(' ', '_')}_s", seconds)
+    report("script_cpu_s", cpu_seconds())
+
+
 if __name__ == "__main__":
+    # blocks imports this file again as the module lane, so its errors are that module's classes
+    sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tb")]
+    import blocks
+    import train
+
     try:
         main()
-    except (LaneError, MeasureError, ValueError) as error:
+    except (LaneError, blocks.LaneError, MeasureError, train.BenchError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)
