@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ from model.measure import MeasureError  # noqa: E402
 
 UI          = 625e-12
 PERIOD      = 2 * UI
-WORD        = 8 * PERIOD
+WORD        = 4 * PERIOD     # one clk_div cycle, four even and four odd bits
 DRIVE       = 0.4          # open-circuit volts per side, 800 mVppd into a matched load
 DATA_EDGE   = 60e-12
 CLOCK_CM    = 1.2
@@ -366,8 +367,17 @@ PROBES = {
 }
 
 
+def cpu_seconds(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
 def lane_run(files, folder, codes, sent):
-    stop = SETTLE + (WORDS + 1.5) * WORD
+    """Whole transistor lane, stopped half a word after the last compared clk_div edge.
+
+    Returns the waveforms and the CPU seconds of the ngspice child.
+    """
+    stop = SETTLE + (WORDS + 0.5) * WORD
     levels = code_levels(codes)
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
@@ -375,11 +385,14 @@ def lane_run(files, folder, codes, sent):
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10p {stop:.6g} 0 40p",
+               f"tran 10p {stop:.6g} 0 40p", "rusage all",
                *[f"let {name} = {expression}" for name, expression in PROBES.items()],
                "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
+    before = cpu_seconds(resource.RUSAGE_CHILDREN)
     ngspice("\n".join(deck + control) + "\n", folder, "lane")
-    return measure.read_waveforms(folder / "lane.txt", list(PROBES))
+    spent = cpu_seconds(resource.RUSAGE_CHILDREN) - before
+    time, waves = measure.read_waveforms(folder / "lane.txt", list(PROBES))
+    return time, waves, spent
 
 
 def received_streams(time, waves, level):
@@ -396,7 +409,11 @@ def received_streams(time, waves, level):
 
 
 def compare(streams, sent):
-    """Errors of both data streams against the sent bits; each half is aligned on its own."""
+    """Errors of both data streams against the sent bits.
+
+    Each half is aligned on its own, and the odd stream must then start exactly one bit after the even
+    one (modulo the PRBS7 period), so that the words read e0, o0, e1, o1 and so on.
+    """
     found = {}
     for half in ("d_e", "d_o"):
         received = streams[half]
@@ -406,10 +423,10 @@ def compare(streams, sent):
             if best is None or errors < best[1]:
                 best = (2 * shift + parity, errors)
         found[half] = best
-    start_e, start_o = found["d_e"][0], found["d_o"][0]
-    apart = min(abs(start_o + 127 * turn - start_e) for turn in (-2, -1, 0, 1, 2))
-    if apart % 2 == 0 or apart > 7:
-        raise MeasureError(f"the even and odd bits align {apart} bits apart, so they are not one stream")
+    apart = (found["d_o"][0] - found["d_e"][0]) % 127
+    if apart != 1:
+        raise MeasureError(f"the odd bits start {apart} bits after the even ones (modulo 127), not one, "
+                           "so the halves are not one stream")
     return found
 
 
@@ -470,7 +487,7 @@ def main():
 
     count = int(np.ceil((SETTLE + (WORDS + 2) * WORD) / UI))
     sequence = prbs.prbs(7, count, PRBS_SEED)
-    time, waves = lane_run(files, folder / "lane", codes, sequence)
+    time, waves, lane_cpu = lane_run(files, folder / "lane", codes, sequence)
 
     level = vdd() / 2
     edges, streams = received_streams(time, waves, level)
@@ -497,6 +514,8 @@ def main():
     report("instant_lane_ps", lane_instant / 1e-12)
     report("instant_eye_ps", ((lane_instant + eyes["e"]["middle"]) % PERIOD) / 1e-12)
     report("energy_pj_per_bit", energy(time, waves["idd"], edges[0], edges[-1]) / 1e-12)
+    report("lane_cpu_s", lane_cpu)
+    report("script_cpu_s", cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN))
 
 
 if __name__ == "__main__":

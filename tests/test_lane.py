@@ -2,7 +2,10 @@
 # test_lane.py   known answers for the lane bench's own measurements
 # ==============================================================================
 
+import resource
+import subprocess
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -82,25 +85,58 @@ def test_too_few_words_fail():
 @pytest.mark.parametrize("even_errors, odd_errors", [(2, 0), (0, 3)])
 def test_errors_of_each_half_in_both_orders(even_errors, odd_errors):
     sent = sequence()
-    even, odd = sent[41:41 + 128:2].copy(), sent[40:40 + 128:2].copy()
+    even, odd = sent[40:40 + 128:2].copy(), sent[41:41 + 128:2].copy()
     even[[5, 17][:even_errors]] ^= 1
     odd[[3, 9, 30][:odd_errors]] ^= 1
     found = lane.compare({"d_e": even, "d_o": odd}, sent)
-    assert (found["d_e"][0] % 127, found["d_e"][1]) == (41, even_errors)
-    assert (found["d_o"][0] % 127, found["d_o"][1]) == (40, odd_errors)
+    assert (found["d_e"][0] % 127, found["d_e"][1]) == (40, even_errors)
+    assert (found["d_o"][0] % 127, found["d_o"][1]) == (41, odd_errors)
 
 
-def test_halves_on_one_parity_are_not_one_stream():
+def test_odd_bits_across_the_prbs_period_are_one_stream():
+    sent = sequence()
+    found = lane.compare({"d_e": sent[126:126 + 128:2], "d_o": sent[127:127 + 128:2]}, sent)
+    assert (found["d_o"][0] - found["d_e"][0]) % 127 == 1
+
+
+@pytest.mark.parametrize("even_start, odd_start", [(41, 40), (40, 43), (40, 42)])
+def test_halves_not_one_bit_apart_are_not_one_stream(even_start, odd_start):
     sent = sequence()
     with pytest.raises(MeasureError, match="not one stream"):
-        lane.compare({"d_e": sent[40:168:2], "d_o": sent[42:170:2]}, sent)
+        lane.compare({"d_e": sent[even_start:even_start + 128:2], "d_o": sent[odd_start:odd_start + 128:2]}, sent)
 
 
 def test_garbled_bits_count_as_errors():
     sent = sequence()
-    even, odd = sent[41:169:2].copy(), sent[40:168:2].copy()
+    even, odd = sent[40:168:2].copy(), sent[41:169:2].copy()
     even[[2, 3]] = -1
     assert lane.compare({"d_e": even, "d_o": odd}, sent)["d_e"][1] == 2
+
+
+def test_a_word_is_one_clk_div_cycle_and_the_run_compares_127_bits():
+    assert lane.WORD == pytest.approx(4 * lane.PERIOD)
+    assert 8 * lane.WORDS >= 127
+
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("loops", [2_000_000, 8_000_000])
+def test_cpu_seconds_of_children_count_a_busy_child(loops):
+    burn = f"x = 0\nfor i in range({loops}):\n    x += i\n"
+    before = lane.cpu_seconds(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    wall = time.perf_counter() - start
+    spent = lane.cpu_seconds(resource.RUSAGE_CHILDREN) - before
+    assert 0.5 * wall < spent <= 1.05 * wall + 0.01
+
+
+def test_cpu_seconds_of_a_sleeping_child_are_small():
+    before = lane.cpu_seconds(resource.RUSAGE_CHILDREN)
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
+    assert lane.cpu_seconds(resource.RUSAGE_CHILDREN) - before < 0.3
 
 
 # ------------------------------------------------------------------------------
