@@ -1,6 +1,6 @@
 deser 1:4 deserialisers and divide-by-4 on both clock phases
 * ==============================================================================
-* deser.sp   deserialisers and divider, even and odd halves
+* deser.sp   deserialisers, divider and load enable margins
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -19,10 +19,30 @@ Rcko    clk_o_src  clk_o  100
 
 xdiv    clk_e  clk_div    ld       vdd 0  div4
 xdummy  clk_o  clk_div_o  ld_o     vdd 0  div4
-Clogic  clk_div  0  5f
 
-xeven   d_e  clk_e  ld  qe0 qe1 qe2 qe3  vdd 0  deser4
-xodd    d_o  clk_o  ld  qo0 qo1 qo2 qo3  vdd 0  deser4
+xeven   d_e  clk_e  clk_div  qe0 qe1 qe2 qe3  vdd 0  deser4
+xodd    d_o  clk_o  ld       qo0 qo1 qo2 qo3  vdd 0  deser4
+
+* ------------------------------------------------------------------------------
+* Loads as in the lane
+* ------------------------------------------------------------------------------
+
+* Wires and the logic as in the lane; the enable flop of each half's second
+* deserialiser stands in for that deserialiser on the enables.
+Cwire_div  clk_div  0  45f
+Clogic     clk_div  0  20f
+Cwire_ld   ld       0  30f
+Cwire_ldo  ld_o     0  30f
+xsecond_e  clk_e  clk_div  0 0 vdd vdd  second_e  sky130_fd_sc_hd__dfxtp_1
+xsecond_o  clk_o  ld       0 0 vdd vdd  second_o  sky130_fd_sc_hd__dfxtp_1
+Cqe0 qe0 0 20f
+Cqe1 qe1 0 20f
+Cqe2 qe2 0 20f
+Cqe3 qe3 0 20f
+Cqo0 qo0 0 20f
+Cqo1 qo1 0 20f
+Cqo2 qo2 0 20f
+Cqo3 qo3 0 20f
 
 * ------------------------------------------------------------------------------
 * Slicer data, 36 bits of PRBS7 per half
@@ -54,75 +74,51 @@ Vdo d_o_src 0 pwl(
 + )
 
 * ------------------------------------------------------------------------------
-* Setup canaries for the ld crossing
+* Setup and hold canaries
 * ------------------------------------------------------------------------------
 
-* Two dfxtp_1 on a copy of clk_o see D edges from 360 ps to 10 ps before
-* successive clock edges, through an inv_4 into the ld wire load, to find the
-* setup time of the retiming flop at this corner.
+* Two dfxtp_1, the enable flop of the deserialiser, on a copy of clk_o. Each D
+* comes through a clkbuf_2 into 45 fF, as the enables do, and toggles once a
+* cycle. The setup D moves 14 ps a cycle from about 450 ps before the edge to
+* past it, the hold D 25 ps a cycle from about 450 ps after the edge to 400 ps
+* before it.
 Vckc    clk_c_src  0  pulse(0 {vdd} 1.625n 50p 50p 575p 1.25n)
 Rckc    clk_c_src  clk_c  100
-xcanary_r  clk_c  canary_r  0 0 vdd vdd  canary_r_q  sky130_fd_sc_hd__dfxtp_1
-xcanary_f  clk_c  canary_f  0 0 vdd vdd  canary_f_q  sky130_fd_sc_hd__dfxtp_1
-xcdrive_r  canary_r_src  0 0 vdd vdd  canary_r  sky130_fd_sc_hd__inv_4
-xcdrive_f  canary_f_src  0 0 vdd vdd  canary_f  sky130_fd_sc_hd__inv_4
-Ccanary_r  canary_r  0  30f
-Ccanary_f  canary_f  0  30f
+xcanary_s  clk_c  setup  0 0 vdd vdd  setup_q  sky130_fd_sc_hd__dfxtp_1
+xcanary_h  clk_c  hold   0 0 vdd vdd  hold_q   sky130_fd_sc_hd__dfxtp_1
+xdrive_s   setup_src  0 0 vdd vdd  setup  sky130_fd_sc_hd__clkbuf_2
+xdrive_h   hold_src   0 0 vdd vdd  hold   sky130_fd_sc_hd__clkbuf_2
+Csetup  setup  0  45f
+Chold   hold   0  45f
 
-Vcr canary_r_src 0 pwl(
-+ 0.000n {vdd}  2.515n {vdd}  2.565n 0  3.300n 0  3.350n {vdd}  3.775n {vdd}
-+ 3.825n 0  4.550n 0  4.600n {vdd}  5.035n {vdd}  5.085n 0  5.800n 0
-+ 5.850n {vdd}  6.295n {vdd}  6.345n 0  7.050n 0  7.100n {vdd}  7.555n {vdd}
-+ 7.605n 0  8.300n 0  8.350n {vdd}  8.815n {vdd}  8.865n 0  9.550n 0
-+ 9.600n {vdd}  10.075n {vdd}  10.125n 0  10.800n 0  10.850n {vdd}  11.335n {vdd}
-+ 11.385n 0  12.050n 0  12.100n {vdd}  12.595n {vdd}  12.645n 0  13.300n 0
-+ 13.350n {vdd}  13.855n {vdd}  13.905n 0  14.550n 0  14.600n {vdd}  15.115n {vdd}
-+ 15.165n 0  15.800n 0  15.850n {vdd}  16.375n {vdd}  16.425n 0  17.050n 0
-+ 17.100n {vdd}  17.635n {vdd}  17.685n 0  18.300n 0  18.350n {vdd}  18.895n {vdd}
-+ 18.945n 0  19.550n 0  19.600n {vdd}  20.155n {vdd}  20.205n 0  20.800n 0
-+ 20.850n {vdd}  21.415n {vdd}  21.465n 0  22.050n 0  22.100n {vdd}  22.675n {vdd}
-+ 22.725n 0  23.300n 0  23.350n {vdd}  23.935n {vdd}  23.985n 0  24.550n 0
-+ 24.600n {vdd}  25.195n {vdd}  25.245n 0  25.800n 0  25.850n {vdd}  26.455n {vdd}
-+ 26.505n 0  27.050n 0  27.100n {vdd}  27.715n {vdd}  27.765n 0  28.300n 0
-+ 28.350n {vdd}  28.975n {vdd}  29.025n 0  29.550n 0  29.600n {vdd}  30.235n {vdd}
-+ 30.285n 0  30.800n 0  30.850n {vdd}  31.495n {vdd}  31.545n 0  32.050n 0
-+ 32.100n {vdd}  32.755n {vdd}  32.805n 0  33.300n 0  33.350n {vdd}  34.015n {vdd}
-+ 34.065n 0  34.550n 0  34.600n {vdd}  35.275n {vdd}  35.325n 0  35.800n 0
-+ 35.850n {vdd}  36.535n {vdd}  36.585n 0  37.050n 0  37.100n {vdd}  37.795n {vdd}
-+ 37.845n 0  38.300n 0  38.350n {vdd}  39.055n {vdd}  39.105n 0  39.550n 0
-+ 39.600n {vdd}  40.315n {vdd}  40.365n 0  40.800n 0  40.850n {vdd}  41.575n {vdd}
-+ 41.625n 0  42.050n 0  42.100n {vdd}  42.835n {vdd}  42.885n 0  43.300n 0
-+ 43.350n {vdd}  44.095n {vdd}  44.145n 0  44.550n 0  44.600n {vdd}  45.355n {vdd}
-+ 45.405n 0  45.800n 0  45.850n {vdd}  46.615n {vdd}  46.665n 0  47.050n 0
-+ 47.100n {vdd}
+Vsetup  setup_src  0 pwl(
++ 0.000n 0  2.325n 0  2.375n {vdd}  3.589n {vdd}  3.639n 0  4.853n 0
++ 4.903n {vdd}  6.117n {vdd}  6.167n 0  7.381n 0  7.431n {vdd}  8.645n {vdd}
++ 8.695n 0  9.909n 0  9.959n {vdd}  11.173n {vdd}  11.223n 0  12.437n 0
++ 12.487n {vdd}  13.701n {vdd}  13.751n 0  14.965n 0  15.015n {vdd}  16.229n {vdd}
++ 16.279n 0  17.493n 0  17.543n {vdd}  18.757n {vdd}  18.807n 0  20.021n 0
++ 20.071n {vdd}  21.285n {vdd}  21.335n 0  22.549n 0  22.599n {vdd}  23.813n {vdd}
++ 23.863n 0  25.077n 0  25.127n {vdd}  26.341n {vdd}  26.391n 0  27.605n 0
++ 27.655n {vdd}  28.869n {vdd}  28.919n 0  30.133n 0  30.183n {vdd}  31.397n {vdd}
++ 31.447n 0  32.661n 0  32.711n {vdd}  33.925n {vdd}  33.975n 0  35.189n 0
++ 35.239n {vdd}  36.453n {vdd}  36.503n 0  37.717n 0  37.767n {vdd}  38.981n {vdd}
++ 39.031n 0  40.245n 0  40.295n {vdd}  41.509n {vdd}  41.559n 0  42.773n 0
++ 42.823n {vdd}  44.037n {vdd}  44.087n 0  45.301n 0  45.351n {vdd}
 + )
 
-Vcf canary_f_src 0 pwl(
-+ 0.000n 0  2.515n 0  2.565n {vdd}  3.300n {vdd}  3.350n 0  3.775n 0
-+ 3.825n {vdd}  4.550n {vdd}  4.600n 0  5.035n 0  5.085n {vdd}  5.800n {vdd}
-+ 5.850n 0  6.295n 0  6.345n {vdd}  7.050n {vdd}  7.100n 0  7.555n 0
-+ 7.605n {vdd}  8.300n {vdd}  8.350n 0  8.815n 0  8.865n {vdd}  9.550n {vdd}
-+ 9.600n 0  10.075n 0  10.125n {vdd}  10.800n {vdd}  10.850n 0  11.335n 0
-+ 11.385n {vdd}  12.050n {vdd}  12.100n 0  12.595n 0  12.645n {vdd}  13.300n {vdd}
-+ 13.350n 0  13.855n 0  13.905n {vdd}  14.550n {vdd}  14.600n 0  15.115n 0
-+ 15.165n {vdd}  15.800n {vdd}  15.850n 0  16.375n 0  16.425n {vdd}  17.050n {vdd}
-+ 17.100n 0  17.635n 0  17.685n {vdd}  18.300n {vdd}  18.350n 0  18.895n 0
-+ 18.945n {vdd}  19.550n {vdd}  19.600n 0  20.155n 0  20.205n {vdd}  20.800n {vdd}
-+ 20.850n 0  21.415n 0  21.465n {vdd}  22.050n {vdd}  22.100n 0  22.675n 0
-+ 22.725n {vdd}  23.300n {vdd}  23.350n 0  23.935n 0  23.985n {vdd}  24.550n {vdd}
-+ 24.600n 0  25.195n 0  25.245n {vdd}  25.800n {vdd}  25.850n 0  26.455n 0
-+ 26.505n {vdd}  27.050n {vdd}  27.100n 0  27.715n 0  27.765n {vdd}  28.300n {vdd}
-+ 28.350n 0  28.975n 0  29.025n {vdd}  29.550n {vdd}  29.600n 0  30.235n 0
-+ 30.285n {vdd}  30.800n {vdd}  30.850n 0  31.495n 0  31.545n {vdd}  32.050n {vdd}
-+ 32.100n 0  32.755n 0  32.805n {vdd}  33.300n {vdd}  33.350n 0  34.015n 0
-+ 34.065n {vdd}  34.550n {vdd}  34.600n 0  35.275n 0  35.325n {vdd}  35.800n {vdd}
-+ 35.850n 0  36.535n 0  36.585n {vdd}  37.050n {vdd}  37.100n 0  37.795n 0
-+ 37.845n {vdd}  38.300n {vdd}  38.350n 0  39.055n 0  39.105n {vdd}  39.550n {vdd}
-+ 39.600n 0  40.315n 0  40.365n {vdd}  40.800n {vdd}  40.850n 0  41.575n 0
-+ 41.625n {vdd}  42.050n {vdd}  42.100n 0  42.835n 0  42.885n {vdd}  43.300n {vdd}
-+ 43.350n 0  44.095n 0  44.145n {vdd}  44.550n {vdd}  44.600n 0  45.355n 0
-+ 45.405n {vdd}  45.800n {vdd}  45.850n 0  46.615n 0  46.665n {vdd}  47.050n {vdd}
-+ 47.100n 0
+Vhold   hold_src   0 pwl(
++ 0.000n 0  3.125n 0  3.175n {vdd}  4.350n {vdd}  4.400n 0  5.575n 0
++ 5.625n {vdd}  6.800n {vdd}  6.850n 0  8.025n 0  8.075n {vdd}  9.250n {vdd}
++ 9.300n 0  10.475n 0  10.525n {vdd}  11.700n {vdd}  11.750n 0  12.925n 0
++ 12.975n {vdd}  14.150n {vdd}  14.200n 0  15.375n 0  15.425n {vdd}  16.600n {vdd}
++ 16.650n 0  17.825n 0  17.875n {vdd}  19.050n {vdd}  19.100n 0  20.275n 0
++ 20.325n {vdd}  21.500n {vdd}  21.550n 0  22.725n 0  22.775n {vdd}  23.950n {vdd}
++ 24.000n 0  25.175n 0  25.225n {vdd}  26.400n {vdd}  26.450n 0  27.625n 0
++ 27.675n {vdd}  28.850n {vdd}  28.900n 0  30.075n 0  30.125n {vdd}  31.300n {vdd}
++ 31.350n 0  32.525n 0  32.575n {vdd}  33.750n {vdd}  33.800n 0  34.975n 0
++ 35.025n {vdd}  36.200n {vdd}  36.250n 0  37.425n 0  37.475n {vdd}  38.650n {vdd}
++ 38.700n 0  39.875n 0  39.925n {vdd}  41.100n {vdd}  41.150n 0  42.325n 0
++ 42.375n {vdd}  43.550n {vdd}  43.600n 0  44.775n 0  44.825n {vdd}
 + )
 
 .tran 10p 48n
@@ -140,7 +136,7 @@ let t1   = time[1,n-1]
 let vh   = vecmax(v(vdd))/2
 let tend = time[n-1]
 
-foreach net clk_e clk_o clk_c clk_div ld canary_r canary_f canary_r_q canary_f_q qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
+foreach net clk_e clk_o clk_c clk_div ld setup hold setup_q hold_q qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
   let w        = v($net)
   let a        = w[0,n-2]
   let b        = w[1,n-1]
@@ -253,79 +249,121 @@ if seen < 2
 end
 
 * ------------------------------------------------------------------------------
-* Setup time of the retiming flop from the canaries
+* Setup and hold times from the canaries
 * ------------------------------------------------------------------------------
 
-let fail_r = -1
-let fail_f = -1
-let pass_r = vector(36)*0
-let pass_f = vector(36)*0
-let off_r  = vector(36)*0
-let off_f  = vector(36)*0
+* The setup canary passes when it takes the level after the D edge, the hold
+* canary when it keeps the level before it. Each time is the smallest offset
+* above the largest failing one, and rising and falling D edges count alike.
+let count = 35
+foreach test setup hold
+  let pass_$test = vector(count)*0
+  let off_$test  = vector(count)*0
+end
 let j = 0
-while j < 36
-  let tc    = 1.65n + (j + 1)*1.25n
-  let m     = up_clk_c*(tx_clk_c gt tc - 0.2n)
-  let tclk  = vecmin(m*tx_clk_c + (1 - m))
-  let m     = up_canary_r*(tx_canary_r gt tc - 0.7n)
-  let off_r[j] = tclk - vecmin(m*tx_canary_r + (1 - m))
-  let m     = dn_canary_f*(tx_canary_f gt tc - 0.7n)
-  let off_f[j] = tclk - vecmin(m*tx_canary_f + (1 - m))
-  let at    = (t0 lt tc + 1n) and (t1 ge tc + 1n)
-  let pass_r[j] = vecmax(at*bit_canary_r_q)
-  let pass_f[j] = 1 - vecmax(at*bit_canary_f_q)
-  if pass_r[j] < 0.5
-    let fail_r = max(fail_r, off_r[j])
-  end
-  if pass_f[j] < 0.5
-    let fail_f = max(fail_f, off_f[j])
-  end
+while j < count
+  let tc   = 2.9n + j*1.25n
+  let m    = up_clk_c*(tx_clk_c gt tc - 0.2n)
+  let tclk = vecmin(m*tx_clk_c + (1 - m))
+  let at   = (t0 lt tclk + 0.9n) and (t1 ge tclk + 0.9n)
+  let m    = (up_setup + dn_setup)*(tx_setup gt tc - 0.8n)
+  let td   = vecmin(m*tx_setup + (1 - m))
+  let late = (t0 lt td + 0.1n) and (t1 ge td + 0.1n)
+  let off_setup[j]  = tclk - td
+  let pass_setup[j] = vecmax(at*bit_setup_q) eq vecmax(late*bit_setup)
+  let m    = (up_hold + dn_hold)*(tx_hold gt tc - 0.6n)
+  let td   = vecmin(m*tx_hold + (1 - m))
+  let soon = (t0 lt td - 0.1n) and (t1 ge td - 0.1n)
+  let off_hold[j]   = td - tclk
+  let pass_hold[j]  = vecmax(at*bit_hold_q) eq vecmax(soon*bit_hold)
   let j = j + 1
 end
-let setup_r = vecmin(pass_r*(off_r gt fail_r)*off_r + (1 - pass_r*(off_r gt fail_r)))
-let setup_f = vecmin(pass_f*(off_f gt fail_f)*off_f + (1 - pass_f*(off_f gt fail_f)))
+foreach test setup hold
+  let fail = vecmax((1 - pass_$test)*off_$test - pass_$test)
+  let good = pass_$test*(off_$test gt fail)
+  let time_$test = vecmin(good*off_$test + (1 - good))
+  let seen_$test = vecmax(1 - pass_$test)*vecmax(good)
+end
+let setup_time = time_setup
+let hold_time  = time_hold
+if seen_setup*seen_hold < 1
+  echo "canaries: a sweep did not cross the flop's window"
+  let setup_time = 1
+  let hold_time  = 1
+end
 
 * ------------------------------------------------------------------------------
-* ld crossing into the clk_o half
+* Load enable margins into both halves
 * ------------------------------------------------------------------------------
 
-* The capture edge is the first clk_o edge after the launching clk_e edge, even
-* when ld arrives later than that edge.
-let m       = up_ld*(tx_ld gt 12n)
-let ld_r    = vecmin(m*tx_ld + (1 - m))
-let m       = dn_ld*(tx_ld gt ld_r)
-let ld_f    = vecmin(m*tx_ld + (1 - m))
-let m       = up_clk_e*(tx_clk_e lt ld_r)
-let launch  = vecmax(m*tx_clk_e)
-let m       = up_clk_o*(tx_clk_o gt launch)
-let slack_r = vecmin(m*tx_clk_o + (1 - m)) - ld_r
-let m       = up_clk_e*(tx_clk_e lt ld_f)
-let launch  = vecmax(m*tx_clk_e)
-let m       = up_clk_o*(tx_clk_o gt launch)
-let slack_f = vecmin(m*tx_clk_o + (1 - m)) - ld_f
-let ld_margin = min(slack_r - setup_r, slack_f - setup_f)
+* Every edge of clk_div is checked against the clk_e edges on either side, and
+* every edge of ld against the clk_o edges, after the dividers have started.
+let lds_e = 1
+let ldh_e = 1
+let lds_o = 1
+let ldh_o = 1
+let edges_e = 0
+let edges_o = 0
+let after = 12n
+while after < tend - 1.5n
+  let m  = (up_clk_div + dn_clk_div)*(tx_clk_div gt after)
+  let te = vecmin(m*tx_clk_div + (1 - m))
+  let m  = (up_ld + dn_ld)*(tx_ld gt after)
+  let to = vecmin(m*tx_ld + (1 - m))
+  let next = min(te, to)
+  if next > tend - 1.5n
+    break
+  end
+  if te < to
+    let m     = up_clk_e*(tx_clk_e lt te)
+    let ldh_e = min(ldh_e, te - vecmax(m*tx_clk_e))
+    let m     = up_clk_e*(tx_clk_e gt te)
+    let lds_e = min(lds_e, vecmin(m*tx_clk_e + (1 - m)) - te)
+    let edges_e = edges_e + 1
+  else
+    let m     = up_clk_o*(tx_clk_o lt to)
+    let ldh_o = min(ldh_o, to - vecmax(m*tx_clk_o))
+    let m     = up_clk_o*(tx_clk_o gt to)
+    let lds_o = min(lds_o, vecmin(m*tx_clk_o + (1 - m)) - to)
+    let edges_o = edges_o + 1
+  end
+  let after = next + 1p
+end
+if edges_e < 4 or edges_o < 4
+  echo "enables: fewer than four edges of clk_div or ld after start-up"
+  let lds_e = 0
+  let ldh_e = 0
+  let lds_o = 0
+  let ldh_o = 0
+end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-let setup_ps   = setup*1e12
-let hold_ps    = hold*1e12
-let lead       = align_e - align_o
-let slack_ps   = min(slack_r, slack_f)*1e12
-let ldsetup_ps = max(setup_r, setup_f)*1e12
-let ldmarg_ps  = ld_margin*1e12
-let period     = (edges[nk-1] - edges[0])/(nk - 1)
-let duty       = 100*(falls[1] - edges[1])/period
-let period_ns  = period*1e9
+let setup_ps     = setup*1e12
+let hold_ps      = hold*1e12
+let offset       = align_o - align_e
+let ld_setup_e   = (lds_e - setup_time)*1e12
+let ld_hold_e    = (ldh_e - hold_time)*1e12
+let ld_setup_o   = (lds_o - setup_time)*1e12
+let ld_hold_o    = (ldh_o - hold_time)*1e12
+let setup_flop   = setup_time*1e12
+let hold_flop    = hold_time*1e12
+let period       = (edges[nk-1] - edges[0])/(nk - 1)
+let duty         = 100*(falls[1] - edges[1])/period
+let period_ns    = period*1e9
 echo "words = $&nk"
 echo "errors = $&errors"
-echo "odd_lead_bits = $&lead"
+echo "odd_offset_bits = $&offset"
 echo "setup_margin_ps = $&setup_ps"
 echo "hold_margin_ps = $&hold_ps"
-echo "ld_slack_ps = $&slack_ps"
-echo "ld_setup_ps = $&ldsetup_ps"
-echo "ld_setup_margin_ps = $&ldmarg_ps"
+echo "flop_setup_ps = $&setup_flop"
+echo "flop_hold_ps = $&hold_flop"
+echo "ld_setup_e_ps = $&ld_setup_e"
+echo "ld_hold_e_ps = $&ld_hold_e"
+echo "ld_setup_o_ps = $&ld_setup_o"
+echo "ld_hold_o_ps = $&ld_hold_o"
 echo "clk_div_period_ns = $&period_ns"
 echo "clk_div_duty_pct = $&duty"
 .endc

@@ -49,9 +49,12 @@ xdiv_dummy clk_o div_dummy ld_dummy vdd vss div4
 * Deserialisers
 * ------------------------------------------------------------------------------
 
-xdes_de    d_e clk_e ld d_e0 d_e1 d_e2 d_e3 vdd vss deser4
+* The even half loads on clk_div and the odd half on ld, which the divider
+* launches on the falling edge of clk_e, so each enable moves well clear of the
+* edges that sample it.
+xdes_de    d_e clk_e clk_div d_e0 d_e1 d_e2 d_e3 vdd vss deser4
 xdes_do    d_o clk_o ld d_o0 d_o1 d_o2 d_o3 vdd vss deser4
-xdes_ee    e_e clk_e ld e_e0 e_e1 e_e2 e_e3 vdd vss deser4
+xdes_ee    e_e clk_e clk_div e_e0 e_e1 e_e2 e_e3 vdd vss deser4
 xdes_eo    e_o clk_o ld e_o0 e_o1 e_o2 e_o3 vdd vss deser4
 
 * ------------------------------------------------------------------------------
@@ -64,10 +67,10 @@ Cw2 sum_en vss 9f
 Cw3 sum_op vss 9f
 Cw4 sum_on vss 9f
 
-* ld to four deserialisers, 300 um; clk_div to the logic, 200 um
-Cw5 ld vss 45f
-Cw6 ld_dummy vss 45f
-Cw7 clk_div vss 30f
+* ld to the odd deserialisers, 200 um; clk_div to the logic and the even deserialisers, 300 um
+Cw5 ld vss 30f
+Cw6 ld_dummy vss 30f
+Cw7 clk_div vss 45f
 
 * error slicer outputs to their deserialisers, 40 um
 Cw8 e_e vss 6f

@@ -5,7 +5,6 @@
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -124,13 +123,13 @@ def test_a_word_is_one_clk_div_cycle_and_the_run_compares_127_bits():
 
 @pytest.mark.parametrize("loops", [2_000_000, 8_000_000])
 def test_cpu_seconds_of_children_count_a_busy_child(loops):
-    burn = f"x = 0\nfor i in range({loops}):\n    x += i\n"
+    burn = f"import time\nx = 0\nfor i in range({loops}):\n    x += i\nprint(time.process_time())\n"
     before = lane.cpu_seconds(resource.RUSAGE_CHILDREN)
-    start = time.perf_counter()
-    subprocess.run([sys.executable, "-c", burn], check=True)
-    wall = time.perf_counter() - start
+    done = subprocess.run([sys.executable, "-c", burn], check=True, capture_output=True, text=True)
     spent = lane.cpu_seconds(resource.RUSAGE_CHILDREN) - before
-    assert 0.5 * wall < spent <= 1.05 * wall + 0.01
+    own = float(done.stdout)
+    assert own > 0.1
+    assert own <= spent < 1.1 * own + 0.1
 
 
 def test_cpu_seconds_of_a_sleeping_child_are_small():
