@@ -381,7 +381,10 @@ def lane_run(files, folder, codes, sent):
     levels = code_levels(codes)
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
-    deck = [preamble(files, "transistor lane"), "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "iref hi iref 20u",
+    # ngspice runs this deck on its SPARSE solver unless told otherwise. KLU factors the
+    # lane's 10,000 equations about three times faster, with the same time points.
+    deck = [preamble(files, "transistor lane"), ".option klu", "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
+            "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
