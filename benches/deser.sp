@@ -27,8 +27,8 @@ xodd    d_o  clk_o  ld       qo0 qo1 qo2 qo3  vdd 0  deser4
 * Loads as in the lane
 * ------------------------------------------------------------------------------
 
-* Wires and the logic as in the lane; the enable flop of each half's second
-* deserialiser stands in for that deserialiser on the enables.
+* The enable flop of each half's second deserialiser stands in for that
+* deserialiser on its enable.
 Cwire_div  clk_div  0  45f
 Clogic     clk_div  0  20f
 Cwire_ld   ld       0  30f
