@@ -80,6 +80,8 @@ def files_needed():
     return needed
 
 
+# ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors the lane's
+# 10,000 equations about three times faster with the same time points, so the transients ask for it.
 def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
@@ -185,7 +187,7 @@ def code_levels(codes):
 # Block run: interpolator code table
 # ------------------------------------------------------------------------------
 
-TABLE_RUN     = 9.5e-9
+TABLE_RUN     = 11e-9
 MEASURED      = list(range(17)) + [24, 40, 56]
 LOADED        = 0
 
@@ -194,10 +196,10 @@ def clock_edges(files, folder, name, codes, loaded):
     """Rising edge of clk_e and clk_o for each code, after the bench I clock's crossing.
 
     Each code starts from its operating point with the bench clocks at their common mode. The converters'
-    AC coupling then settles within six periods at ss, so the last edge of the run is taken and the one
-    before must lie a period earlier.
+    AC coupling then settles within eight periods at the cold slow point, so the last edge of the run is
+    taken and the one before must lie a period earlier.
     """
-    deck = [preamble(files, name), "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
+    deck = [preamble(files, name), ".option klu", "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
             *clock_sources(TABLE_RUN)]
     deck += [f"vu{bit} unit{bit} 0 0" for bit in range(16)] + ["vs0 sign0 0 0", "vs1 sign1 0 0"]
     deck.append("xclock ckip ckin ckqp ckqn " + " ".join(f"unit{bit}" for bit in range(16))
@@ -282,7 +284,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
     bits = [0] * launch_bits + [1] + [0] * after_bits
-    deck = [preamble(files, "pulse response"), *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
+    deck = [preamble(files, "pulse response"), ".option klu", *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
             *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
             "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
@@ -379,8 +381,6 @@ def lane_run(files, folder, codes, sent):
     levels = code_levels(codes)
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
-    # ngspice runs this deck on its SPARSE solver unless told otherwise. KLU factors the
-    # lane's 10,000 equations about three times faster, with the same time points.
     deck = [preamble(files, "transistor lane"), ".option klu", "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
             "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
