@@ -88,14 +88,18 @@ differential and steps to the first bit after the operating point.
 10. Lane simulation cost
 ------------------------
 
-The whole transistor lane costs about 1,400 CPU seconds at tt (lane, tt), against a budget of about one
-CPU second a bit, or 400 seconds. The deck holds about 1,800 transistors and 10,000 circuit equations,
-and model evaluation takes three quarters of the time. The standard-cell deserialisers and dividers are
-1,200 of those transistors. A maximum time step of 40 ps in the lane transient (the error control sets
-the step at the edges) halved the cost from the first run. The miss is listed in signoff/pending. Leaner
-deserialisers in custom dynamic flip-flops, with their own review, are the next step. The fast corner is
-the slowest to simulate, about 1,800 CPU seconds (lane, ff), and it overran the bench's first time-out of
-30 minutes in a whole sign-off run, so the lane bench now has 90 minutes.
+The whole transistor lane cost about 1,400 CPU seconds at tt in the first release, against a budget of
+about one CPU second a bit, or 400 seconds. Its word was two clk_div cycles, so it simulated 197 ns to
+compare 80 ns of bits. The transient now stops half a word after the sixteenth compared clk_div edge
+(104.5 ns), and it runs on the KLU solver, which ngspice does not pick for these decks by itself. KLU
+factored the equations about three times faster with the same time points. The lane transient then cost
+754 CPU seconds at tt (lane, tt, 2026-12-20) and 765 at the cold slow point (lane-cold). Looser abstol and
+vntol saved 1.4% of the iterations, reltol 2e-3 moved clock edges by 3 ps and the summer by 5.7 mV at the
+sampling instants, and gear took 43% more time points, so none of them was kept. Device evaluation is
+77% of the time. The kit-cell deserialisers and dividers hold 7,000 of the 10,743 equations and about half
+the CPU, but they do not set the time step, which bunches at the clock edges and the slicers' resolution.
+Custom flip-flops with about a third of the devices are the next step. The miss is listed in
+signoff/pending.
 
 11. Even/odd skew with mismatch
 -------------------------------
@@ -114,3 +118,67 @@ bench that will judge it is not built yet.
 The threshold moves one gate of the auxiliary pair by up to 0.45 V, so by the square law the range is
 about three times larger upwards than downwards, and at ss it reaches only -135 mV (slicer, ss). A
 complementary ladder on the other gate, so that each gate moves half as far, is the planned fix.
+
+13. Interpolator table reversed by the converters
+-------------------------------------------------
+
+At ss, 1.71 V and -40 C the code table ran backwards over steps 13 to 16 of every quadrant (down to
+-5.3 ps). The interpolator output itself stayed monotonic, with crossing steps of 16.0 to 20.3 ps, and the
+buffer edges were no sharper than at tt. The cause was the converter delay, which rose from 536 ps at
+codes 0 and 16 to 631 ps at codes 10 and 11 as the interpolator's output amplitude fell from 316 to
+211 mVpp. The late units have the heavy tails, so the amplitude recovers fastest over steps 13 to 16. The
+clock buffer now has 3.0 k loads with a 51 fF first-pole capacitor and a 0.8 k, 9 fF second pole, so the
+interpolator output is 835 mVppd at tt and the converter delay moves by 17 ps at the cold slow point. The
+DNL then stayed within -0.43 and +0.42 steps at tt, ss, ff and the cold slow point in scratch runs of the
+code table through the first release's converters. Slower or smaller inputs helped ff and hurt the cold
+point, and near-triangular inputs left clk_e still at the cold point.
+
+14. Odd load enable at the cold slow point
+------------------------------------------
+
+A lane run at ss, 1.71 V and -40 C left every odd word frozen. The odd deserialisers sampled ld, a
+one-period pulse launched on the rising edge of clk_e, on clk_o half a period later. That path's margin
+shrinks with every delay: 301 ps at tt and 151 ps at the cold point in the deserialiser bench, which
+loaded ld with two deserialisers and no wire. The lane's four loads and 45 fF took it below zero. Both
+load enables are now two periods wide. The even half takes clk_div, launched on the rising edge of clk_e,
+and the odd half takes ld, which a latch transparent while clk_e is low launches on the falling edge.
+Each deserialiser makes a one-period load from its first sample. With clkbuf_2 drivers the even setup
+margin was 139 ps at the cold point, so both enables are driven by clkbuf_4. The smallest margins are
+now 332 ps of even setup (deser, ss_cold) and 288 ps of odd hold (deser, ff).
+
+15. Odd word one bit early
+--------------------------
+
+With the first crossing the odd word loaded half a period before the even word, so it held the bit
+before each even bit, and the lane's compare allowed any odd offset up to seven bits. The odd word now
+loads 625 ps after the even word, and the compare requires the odd stream to start exactly one bit after
+the even one, which is the order that the logic reads.
+
+16. Tap settling read with a stuck decision
+-------------------------------------------
+
+The model's tap settling run first held clk_e low, so that the even slicers would not kick back. The even
+decision then stayed fixed and its tap offset the odd summer. At code 31 that tap is about 137 mV, more
+than the 100 mV input, so the odd decision never flipped. The run now uses the trained tap code, or the
+smallest code that moves the summer by at least 10 mV, and raises the input swing by the tap weight.
+
+17. Slicer tables at the slow corner
+------------------------------------
+
+One 40-cycle ramp on one slicer cost about 15 CPU seconds, which made the trim and threshold tables
+cost eleven minutes. The searched cases now run in parallel in one deck a pass, with eight-cycle ramps
+over six narrowing passes, and the tables come from the ladder operating points and a polynomial through
+three or five searched codes, about 225 CPU seconds in all. At ss the latch started between its rails at
+threshold codes -64 and -32 and stayed there past the settling time, so the ramp was read as already
+flipped. Each decision is now read just before the next clock edge.
+
+18. Logic bench on Icarus
+-------------------------
+
+Icarus returned wrong counts from $countones on a variable-indexed packed element, so calibration failed
+at its first code. Ones are now counted by explicit adders. The first bench also spent about 90 us of
+callbacks a clk_div cycle on cocotb clocks, so the clocks are made in the harness, the decisions are
+written four cycles at a time, and the PRBS function is written as plain XOR equations. When the bench
+stopped the model to read status, the checker counted spurious errors, so the harness now continues the
+same PRBS31 from the model's last 31 bits. The LMS also kept adapting while its state was stalled, and it
+is now gated by the sequencer's progress signal.
