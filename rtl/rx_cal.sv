@@ -5,8 +5,9 @@
 // With the CTLE inputs tied, every slicer sees its own offset and noise. The
 // trims sweep up from the lowest code together, and each slicer keeps the code
 // nearer an even split of the two either side of the point where its ones
-// reach half. A slicer that is already at half at the lowest code, or never
-// gets there, has no split in range.
+// cross half. The lowest code sets the side that they start on, so the search
+// holds for either sign of the trim ladder. A slicer whose ones never cross
+// half has no split in range.
 module rx_cal #(
     parameter int SETTLE = 8,
     parameter int COUNT  = 88
@@ -31,6 +32,7 @@ module rx_cal #(
     logic [3:0][8:0] previous;
     logic [3:0]      found;
     logic [3:0]      missed;
+    logic [3:0]      start_high;
     logic [5:0]      code;
     logic [6:0]      cycle;
 
@@ -62,6 +64,7 @@ module rx_cal #(
             previous <= '0;
             found  <= '0;
             missed <= '0;
+            start_high <= '0;
             code   <= 6'h20;
             cycle  <= '0;
         end else if (!run) begin
@@ -82,11 +85,11 @@ module rx_cal #(
                         ones[slicer] <= ones[slicer] + 9'(fresh[slicer]);
                     end else begin
                         // judge this code with its last samples
-                        if (ones[slicer] + 9'(fresh[slicer]) >= HALF) begin
+                        if (code == 6'h20) begin
+                            start_high[slicer] <= ones[slicer] + 9'(fresh[slicer]) >= HALF;
+                        end else if ((ones[slicer] + 9'(fresh[slicer]) >= HALF) != start_high[slicer]) begin
                             found[slicer] <= 1'b1;
-                            if (code == 6'h20)
-                                missed[slicer] <= 1'b1;
-                            else if (gap(previous[slicer]) < gap(ones[slicer] + 9'(fresh[slicer])))
+                            if (gap(previous[slicer]) < gap(ones[slicer] + 9'(fresh[slicer])))
                                 trim[slicer] <= code - 1'b1;
                         end else if (code == 6'h1f) begin
                             missed[slicer] <= 1'b1;

@@ -65,7 +65,7 @@ def build(path, **changes):
         tap_step=1 - np.exp(-tap_time / (figures["tap_tau_ps"] * 1e-12)),
         instants=instants,
         offsets=np.array(figures["offsets_mv"], dtype=float) * 1e-3,
-        trim=np.tile(signed_ports(6) * figures["trim_step_mv"] * 1e-3, (4, 1)),
+        trim=np.tile(-signed_ports(6) * figures["trim_step_mv"] * 1e-3, (4, 1)),
         threshold=signed_ports(7) * figures["threshold_step_mv"] * 1e-3,
         noise=figures["noise_mv"] * 1e-3,
         jitter=figures["jitter_ps"] * 1e-12,

@@ -50,7 +50,7 @@ def test_standin_figures():
     step = int(round(link.ui / (link.pulse_time[1] - link.pulse_time[0])))
     assert pulse[peak] == pytest.approx(0.120, abs=1e-4)
     assert pulse[peak + step] == pytest.approx(0.040, abs=1e-4)
-    assert link.trim[0, 1] - link.trim[0, 0] == pytest.approx(1.8e-3)
+    assert link.trim[0, 1] - link.trim[0, 0] == pytest.approx(-1.8e-3)
     assert link.threshold[1] == pytest.approx(2.5e-3) and link.threshold[127] == pytest.approx(-2.5e-3)
     assert link.tap_weights[-1] == pytest.approx(0.140)
     steps = (link.instants[1:, 0] - link.instants[:-1, 0]) % (2 * link.ui)

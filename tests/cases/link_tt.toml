@@ -23,7 +23,7 @@ tap_tau_ps   = 50.0
 
 # slicers de do ee eo
 offsets_mv   = [3.0, -4.0, 2.0, -5.0]
-trim_step_mv = 1.8
+trim_step_mv = 1.8                            # a positive trim raises the threshold, as in the slicer
 threshold_step_mv = 2.5
 noise_mv     = 1.5
 jitter_ps    = 2.8
