@@ -137,7 +137,7 @@ def clock_sources(stop):
     return lines
 
 
-def driver(bits, from_mean=True, name="data"):
+def driver(bits, from_mean=True, name="data", drive=DRIVE):
     """Far-end driver: PWL of the bits, 50 ohm and 200 fF per side, AC coupled on the board.
 
     From the mean, the driver starts at zero differential, so the operating point leaves the board's
@@ -151,7 +151,7 @@ def driver(bits, from_mean=True, name="data"):
             points += [(start, 2 * int(bits[index - 1]) - 1), (start + DATA_EDGE, 2 * int(bits[index]) - 1)]
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        pwl = " ".join(f"{time:.6g} {sign * DRIVE * level:.4g}" for time, level in points)
+        pwl = " ".join(f"{time:.6g} {sign * drive * level:.4g}" for time, level in points)
         lines += [f"v{name}{side} tx{side}_src 0 pwl({pwl})",
                   f"rtx{side} tx{side}_src tx{side} 50",
                   f"ctx{side} tx{side} 0 200f",

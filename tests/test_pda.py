@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import pda
+from model.measure import MeasureError
 
 UI = 625e-12
 STEP = 1e-12
@@ -47,3 +48,40 @@ def test_a_tap_of_the_wrong_sign_is_never_chosen():
     choice = pda.choose(time, pulse, 2e-9, UI, np.arange(32) * 3e-3)
     assert choice.tap_code == 0
     assert choice.height == pytest.approx(0.07, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Compression of the main cursor
+# ------------------------------------------------------------------------------
+
+def test_a_linear_chain_has_no_compression():
+    time = np.arange(0, 12e-9, STEP)
+    full = triangle(time, 6e-9, 0.2) + triangle(time, 6e-9 + UI, 0.05)
+    assert pda.compression(time, full, full / 2, 6e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_limiting_chain_reads_negative():
+    time = np.arange(0, 12e-9, STEP)
+    half = triangle(time, 6e-9, 0.1)
+    assert pda.compression(time, np.clip(2 * half, None, 0.15), half, 6e-9) == pytest.approx(-0.25, abs=1e-6)
+    assert pda.compression(time, 1.8 * half, half, 6e-9) == pytest.approx(-0.10, abs=1e-6)
+
+
+def test_swapped_drives_read_far_from_zero():
+    time = np.arange(0, 12e-9, STEP)
+    half = triangle(time, 6e-9, 0.1)
+    assert pda.compression(time, half, 2 * half, 6e-9) == pytest.approx(-0.75, abs=1e-6)
+    assert pda.compression(time, 2 * half, half, 6e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_missing_or_garbled_pulse_fails():
+    time = np.arange(0, 12e-9, STEP)
+    half = triangle(time, 6e-9, 0.1)
+    with pytest.raises(MeasureError):
+        pda.compression(time, np.zeros_like(half), half, 6e-9)
+    with pytest.raises(MeasureError):
+        pda.compression(time, -2 * half, -half, 6e-9)
+    with pytest.raises(MeasureError):
+        pda.compression(time, 2 * half, np.full_like(half, np.nan), 6e-9)
+    with pytest.raises(MeasureError):
+        pda.compression(time, 2 * half, half, 20e-9)
