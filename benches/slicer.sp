@@ -100,10 +100,10 @@ print clk_to_q_ps
 * and the fine window is set back half a coarse step because the coarse value
 * overshoots by up to one step
 alterparam mode=0
-set trims  = ( 0 0 31 -32 0 0 )
-set thrs   = ( 0 0 0 0 63 -64 )
-set upward = ( 1 0 1 1 1 1 )
-foreach case 1 2 3 4 5 6
+set trims  = ( 0 0 31 -32 0 0 0 0 )
+set thrs   = ( 0 0 0 0 63 -64 32 -32 )
+set upward = ( 1 0 1 1 1 1 1 1 )
+foreach case 1 2 3 4 5 6 7 8
   alterparam trimcode = $trims[$case]
   alterparam thrcode = $thrs[$case]
   set centre = 0
@@ -154,6 +154,20 @@ let trim_step_mv = (trim_max_mv - trim_min_mv)/63
 let thr_max_mv = 1000*($result5 - $result1)
 let thr_min_mv = 1000*($result6 - $result1)
 let thr_step_mv = (thr_max_mv - thr_min_mv)/127
+let thr_mid_up_mv = 1000*($result7 - $result1)
+let thr_mid_down_mv = 1000*($result8 - $result1)
+
+* mean step over each quarter of the code range; a quarter that is flat or runs
+* backwards gives a ratio of 1000
+let quarters = unitvec(4)
+let quarters[0] = (thr_mid_down_mv - thr_min_mv)/32
+let quarters[1] = -thr_mid_down_mv/32
+let quarters[2] = thr_mid_up_mv/32
+let quarters[3] = (thr_max_mv - thr_mid_up_mv)/31
+let thr_step_ratio = 1000
+if vecmin(quarters) > 0
+  let thr_step_ratio = vecmax(quarters)/vecmin(quarters)
+end
 print offset_mv
 print hysteresis_mv
 print trim_step_mv
@@ -162,5 +176,6 @@ print trim_min_mv
 print thr_step_mv
 print thr_max_mv
 print thr_min_mv
+print thr_step_ratio
 .endc
 .end

@@ -61,3 +61,65 @@ def test_return_loss_without_a_load_fails(tmp_path):
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert not re.search(r"(?m)^\s*return_loss_db\s*=\s*[-+0-9.]", done.stdout)
+
+
+# ------------------------------------------------------------------------------
+# Threshold ends and steps of the slicer bench
+# ------------------------------------------------------------------------------
+
+def slicer_summary(thresholds, zero=0.004):
+    """The slicer bench's closing arithmetic fed with known search results, in volts of input.
+
+    thresholds maps the codes 63, -64, 32 and -32 to their flip points; trim cases are set 40 mV apart.
+    """
+    text = (ROOT / "benches" / "slicer.sp").read_text()
+    arithmetic = text[text.index("* a search that found no flip"):text.index(".endc")]
+    results = [zero, zero - 0.001, zero + 0.04, zero - 0.04,
+               thresholds[63], thresholds[-64], thresholds[32], thresholds[-32]]
+    preset = "\n".join(f'set result{case} = "{value}"' for case, value in enumerate(results, start=1))
+    return f"slicer summary\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n{preset}\n{arithmetic}.endc\n.end\n"
+
+
+def even(step, zero=0.004):
+    return {code: zero + code * step for code in (63, -64, 32, -32)}
+
+
+def test_even_steps_give_a_ratio_of_one(tmp_path):
+    log = run_ngspice(slicer_summary(even(0.004)), tmp_path)
+    assert figure(log, "thr_max_mv") == pytest.approx(252, abs=0.01)
+    assert figure(log, "thr_min_mv") == pytest.approx(-256, abs=0.01)
+    assert figure(log, "thr_step_ratio") == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_steeper_top_quarter_sets_the_ratio(tmp_path):
+    thresholds = even(0.004)
+    thresholds[63] = thresholds[32] + 31 * 0.010
+    log = run_ngspice(slicer_summary(thresholds), tmp_path)
+    assert figure(log, "thr_step_ratio") == pytest.approx(2.5, abs=1e-6)
+
+
+def test_a_steeper_bottom_quarter_sets_the_ratio(tmp_path):
+    thresholds = even(0.004)
+    thresholds[-64] = thresholds[-32] - 32 * 0.010
+    log = run_ngspice(slicer_summary(thresholds), tmp_path)
+    assert figure(log, "thr_step_ratio") == pytest.approx(2.5, abs=1e-6)
+
+
+def test_a_reversed_code_fails_the_ratio(tmp_path):
+    log = run_ngspice(slicer_summary(even(-0.004)), tmp_path)
+    assert figure(log, "thr_max_mv") < 0
+    assert figure(log, "thr_step_ratio") == 1000
+
+
+def test_a_quarter_running_backwards_fails_the_ratio(tmp_path):
+    thresholds = even(0.004)
+    thresholds[32] = thresholds[63] + 0.01
+    log = run_ngspice(slicer_summary(thresholds), tmp_path)
+    assert figure(log, "thr_step_ratio") == 1000
+
+
+def test_a_search_without_a_flip_fails_the_ratio(tmp_path):
+    thresholds = even(0.004)
+    thresholds[-32] = 1000
+    log = run_ngspice(slicer_summary(thresholds), tmp_path)
+    assert figure(log, "thr_step_ratio") == 1000
