@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {summer.sch   summer with first-tap pair on the same level} -1000 -800 0 0 0.4 0.4 {}
-T {data and tap pairs share one level and one pair of loads; tails are units of W=2 L=0.5 at vbn} -1000 -720 0 0 0.25 0.25 {}
+T {data and tap pairs share one level and one pair of loads; tails are units of W=2 L=0.5 at vbn, tap DAC units half of that} -1000 -720 0 0 0.25 0.25 {}
 T {loads, data pair, tap pair} -300 -640 0 0 0.3 0.3 {}
 T {tap DAC: binary tail units} 1100 -480 0 0 0.3 0.3 {}
 T {tap code switches, one per bit} 1100 60 0 0 0.3 0.3 {}
@@ -26,7 +26,7 @@ C {iopin.sym} -1000 120 0 0 {name=p14 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -500 0 0 {name=R1 L=2.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=vss}
-T {880 ohm: tap step 4 mV, output CM 1.35 V, 35 ps with 44 fF} -300 -580 0 0 0.2 0.2 {}
+T {880 ohm: tap step 2 mV, output CM 1.35 V, 35 ps with 44 fF} -300 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 -500 0 0 {name=R2 L=2.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -530 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 380 -500 0 0 {name=l4 lab=vss}
@@ -107,19 +107,19 @@ N 1620 -360 1620 -330 {lab=tap_s}
 N 1820 -360 1820 -330 {lab=tap_s}
 N 2020 -360 2020 -330 {lab=tap_s}
 C {lab_pin.sym} 1220 -360 0 0 {name=l27 lab=tap_s}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -300 0 1 {name=l28 lab=vss}
 N 1220 -270 1220 -250 {lab=stack0a}
 C {lab_pin.sym} 1220 -270 0 1 {name=l29 lab=stack0a}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -220 0 1 {name=l30 lab=vss}
 N 1220 -190 1220 -170 {lab=stack0b}
 C {lab_pin.sym} 1220 -190 0 1 {name=l31 lab=stack0b}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -140 0 1 {name=l32 lab=vss}
 N 1220 -110 1220 -90 {lab=stack0c}
 C {lab_pin.sym} 1220 -110 0 1 {name=l33 lab=stack0c}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=M13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -60 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1220 -30 0 1 {name=l35 lab=vss}
 N 1140 -340 1140 -300 {lab=gate0}
@@ -131,12 +131,12 @@ N 1140 -220 1180 -220 {lab=gate0}
 N 1140 -140 1180 -140 {lab=gate0}
 N 1140 -60 1180 -60 {lab=gate0}
 C {lab_pin.sym} 1140 -340 0 0 {name=l36 lab=gate0}
-T {bit 0: four units in series, a quarter unit, 5 uA} 1060 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 0: four half units in series, 2.5 uA; tap range 75 mV at ss, below the data level} 1060 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -300 0 1 {name=l37 lab=vss}
 N 1420 -270 1420 -250 {lab=stack1}
 C {lab_pin.sym} 1420 -270 0 1 {name=l38 lab=stack1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -220 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -220 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -220 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -190 0 1 {name=l40 lab=vss}
 N 1340 -340 1340 -300 {lab=gate1}
@@ -144,25 +144,25 @@ N 1340 -300 1340 -220 {lab=gate1}
 N 1340 -300 1380 -300 {lab=gate1}
 N 1340 -220 1380 -220 {lab=gate1}
 C {lab_pin.sym} 1340 -340 0 0 {name=l41 lab=gate1}
-T {bit 1: two units in series, 10 uA} 1320 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M16 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 1: two half units in series, 5 uA} 1320 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -300 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1620 -270 0 1 {name=l43 lab=vss}
 N 1540 -300 1580 -300 {lab=gate2}
 C {lab_pin.sym} 1540 -300 0 0 {name=l44 lab=gate2}
-T {bit 2: one unit, 20 uA} 1540 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M17 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 2: one half unit, 10 uA} 1540 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M17 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -300 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1820 -270 0 1 {name=l46 lab=vss}
 N 1740 -300 1780 -300 {lab=gate3}
 C {lab_pin.sym} 1740 -300 0 0 {name=l47 lab=gate3}
-T {bit 3: two units, 40 uA} 1740 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M18 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit 3: two half units, 20 uA} 1740 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M18 L=0.5 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -300 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 2020 -270 0 1 {name=l49 lab=vss}
 N 1940 -300 1980 -300 {lab=gate4}
 C {lab_pin.sym} 1940 -300 0 0 {name=l50 lab=gate4}
-T {bit 4: four units, 80 uA} 1940 -240 0 0 0.2 0.2 {}
+T {bit 4: four half units, 40 uA} 1940 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 lab=vdd}
