@@ -41,8 +41,9 @@ test or run that covers it and the release that brings that test.
        flips only while its pair carries no current.
      - ``tests/test_codes.py`` on the code map, and the ``dr2`` transistor run through 7 to 8, 15 to 16,
        31 to 32 and 63 to 0 both ways at eight clock phases (tt, ss, ff: no runt, periods 4975 to
-       5009 ps). An RTL assertion comes with the logic.
-     - 1 (RTL 2)
+       5009 ps). A line monitor in every ``logic`` case fails the case when more than one of the
+       18 lines changes at a clk_div edge, or a sign changes while its pair holds a unit.
+     - 1 (logic 2)
    * - DR3
      - Budgeted with the typical time constant and the first SR output, the first-tap loop takes
        770 ps at ss against a 625 ps UI.
@@ -72,20 +73,23 @@ test or run that covers it and the release that brings that test.
      - medium
      - The checker rejects an all-zero seed and needs a quarter of ones in every 2048-bit window, and
        no lock counts as errors.
-     - Logic bench cases with data stuck at 0, stuck at 1 and a freshly reset generator.
+     - ``logic`` cases ``dr6_stuck_zero``, ``dr6_stuck_one`` and ``dr6_reset_generator``, each ending in
+       FAIL with the lock cause.
      - 2
    * - DR7
      - With clk_div stopped no time-out expires and the register port does not answer.
      - medium
      - Register port, reset synchronisers and a watchdog on the host clock pclk.
-     - Icarus reset test with clk_div held, and a bench case that stops clk_div during CAL.
+     - ``logic`` case ``reset`` (no unknown output with clk_div held still), and
+       ``dr7_clock_stopped`` at 100 and 12.5 MHz pclk (cause read within 69 and 72 pclk cycles).
      - 2
    * - DR8
      - A width read at 0 V leaves out the trimmed offset, the noise and the centring error.
      - medium
      - The model reads the width on the 1e-12 contour of its statistical eye and deducts the larger
        of half a step and the measured centring error.
-     - Model unit tests on a triangular eye with Gaussian noise and on a code table with known INL.
+     - ``tests/test_stateye.py`` on a triangular eye with Gaussian noise and on a code table with known
+       INL.
      - 2
    * - R2.1
      - Training starts when reset is released, before the host has written the CTLE code or the
@@ -95,8 +99,8 @@ test or run that covers it and the release that brings that test.
      - The sequencer waits in an IDLE state after reset and leaves it only when the host writes the
        start bit, after setting the CTLE code. The bench writes both straight after reset, and the
        training time still counts from reset.
-     - Logic bench cases: code and start written 300 us after reset (trains), no start bit (stays in
-       IDLE with no failure cause).
+     - ``logic`` cases ``r21_late_start`` (code and start written 300 us after reset, READY 507 us after
+       reset) and ``idle_hold`` (a start before the code is ignored, and IDLE holds 2 ms with no cause).
      - 2
 
 2. Findings on release 1
