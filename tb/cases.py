@@ -16,7 +16,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from lane import (ADAPT, BITS, CAL, CENTRE, COARSE, ERRORS, FAIL, IDLE, READY, STATES,  # noqa: E402
-                  Harness, Lane, cause_names, record_result, wait_ready, wait_state)
+                  Harness, Lane, cause_names, host_fail, record_result, wait_ready, wait_state)
 from model.decisions import Constant, Prbs  # noqa: E402
 from model.link import LinkParameters  # noqa: E402
 
@@ -40,11 +40,11 @@ def changed(link, **values):
     return dataclasses.replace(link, **values)
 
 
-async def begin(dut, link, source=None, tap_seed=0, seed=1, pclk_ps=10000, probe=None):
+async def begin(dut, link, source=None, tap_seed=0, seed=1, pclk_ps=10000, probe=None, trace_cycles=400):
     """Reset, start the lane model, write the CTLE code and the start bit."""
     harness = Harness(dut, pclk_ps=pclk_ps)
     await harness.reset(probe=probe)
-    lane = Lane(harness, link, source or Prbs(31, PRBS_SEED), seed=seed)
+    lane = Lane(harness, link, source or Prbs(31, PRBS_SEED), seed=seed, trace_cycles=trace_cycles)
     lane.start()
     await harness.configure(CTLE_CODE, tap_seed=tap_seed)
     await harness.start()
@@ -67,6 +67,8 @@ def lines_clean(found):
 async def fails_with(dut, harness, lane, cause, limit_us):
     state = await wait_state(harness, lane, (FAIL,), limit_us)
     lane.stop()
+    if state == FAIL:
+        await host_fail(harness)
     found = await summary(harness)
     return state == FAIL and found["cause"] == [cause], found
 
@@ -115,8 +117,8 @@ async def reset(dut):
 # Normal training, and training for the lane script
 # ------------------------------------------------------------------------------
 
-async def train_once(dut, link, name, tap_seed=0, pclk_ps=10000, hold_us=0):
-    harness, lane = await begin(dut, link, tap_seed=tap_seed, pclk_ps=pclk_ps)
+async def train_once(dut, link, name, tap_seed=0, pclk_ps=10000, hold_us=0, trace_cycles=400):
+    harness, lane = await begin(dut, link, tap_seed=tap_seed, pclk_ps=pclk_ps, trace_cycles=trace_cycles)
     ready_us = await wait_ready(harness, TRAIN_US + 50)
     if ready_us is not None:
         await lane.hand_over()
@@ -392,7 +394,9 @@ async def tap_ends(dut, name, tap_seed):
     scale = 0.8 * link.threshold.max() / link.pulses[CTLE_CODE].max()
     link = changed(link, pulses=link.pulses * scale)
     ideal = None
-    harness, lane, ready_us, found = await train_once(dut, link, name, tap_seed=tap_seed)
+    # The LMS needs at least four cycles a step, so a trace point at every write of
+    # the model holds every tap code, the start code included.
+    harness, lane, ready_us, found = await train_once(dut, link, name, tap_seed=tap_seed, trace_cycles=4)
     if lane.decisions.code is not None:
         table = lane.decisions.cursor_table(CTLE_CODE, found["pi"])
         cursors = table["matrix"][:, 0]
@@ -434,6 +438,8 @@ async def stall(dut, name, state):
     limit = 4 * NOMINAL_US[state]
     ended = await wait_state(harness, lane, (FAIL,), entry + limit + 20, poll_us=0.5)
     fail_us = harness.now_us()
+    if ended == FAIL:
+        await host_fail(harness)
     dut.dut.u_seq.progress.value = Release()
     found = await summary(harness)
     after = fail_us - entry
@@ -479,6 +485,8 @@ async def timeout_training(dut):
     dut.plain.value = 1
     ended = await wait_state(harness, lane, (FAIL,), start_us + TRAIN_US + 20, poll_us=1.0)
     after = harness.now_us() - start_us
+    if ended == FAIL:
+        await host_fail(harness)
     dut.dut.u_seq.progress.value = Release()
     dut.dut.u_seq.state_expired.value = Release()
     found = await summary(harness)

@@ -284,6 +284,20 @@ async def wait_state(harness, lane, states, limit_us, poll_us=1.0):
     return dut.codes.value.to_unsigned() >> 58 & 0x7
 
 
+async def host_fail(harness, pclk_cycles=64):
+    """Waits for FAIL in the host's copy of the status, once the lines show it; returns whether it came.
+
+    The status crosses to pclk by a toggle handshake a few cycles of each clock behind the lines, so a
+    register read made as soon as the lines show FAIL can still return the state before it.
+    """
+    dut = harness.dut
+    for _ in range(pclk_cycles):
+        if dut.fail.value == 1:
+            return True
+        await RisingEdge(dut.pclk)
+    return dut.fail.value == 1
+
+
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
