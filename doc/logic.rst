@@ -82,7 +82,7 @@ bench on the stand-in link at tt (tests/cases/link_tt.toml), from reset.
 ========  ==========================================================  =======  ========  ========
 State     Action                                                      Nominal  Measured  Time-out
 ========  ==========================================================  =======  ========  ========
-CAL       cal asserted, tap and threshold 0; the four trims swept     31 us    17.3 us   124 us
+CAL       cal asserted, tap and threshold 0; the four trims swept     31 us    16.8 us   124 us
           up from -32 together, 352 samples a code, each slicer
           keeping the code nearer half ones
 COARSE    codes 0, 8, .. 56, 2048 bits each, fewest errors kept,      40 us    39.7 us   160 us
@@ -93,12 +93,13 @@ ADAPT     4000 cycles of sign-sign LMS at the centre                  20 us    2
 READY     2^16 bits checked, then errors counted while READY holds    41 us    41.5 us   164 us
 ========  ==========================================================  =======  ========  ========
 
-Reset to READY after its check took 207.6 us (logic, tt stand-in). A slicer that already shows half ones
-at the lowest trim, or never reaches half, fails calibration. The checker seeds itself from the data,
-rejects an all-zero seed, drops lock when a 2048-bit window holds fewer than 512 ones, and counts every
-bit as an error while unlocked. COARSE fails with the lock cause when no code locked, CENTRE with the eye
-cause when no code was clean, and READY with the check cause when its first check saw an error. Once
-READY has passed its check, a loss of lock fails with the lock cause.
+Reset to READY after its check took 207.1 us (logic, tt stand-in). The side of half that a slicer's ones
+take at the lowest trim is the side they start on, so the search holds for either sign of the trim ladder.
+A slicer whose ones never cross half within the trim range fails calibration. The checker seeds itself
+from the data, rejects an all-zero seed, drops lock when a 2048-bit window holds fewer than 512 ones, and
+counts every bit as an error while unlocked. COARSE fails with the lock cause when no code locked, CENTRE
+with the eye cause when no code was clean, and READY with the check cause when its first check saw an
+error. Once READY has passed its check, a loss of lock fails with the lock cause.
 
 The interpolator register holds a target. The walker moves one of the 16 unit and 2 sign lines at most
 every second clk_div cycle, the shorter way round, and a sign line only while its pair carries no unit.
@@ -114,6 +115,8 @@ then moves one step.
 The logic bench (`make logic`) runs the cocotb cases of tb/cases.py on Icarus around the decision model
 (model/decisions.py), on link parameters built from a few typed figures at tt. Long holds drive a plain
 PRBS31 from the harness, continued from the model's last bits. A monitor in the harness counts every
-clk_div edge that moves more than one interpolator line, moves lines on two edges running, or moves a
-sign whose pair holds a unit, and any count fails the case. tb/train.py runs the normal case on measured
-link parameters for the lane script.
+clk_div edge that moves more than one interpolator line, moves lines on two edges running, or moves a sign
+whose pair holds a unit, and any count fails the case. The tap cases keep a trace point at every write of
+the model, so that the tap's start code is seen. A case that waits for FAIL on the lines reads the status
+only once the host's copy shows FAIL, because the copy lags the lines by a few cycles of each clock.
+tb/train.py runs the normal case on measured link parameters for the lane script.
