@@ -182,3 +182,14 @@ written four cycles at a time, and the PRBS function is written as plain XOR equ
 stopped the model to read status, the checker counted spurious errors, so the harness now continues the
 same PRBS31 from the model's last 31 bits. The LMS also kept adapting while its state was stalled, and it
 is now gated by the sequencer's progress signal.
+
+19. Logic bench races
+---------------------
+
+When the stand-in trim took the slicer's sign, CAL ended about 0.5 us sooner and two logic cases failed,
+although the logic was right. The tap case from code 31 took a trace point every 2 us, while the tap held
+24 or more for only 1.35 us after its start, so its start was not seen. The tap cases now keep a trace
+point at every write of the model, and the LMS needs at least four cycles a step, so every tap code is
+seen. The CENTRE time-out fired 348.005 us after entry, but the bench read STATUS 32 ns after the lines
+showed FAIL, while the host's copy of the status still lagged by a few cycles of each clock. Every case
+that waits for FAIL now reads the status once the host's fail output is asserted, within 64 pclk cycles.
