@@ -523,7 +523,6 @@ def model_stages(files, folder, progress):
     report("thr_code", codes["thr"])
     for slicer, trim in zip(("de", "do", "ee", "eo"), codes["trims"]):
         report(f"trim_{slicer}_code", trim)
-    report("latency_ps", latency(responses, codes["ctle"]) / 1e-12)
     report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
     report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
     report("table_load_delay_ps", load_delay["e"] / 1e-12)
