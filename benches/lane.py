@@ -350,17 +350,6 @@ def choose_codes(table, launch, responses, weights):
     return {"ctle": ctle, "tap": choice.tap_code, "pi": pi}, choice, choices
 
 
-def latency(responses, code):
-    """Pads to summer output, between the half-height points of the leading edges of the pulse responses."""
-    time, summer, pads = responses[code]
-
-    def leading(pulse):
-        peak = int(np.argmax(pulse))
-        return measure.crossings(time[:peak + 1], pulse[:peak + 1], pulse[peak] / 2)[-1]
-
-    return leading(summer) - leading(pads)
-
-
 # ------------------------------------------------------------------------------
 # Whole transistor lane
 # ------------------------------------------------------------------------------
