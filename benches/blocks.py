@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # blocks.py   block runs that complete the model's link parameters
 # ==============================================================================
 
-import json
 import resource
 import sys
 from pathlib import Path
@@ -16,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 from lane import UI, PERIOD, LaneError, ngspice, preamble, vdd  # noqa: E402
-from model import agreement, measure, stateye  # noqa: E402
+from model import measure, stateye  # noqa: E402
 from model.link import LinkParameters  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -395,10 +393,6 @@ def assemble(corner, table, launch, responses, weights, settling, noise, slicers
     return parameters
 
 
-def trained_codes(codes):
-    return stateye.Codes(ctle=codes["ctle"], tap=codes["tap"], pi=codes["pi"])
-
-
 def code_steps(table):
     """Smallest and largest step of the even edge over the code table, and the worst DNL in steps."""
     edges = np.unwrap(np.asarray(table)[:, 0] / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
@@ -408,12 +402,8 @@ def code_steps(table):
 
 
 # ------------------------------------------------------------------------------
-# Main: block runs and the model eye at one corner
+# Block runs after the lane script's own
 # ------------------------------------------------------------------------------
-
-def report(name, value):
-    print(f"{name} = {value:.6g}")
-
 
 def complete(files, folder, corner, table, launch, responses, weights, codes):
     """Noise, tap and slicer runs after the code table, pulse and tap weight runs, then the corner's
@@ -432,53 +422,3 @@ def complete(files, folder, corner, table, launch, responses, weights, codes):
     found["slicers"] = timed("slicer", slicer_tables, files, folder / "slicer", found["common"])
     parameters = assemble(corner, table, launch, responses, weights, settling, found["noise"], found["slicers"])
     return parameters, found
-
-
-def main():
-    folder = Path(lane.setting("DIR"))
-    files = lane.files_needed()
-
-    before = cpu_seconds()
-    table, _, _ = lane.code_table(files, folder / "codes")
-    launch, responses = lane.pulse_runs(files, folder / "pulse")
-    weights = lane.tap_weights(files, folder / "taps")
-    shared = cpu_seconds() - before
-    codes, _, _ = lane.choose_codes(table, launch, responses, weights)
-    parameters, found = complete(files, folder, lane.setting("CORNER"), table, launch, responses, weights, codes)
-    parameters.save(folder / "link.npz")
-    (folder / "codes.json").write_text(json.dumps(codes) + "\n")
-
-    trained = trained_codes(codes)
-    result = stateye.estimate(parameters, trained)
-    print("\n".join(result.describe()))
-    for name, value in result.figures().items():
-        report(name, value)
-    report("data_level_mv", agreement.data_level(parameters, trained) * 1e3)
-    report("threshold_range_mv", agreement.threshold_range(parameters) * 1e3)
-    smallest, largest, dnl = code_steps(table)
-    report("pi_step_min_ps", smallest / 1e-12)
-    report("pi_step_max_ps", largest / 1e-12)
-    report("pi_dnl_steps", dnl)
-    report("noise_uv", found["noise"] * 1e6)
-    report("summer_common_v", found["common"])
-    report("tap_overdrive_mv", found["overdrive"] * 1e3)
-    report("tap_settled_at_ui", float(np.interp(UI, parameters.tap_time, parameters.tap_step)))
-    report("slicer_offset_mv", found["slicers"]["offset"] * 1e3)
-    report("slicer_hysteresis_mv", found["slicers"]["hysteresis"] * 1e3)
-    report("slicer_search_step_mv", found["slicers"]["resolution"] * 1e3)
-    for name in ("trim", "threshold"):
-        report(f"{name}_min_mv", found["slicers"][name].min() * 1e3)
-        report(f"{name}_max_mv", found["slicers"][name].max() * 1e3)
-    for name, value in codes.items():
-        report(f"{name}_code", value)
-    report("cpu_shared_s", shared)
-    for name, seconds in found["seconds"].items():
-        report(f"cpu_{name}_s", seconds)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (LaneError, MeasureError, ValueError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        sys.exit(1)
