@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 test signoff clean
+.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 skew test signoff clean
 
 all: netlists channel
 
@@ -70,6 +70,9 @@ dr2: all
 
 dr3: all
 	signoff sim $(CONFIG) dr3 --corner tt
+
+skew: all
+	signoff sim $(CONFIG) skew --corner tt --samples 10
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,122 +5,149 @@ V {}
 S {}
 E {}
 T {c2c.sch   CML to CMOS clock converter, AC-coupled} -600 -400 0 0 0.4 0.4 {}
-C {ipin.sym} -600 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -600 40 0 0 {name=p2 lab=inn}
-C {opin.sym} -600 80 0 0 {name=p3 lab=clk}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -600 160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ga}
-T {7x7: 0.1 pF, about 90% of the swing onto the gate} -80 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 200 0 0 {name=R1 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 0 {name=l3 lab=a1}
-C {lab_pin.sym} 0 230 0 0 {name=l4 lab=ga}
-C {lab_pin.sym} -20 200 0 0 {name=l5 lab=vss}
-T {L=4: 29 k, corner 55 MHz with C1, settles in 3 ns} -80 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN1a L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l6 lab=a1}
-C {lab_pin.sym} -20 400 0 0 {name=l7 lab=ga}
-C {lab_pin.sym} 20 430 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l9 lab=vss}
-T {self-biased at its own trip point} -80 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1a L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l10 lab=a1}
-C {lab_pin.sym} -20 600 0 0 {name=l11 lab=ga}
-C {lab_pin.sym} 20 570 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l13 lab=vdd}
-T {Wp=5: trip point near vdd/2} -80 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN2a L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l14 lab=a2}
-C {lab_pin.sym} -20 800 0 0 {name=l15 lab=a1}
-C {lab_pin.sym} 20 830 0 1 {name=l16 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l17 lab=vss}
-T {gain stage to full swing} -80 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP2a L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l18 lab=a2}
-C {lab_pin.sym} -20 1000 0 0 {name=l19 lab=a1}
-C {lab_pin.sym} 20 970 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l21 lab=vdd}
-T {Wp=2.5: trip point near vdd/2} -80 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNXa L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l22 lab=b2}
-C {lab_pin.sym} -20 1200 0 0 {name=l23 lab=a2}
-C {lab_pin.sym} 20 1230 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l25 lab=vss}
-T {weak cross-coupling locks a2 and b2 in antiphase} -80 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPXa L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l26 lab=b2}
-C {lab_pin.sym} -20 1400 0 0 {name=l27 lab=a2}
-C {lab_pin.sym} 20 1370 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 20 1400 0 1 {name=l29 lab=vdd}
-T {Wp=1.2: trip point near vdd/2} -80 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3a L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l30 lab=clkb}
-C {lab_pin.sym} 780 0 0 0 {name=l31 lab=a2}
-C {lab_pin.sym} 820 30 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l33 lab=vss}
-T {dummy, equal load on a2} 720 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MP3a L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 230 0 1 {name=l34 lab=clkb}
-C {lab_pin.sym} 780 200 0 0 {name=l35 lab=a2}
-C {lab_pin.sym} 820 170 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 820 200 0 1 {name=l37 lab=vdd}
-T {Wp=5: trip point near vdd/2} 720 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l38 lab=inn}
-C {lab_pin.sym} 1600 30 0 0 {name=l39 lab=gb}
-T {7x7: 0.1 pF, about 90% of the swing onto the gate} 1520 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 200 0 0 {name=R2 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 170 0 0 {name=l40 lab=b1}
-C {lab_pin.sym} 1600 230 0 0 {name=l41 lab=gb}
-C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=vss}
-T {L=4: 29 k, corner 55 MHz with C2, settles in 3 ns} 1520 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MN1b L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l43 lab=b1}
-C {lab_pin.sym} 1580 400 0 0 {name=l44 lab=gb}
-C {lab_pin.sym} 1620 430 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 1620 400 0 1 {name=l46 lab=vss}
-T {self-biased at its own trip point} 1520 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP1b L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 630 0 1 {name=l47 lab=b1}
-C {lab_pin.sym} 1580 600 0 0 {name=l48 lab=gb}
-C {lab_pin.sym} 1620 570 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1620 600 0 1 {name=l50 lab=vdd}
-T {Wp=5: trip point near vdd/2} 1520 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MN2b L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 1 {name=l51 lab=b2}
-C {lab_pin.sym} 1580 800 0 0 {name=l52 lab=b1}
-C {lab_pin.sym} 1620 830 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1620 800 0 1 {name=l54 lab=vss}
-T {gain stage to full swing} 1520 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MP2b L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1030 0 1 {name=l55 lab=b2}
-C {lab_pin.sym} 1580 1000 0 0 {name=l56 lab=b1}
-C {lab_pin.sym} 1620 970 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1620 1000 0 1 {name=l58 lab=vdd}
-T {Wp=2.5: trip point near vdd/2} 1520 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNXb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l59 lab=a2}
-C {lab_pin.sym} 1580 1200 0 0 {name=l60 lab=b2}
-C {lab_pin.sym} 1620 1230 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1620 1200 0 1 {name=l62 lab=vss}
-T {weak cross-coupling locks a2 and b2 in antiphase} 1520 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MPXb L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1430 0 1 {name=l63 lab=a2}
-C {lab_pin.sym} 1580 1400 0 0 {name=l64 lab=b2}
-C {lab_pin.sym} 1620 1370 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1620 1400 0 1 {name=l66 lab=vdd}
-T {Wp=1.2: trip point near vdd/2} 1520 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MN3b L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l67 lab=clk}
-C {lab_pin.sym} 2380 0 0 0 {name=l68 lab=b2}
-C {lab_pin.sym} 2420 30 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 2420 0 0 1 {name=l70 lab=vss}
-T {drives clkbuf} 2320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MP3b L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 230 0 1 {name=l71 lab=clk}
-C {lab_pin.sym} 2380 200 0 0 {name=l72 lab=b2}
-C {lab_pin.sym} 2420 170 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 2420 200 0 1 {name=l74 lab=vdd}
-T {Wp=5: trip point near vdd/2} 2320 250 0 0 0.2 0.2 {}
+T {Each gate is biased from the converter's own output through R1 or R2, so a trip-point error
+anywhere in the chain moves the duty and is pulled back by the gate bias.} -600 -340 0 0 0.2 0.2 {}
+C {ipin.sym} -280 -90 0 0 {name=p1 lab=inp}
+C {ipin.sym} -280 310 0 0 {name=p2 lab=inn}
+C {opin.sym} 600 400 0 0 {name=p3 lab=clk}
+C {iopin.sym} -600 -80 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -600 -40 0 0 {name=p5 lab=vss}
+N -280 -90 -200 -90 {lab=inp}
+N -200 -30 -200 0 {lab=ga}
+N -200 0 -100 0 {lab=ga}
+N -100 0 -20 0 {lab=ga}
+N -100 -60 -100 0 {lab=ga}
+N -100 -140 -100 -120 {lab=clkb}
+N -20 -60 -20 0 {lab=ga}
+N -20 0 -20 60 {lab=ga}
+N 20 -30 20 0 {lab=a1}
+N 20 0 20 30 {lab=a1}
+N 20 0 140 0 {lab=a1}
+N 140 -60 140 0 {lab=a1}
+N 140 0 140 60 {lab=a1}
+N 180 -30 180 0 {lab=a2}
+N 180 0 180 30 {lab=a2}
+N 180 0 240 0 {lab=a2}
+N 240 0 300 0 {lab=a2}
+N 240 -130 240 0 {lab=a2}
+N 300 -60 300 0 {lab=a2}
+N 300 0 300 60 {lab=a2}
+N 340 -30 340 0 {lab=b2}
+N 340 0 340 30 {lab=b2}
+N 340 0 380 0 {lab=b2}
+N 440 0 460 0 {lab=a2}
+N 460 -60 460 0 {lab=a2}
+N 460 0 460 60 {lab=a2}
+N 500 -30 500 0 {lab=clkb}
+N 500 0 500 30 {lab=clkb}
+N 500 0 540 0 {lab=clkb}
+N -280 310 -200 310 {lab=inn}
+N -200 370 -200 400 {lab=gb}
+N -200 400 -100 400 {lab=gb}
+N -100 400 -20 400 {lab=gb}
+N -100 340 -100 400 {lab=gb}
+N -100 260 -100 280 {lab=clk}
+N -20 340 -20 400 {lab=gb}
+N -20 400 -20 460 {lab=gb}
+N 20 370 20 400 {lab=b1}
+N 20 400 20 430 {lab=b1}
+N 20 400 140 400 {lab=b1}
+N 140 340 140 400 {lab=b1}
+N 140 400 140 460 {lab=b1}
+N 180 370 180 400 {lab=b2}
+N 180 400 180 430 {lab=b2}
+N 180 400 240 400 {lab=b2}
+N 240 400 300 400 {lab=b2}
+N 240 270 240 400 {lab=b2}
+N 300 340 300 400 {lab=b2}
+N 300 400 300 460 {lab=b2}
+N 340 370 340 400 {lab=a2}
+N 340 400 340 430 {lab=a2}
+N 340 400 380 400 {lab=a2}
+N 440 400 460 400 {lab=b2}
+N 460 340 460 400 {lab=b2}
+N 460 400 460 460 {lab=b2}
+N 500 370 500 400 {lab=clk}
+N 500 400 500 430 {lab=clk}
+N 500 400 600 400 {lab=clk}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -60 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {C1 10x10: 0.2 pF, twice the first design
+with the gate load, 85% of the swing on ga} -360 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} -100 -90 0 0 {name=R1 L=20 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -120 -90 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} -100 -140 0 0 {name=l2 lab=clkb}
+T {R1 W=1.41 L=20: 29 k from clkb, the output
+odd from ga; 6 ns with C1; wide for 1% match} -80 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1a L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN1a L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 20 60 0 1 {name=l6 lab=vss}
+T {MN1a/MP1a 4/10: twice the area
+of the first design, trip point near vdd/2} -40 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -60 0 0 {name=MP2a L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -90 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 180 -60 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MN2a L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 90 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 180 60 0 1 {name=l10 lab=vss}
+T {MN2a/MP2a 2/5: gain to full swing,
+twice the area for half the trip spread} 120 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MPXa L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -90 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 340 -60 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=MNXa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 90 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 340 60 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 380 0 0 1 {name=l15 lab=b2}
+C {lab_pin.sym} 240 -130 0 1 {name=l42 lab=a2}
+T {MNXa/MPXa 1/2.4: half of stage 2,
+weak cross-coupling holds b2 in antiphase} 280 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 0 0 0 {name=l16 lab=a2}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=MP3a L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -90 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 500 -60 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 480 60 0 0 {name=MN3a L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 90 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 500 60 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 540 0 0 1 {name=l21 lab=clkb}
+T {MN3a/MP3a 4/10: same as the clk stage,
+drives R1 and loads a2 like b2} 440 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 340 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {C2 10x10: matches C1} -360 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} -100 310 0 0 {name=R2 L=20 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -120 310 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -100 260 0 0 {name=l23 lab=clk}
+T {R2 W=1.41 L=20: matches R1, from clk} -80 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MP1b L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 20 340 0 1 {name=l25 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN1b L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 20 460 0 1 {name=l27 lab=vss}
+T {MN1b/MP1b 4/10: match MN1a/MP1a} -40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 340 0 0 {name=MP2b L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 310 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 180 340 0 1 {name=l29 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 160 460 0 0 {name=MN2b L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 490 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 180 460 0 1 {name=l31 lab=vss}
+T {MN2b/MP2b 2/5: match MN2a/MP2a} 120 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 340 0 0 {name=MPXb L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 310 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 340 340 0 1 {name=l33 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 460 0 0 {name=MNXb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 490 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 340 460 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 380 400 0 1 {name=l36 lab=a2}
+C {lab_pin.sym} 240 270 0 1 {name=l43 lab=b2}
+T {MNXb/MPXb 1/2.4: match MNXa/MPXa} 280 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 400 0 0 {name=l37 lab=b2}
+C {sky130_fd_pr/pfet_01v8.sym} 480 340 0 0 {name=MP3b L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 310 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 500 340 0 1 {name=l39 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 480 460 0 0 {name=MN3b L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 490 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 500 460 0 1 {name=l41 lab=vss}
+T {MN3b/MP3b 4/10: drives clkbuf and R2} 440 520 0 0 0.2 0.2 {}
