@@ -87,7 +87,7 @@ set high = "$&supply"
 
 * Each code starts from its own operating point, with the bench clocks at their
 * common mode. The converters' gate bias settles to 0.1 ps within 10 ns at ss,
-* so each code runs 11 ns and its last three periods go to the measurement
+* so each code runs 11 ns and its last 4 ns go to the measurement
 * script, which also takes the converter delay from the interpolator output.
 
 * code 0
@@ -95,7 +95,7 @@ alter vulo = $high
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c0.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -104,7 +104,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c8.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -113,7 +113,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c16.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -122,7 +122,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c24.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -131,7 +131,7 @@ alter vulo = $high
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c32.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -140,7 +140,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c40.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -149,7 +149,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c48.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -158,7 +158,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 11n 7.5n 20p
+tran 2p 11n 7n 20p
 wrdata skew_c56.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 .endc

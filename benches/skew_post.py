@@ -29,8 +29,8 @@ def code_skew(time, clk_e, clk_o, vdd):
     """
     even = measure.crossings(time, clk_e, vdd / 2)
     odd = measure.crossings(time, clk_o, vdd / 2)
-    if even.size < 3 or odd.size < 3:
-        raise MeasureError("fewer than three rising edges on a clock")
+    if even.size < 2 or odd.size < 2:
+        raise MeasureError("fewer than two rising edges on a clock")
 
     followed = even[even < odd[-1]]
     if followed.size < 2:
@@ -49,8 +49,18 @@ def code_skew(time, clk_e, clk_o, vdd):
 
 def converter_delay(time, outp, outn, converted, vdd):
     """Time from the interpolator's rising differential crossing to the next rising edge of the even
-    converter's output, for the last such edge."""
-    crossings = measure.crossings(time, outp - outn, 0.0)
+    converter's output, for the last such edge.
+
+    The converter is AC-coupled, so the crossing is taken about the mean of the difference over whole
+    periods, which leaves out the interpolator's own offset.
+    """
+    difference = outp - outn
+    rough = measure.crossings(time, difference - difference.mean(), 0.0)
+    if rough.size < 2:
+        raise MeasureError("the interpolator output has fewer than two crossings")
+    inside = (time >= rough[0]) & (time <= rough[-1])
+    mean = np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    crossings = measure.crossings(time, difference - mean, 0.0)
     edges = measure.crossings(time, converted, vdd / 2)
     edges = edges[edges > crossings[0]] if crossings.size else edges[:0]
     if not edges.size:

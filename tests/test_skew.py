@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import re
 import subprocess
 import sys
 
@@ -92,6 +93,12 @@ def test_converter_delay(delay):
     assert skew_post.converter_delay(time, outp, outn, even, VDD) == pytest.approx(delay, abs=0.05e-12)
 
 
+def test_converter_delay_ignores_the_interpolator_offset():
+    time, even, _ = waves(0.0)
+    outp, outn = interpolator(time, 200e-12 - 150e-12)
+    assert skew_post.converter_delay(time, outp + 0.02, outn, even, VDD) == pytest.approx(150e-12, abs=0.05e-12)
+
+
 def test_converter_delay_takes_the_rising_crossing():
     time, even, _ = waves(0.0)
     outp, outn = interpolator(time, 200e-12 - 150e-12)
@@ -133,7 +140,8 @@ def test_script_prints_the_worst_code(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "skew_ps = 9.000" in done.stdout
     assert "skew_signed_ps = -9.000" in done.stdout
-    assert "c2c_delay_code0_ps = 150.000" in done.stdout
+    delay = re.search(r"(?m)^c2c_delay_code0_ps = ([-0-9.]+)$", done.stdout)
+    assert delay and float(delay[1]) == pytest.approx(150, abs=0.05)
 
 
 def test_script_fails_on_a_missing_code(tmp_path):
