@@ -93,7 +93,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MN2a L=0.15 W=2 nf=1 mult=1 ad="
 C {lab_pin.sym} 180 90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 180 60 0 1 {name=l10 lab=vss}
 T {MN2a/MP2a 2/5: gain to full swing,
-twice the area for half the trip spread} 120 120 0 0 0.2 0.2 {}
+twice the area, trip spread down by 1.4} 120 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MPXa L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 340 -60 0 1 {name=l12 lab=vdd}
