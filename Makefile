@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane lane-cold blocks figures input dr2 dr3 logic test signoff clean
+.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 logic skew test signoff clean
 
 all: netlists channel
 
@@ -53,22 +53,24 @@ $(CHANNEL): model/channel.py model/backplane.toml .venv/.installed
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
 
-# The eye plot is drawn from the run that `make lane` leaves behind.
-figures: lane
-	$(PYTHON) -m model.eyeplot build/signoff/iroscan.sim.lane/spec/lane/tt/eye.npz doc/figures/eye_tt.png \
+# Each plot is drawn from the run just made: the eye from the lane at tt, the
+# training trace from the model at tt and the bathtub from the model at ss.
+SIM := build/signoff/iroscan.sim
+
+figures: all
+	signoff sim $(CONFIG) lane --corner tt
+	$(PYTHON) -m model.eyeplot $(SIM).lane/spec/lane/tt/eye.npz doc/figures/eye_tt.png \
 	    --title "summer output, transistor lane, tt"
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m model.traceplot $(SIM).model/spec/model/tt/train/trained.json doc/figures/training_trace.png \
+	    --title "rx_ctrl trained on the model, tt"
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) -m model.stateye $(SIM).model/spec/model/ss/link.npz $(SIM).model/spec/model/ss/codes.json \
+	    --plot doc/figures/bathtub_ss.png --title "model statistical eye, ss"
 
 # Review run at ss, 1.71 V and -40 C, a point inside the range that no row holds
 lane-cold: all
 	signoff sim review/cold.toml lane --corner ss_cold
-
-# Block runs of the model at ss, and the bathtub of its statistical eye
-BLOCKS_SS := build/signoff/blocks.sim.blocks/spec/blocks/ss
-
-blocks: all
-	signoff sim review/blocks.toml blocks --corner ss
-	$(PYTHON) -m model.stateye $(BLOCKS_SS)/link.npz $(BLOCKS_SS)/codes.json --plot doc/figures/bathtub_ss.png \
-	    --title "model statistical eye, block runs (blocks) at ss"
 
 input: all
 	signoff sim $(CONFIG) input --corner tt
@@ -81,6 +83,10 @@ dr3: all
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# Skew bench with ten mismatch seeds, kept out of CI for its cost
+skew: all
+	signoff sim review/skew.toml skew --corner tt --samples 10
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

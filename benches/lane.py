@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import contextlib
+import json
 import os
 import re
 import resource
@@ -488,6 +489,7 @@ def model_stages(files, folder, progress):
              "thr": trained["thr"]}
     model_codes = stateye.Codes(ctle=codes["ctle"], tap=codes["tap"], pi=codes["pi"], trims=tuple(codes["trims"]),
                                 threshold=codes["thr"])
+    (folder / "codes.json").write_text(json.dumps(codes) + "\n")
 
     with progress.stage("model eye"):
         estimate = stateye.estimate(parameters, model_codes)

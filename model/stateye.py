@@ -333,8 +333,8 @@ def main():
     from pathlib import Path
 
     parser = argparse.ArgumentParser(description="Statistical eye of a corner's link parameters at 1e-12.")
-    parser.add_argument("link", type=Path, help="link.npz written by the block runs")
-    parser.add_argument("codes", type=Path, help="codes.json written by the block runs")
+    parser.add_argument("link", type=Path, help="link.npz written by the model bench")
+    parser.add_argument("codes", type=Path, help="codes.json written by the model bench")
     parser.add_argument("--offset", type=float, default=TRIMMED_OFFSET, help="trimmed slicer offset, V")
     parser.add_argument("--plot", type=Path, help="bathtub figure to write")
     parser.add_argument("--title", default=None)
@@ -342,7 +342,8 @@ def main():
 
     parameters = LinkParameters.load(arguments.link)
     chosen = json.loads(arguments.codes.read_text())
-    codes = Codes(ctle=chosen["ctle"], tap=chosen["tap"], pi=chosen["pi"])
+    codes = Codes(ctle=chosen["ctle"], tap=chosen["tap"], pi=chosen["pi"], trims=tuple(chosen.get("trims", (0, 0, 0, 0))),
+                  threshold=chosen.get("thr", 0))
     result = estimate(parameters, codes, offset=arguments.offset)
     print("\n".join(result.describe()))
     if arguments.plot:
