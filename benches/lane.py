@@ -81,8 +81,9 @@ def files_needed():
     return needed
 
 
-# ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors the lane's
-# 10,000 equations about three times faster with the same time points, so the transients ask for it.
+# ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors faster with the
+# same time points, but at ff the front end's operating point under KLU needed gmin stepping and met
+# an overflow in a resistor's body expression, so only the clock path's code table asks for it.
 def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
@@ -285,7 +286,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
     bits = [0] * launch_bits + [1] + [0] * after_bits
-    deck = [preamble(files, "pulse response"), ".option klu", *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
+    deck = [preamble(files, "pulse response"), *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
             *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
             "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
@@ -371,7 +372,7 @@ def lane_run(files, folder, codes, sent):
     levels = code_levels(codes)
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
-    deck = [preamble(files, "transistor lane"), ".option klu", "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
+    deck = [preamble(files, "transistor lane"), "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
             "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
