@@ -471,8 +471,11 @@ class Progress:
         print(f"lane: {name} took {self.seconds[name]:.0f} CPU s", file=sys.stderr, flush=True)
 
 
-def model_stages(files, folder, progress):
-    """Block runs, the corner's link parameters, the logic trained on them and the model's eye."""
+def model_stages(files, folder, progress, prefix=""):
+    """Block runs, the corner's link parameters, the logic trained on them and the model's eye.
+
+    The lane prints the model's eye figures under the prefix, so that no name is printed twice.
+    """
     with progress.stage("block runs"):
         table, load_delay, spread = code_table(files, folder / "codes")
         launch, responses = pulse_runs(files, folder / "pulse")
@@ -499,7 +502,7 @@ def model_stages(files, folder, progress):
     for code, one in enumerate(choices):
         report(f"model_width_ps_ctle{code}", one.width / 1e-12)
     for name, value in estimate.figures().items():
-        report(name, value)
+        report(prefix + name, value)
     report("ready_us", trained["ready_us"])
     report("prbs31_bits", trained["prbs31_bits"])
     report("prbs31_errors", trained["prbs31_errors"])
@@ -573,7 +576,8 @@ def main():
     files = files_needed()
     progress = Progress()
 
-    parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress)
+    prefix = "model_" if sys.argv[1] == "lane" else ""
+    parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress, prefix)
     if sys.argv[1] == "lane":
         lane_stages(files, folder, progress, parameters, model_codes, codes, choice)
 

@@ -10,16 +10,20 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
  rxp/rxn                     even half                                  d_e[3:0] e_e[3:0]
  --[rx_term]--[ctle]--+--[summer_e]--+--[slicer de]--[SR]--+--[deser4 x2]--+
                       |      ^  tap  +--[slicer ee]--[SR]  |               |
-                      |      +---------- odd decision -----+               +--> logic (not yet built)
-                      |      v  tap                        |               |
-                      +--[summer_o]--+--[slicer do]--[SR]--+--[deser4 x2]--+
-                             odd half+--[slicer eo]--[SR]
+                      |      +---------- odd decision -----+               +--> rx_ctrl --> word[15:0]
+                      |      v  tap                        |               |    registers, sequencer,
+                      +--[summer_o]--+--[slicer do]--[SR]--+--[deser4 x2]--+    PRBS, LMS, 8:16
+                             odd half+--[slicer eo]--[SR]                       pclk: APB port, watchdog
  ck I/Q --[ckbuf]--[pi]--[c2c_e, c2c_o]--[clkbuf]--> slicer and deserialiser clocks, div4 --> clk_div
 ```
 
-The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 700 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor, giving 2.4 to 10.4 dB of peaking at 800 MHz in monotonic steps (ctle_ac, tt). Each summer has unit gain, and its 5-bit tap spans 140 mV (dr3, tt). The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair driven by R-2R ladders. The interpolator steers sixteen weighted unit tails between four pairs, and each converter is AC-coupled into a self-biased inverter. The deserialisers and the divider are kit standard cells, and each deserialiser loads its word on its own clock from a retimed load enable, so no flip-flop races a divided clock.
+The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The threshold drives the pair's two gates in opposite directions from two complementary R-2R ladders, so the range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Each converter is AC-coupled into an inverter chain whose gates are biased from the converter's own output, so a trip-point error in any stage is pulled back by the bias loop. The deserialisers and the divider are kit standard cells. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
 
-Every leaf block is an xschem schematic in `cells/`, with the reason for each size beside the device. The schematics are edited by hand. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
+The logic rx_ctrl (`rtl/`) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in `doc/logic.rst`.
+
+The model (`model/`) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane.
+
+Every leaf block is an xschem schematic in `cells/`, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
 
 ## 2. Results
 
