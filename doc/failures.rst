@@ -104,20 +104,27 @@ signoff/pending.
 11. Even/odd skew with mismatch
 -------------------------------
 
-Six mismatch samples of the clock path at code 8, run outside the project benches, gave skews of +10.4,
--23.8, -1.7, +8.3, 0.0 and +4.9 ps, about 11.5 ps sigma against a budget of 3 ps. The interpolator's
-own duty error does not reach the skew, because the AC coupling removes it. The converter's second stage,
-a plain inverter whose trip point sets the duty, gives most of it (-19 ps of -22 ps in one sample).
-AC coupling and self-biasing that stage as well, and removing the cross-coupled pair, did not help. The
-fix is still open: larger converter devices or the clk_o trim of the plan, set during CENTRE. The skew
-bench that will judge it is not built yet.
+Six mismatch samples of the clock path at code 8 gave about 11.5 ps sigma of even/odd skew against a
+budget of 3 ps. The first inverter of each converter was biased through 29 kohm from its own output. That
+output swings rail to rail, so the resistor held the gate at the output's mean and not at its trip point,
+which divided a trip-point error only by about 1 + VDD/(pi A) for a signal A on the gate and left the
+second stage uncorrected. Four times the device area in the later stages gave 8.2 ps sigma, and in every
+stage 10 ps, so area alone did not help. Each gate is now biased from the converter's final output (clk
+for the inn gate, clkb for the inp gate), so every stage lies inside the bias loop. The bias resistor
+carries about 100 mV of output ripple onto the gate, and a 0.35 um wide resistor with its 5% mismatch
+gave 5 ps sigma. A 1.41 um wide one of the same value gave 2.8 ps sigma over ten seeds at code 8 in a
+scratch run of the clock path without its loads. A second RC section cut the ripple but rang for over
+15 ns at ss. Without mismatch the skew bench gives 0.09, 0.30 and 0.10 ps (skew, tt, ss, ff), and two
+seeds gave 3.2 and 1.3 ps (skew, tt). These runs used the first release's clock buffer.
 
 12. Error slicer threshold range
 --------------------------------
 
-The threshold moves one gate of the auxiliary pair by up to 0.45 V, so by the square law the range is
-about three times larger upwards than downwards, and at ss it reaches only -135 mV (slicer, ss). A
-complementary ladder on the other gate, so that each gate moves half as far, is the planned fix.
+The threshold moved one gate of the auxiliary pair by up to 0.45 V, so by the square law the range was
+about three times larger upwards than downwards, and at ss it reached only -135 mV. A second ladder,
+driven by the complement of each threshold bit and terminated to vdd, now moves the other gate the
+opposite way, and each gate moves half as far. The difference of the pair's currents is then linear in the
+code. The range is +242.5 and -244.5 mV at ss, and the quarter-range steps agree within 2% (slicer, ss).
 
 13. Interpolator table reversed by the converters
 -------------------------------------------------
@@ -193,3 +200,41 @@ point at every write of the model, and the LMS needs at least four cycles a step
 seen. The CENTRE time-out fired 348.005 us after entry, but the bench read STATUS 32 ns after the lines
 showed FAIL, while the host's copy of the status still lagged by a few cycles of each clock. Every case
 that waits for FAIL now reads the status once the host's fail output is asserted, within 64 pclk cycles.
+
+20. Front end limiting at the data level
+----------------------------------------
+
+With 700 ohm CTLE loads and a summer gain of 1.1, the summer output carried a data level of 314 mV at ss
+with flat tops, and the full-drive main cursor was 13% below twice the half-drive one, most of it in the
+summer, whose linear range of about 200 mV saw 600 mV pulses. The CTLE loads are now 420 ohm and the
+summer's degeneration 2.5 kohm. The data level is then 111 mV at ss, with residual ISI of 38 mV and 3.0%
+of compression, most of it now at the CTLE's input pair (scratch runs of the pulse response). Once the
+signal was scaled, the full tap (150 mV at ss) exceeded the data level, and in the first-tap loop run each
+half's decision held the other's, so the odd slicer never toggled. The tap DAC units are now half as wide,
+the full tap is 74 mV, and the tap settles in 383 ps (dr3, ss).
+
+21. Cost of the skew bench
+--------------------------
+
+A seed of the skew bench costs about 900 CPU seconds at tt (skew, tt) against 60. Reading the lane's
+loads, about 2,000 MOSFETs, takes about 60 seconds, because with mismatch the kit gives every device its
+own model card, and the read time grows with the square of the device count. Each of the eight codes then
+takes about 100 seconds for 11 ns, and the converters' gate bias needs 10 ns from the operating point at
+ss, so the run can't be shortened. Thirty seeds would cost seven CPU hours, so the bench is run by make
+skew outside CI, and the skew row stays on the pending list.
+
+22. KLU at the fast corner
+--------------------------
+
+KLU factored the lane's equations about three times faster than ngspice's default solver. At ff the
+front end's operating point under KLU needed gmin stepping, which met an overflow in a poly resistor's
+body expression, and ngspice reported it as an error (model, ff). The pulse runs and the lane transient
+are back on the default solver, and only the clock path's code table, which ran clean at every corner,
+keeps KLU.
+
+23. Model eye printed under the lane's name
+-------------------------------------------
+
+The lane bench printed the model's eye_width_ui before the transistor one, so the sign-off took the
+smaller of the two as the lane's horizontal eye (lane, tt). In the lane bench the model's figures now
+carry the prefix model_.
