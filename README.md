@@ -65,15 +65,29 @@ The top subcircuit `iroscan` in `spice/lane.spice` has the ports in the followin
 | ctle0 to ctle2 | in | CTLE peaking code, 0 the least |
 | tap0 to tap4 | in | first-tap weight, shared by both halves |
 | pi_unit0 to pi_unit15, pi_sign0, pi_sign1 | in | interpolator lines: a unit line high steers that unit to I, sign0 negates I, sign1 negates Q |
-| trim_de, trim_do, trim_ee, trim_eo (bits 0 to 5) | in | slicer offset trims, two's complement |
+| trim_de, trim_do, trim_ee, trim_eo (bits 0 to 5) | in | slicer offset trims, two's complement, a positive code raising the threshold |
 | thr0 to thr6 | in | error slicer threshold, two's complement, shared by both halves |
 | cal | in | calibration mode: the CTLE gates are opened and tied to the input common mode |
-| d_e0 to d_e3, d_o0 to d_o3 | out | even and odd data words, bit 0 the earliest |
+| d_e0 to d_e3, d_o0 to d_o3 | out | even and odd data words, bit 0 the earliest, the odd bit k following the even bit k |
 | e_e0 to e_e3, e_o0 to e_o3 | out | even and odd error slicer words |
 | clk_div | out | 200 MHz word clock |
 | vdd, vss | supply | 1.8 V |
 
 The interpolator code map puts code c = 16q + k (quadrant q, step k) on the lines so that one unit line changes a step and a sign changes only while its pair holds no unit (`model/picode.py`).
+
+The logic `rx_ctrl` has the ports in the following table. Its register map is given in `doc/logic.rst`.
+
+| Port | Direction | Function |
+|---|---|---|
+| pclk, presetn | in | host clock (up to 100 MHz) and reset, asserted asynchronously |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB-style register port |
+| prdata[31:0], pready | out | register read data, ready with no wait state |
+| ready, fail | out | trained and checked, and failed with a cause held in STATUS |
+| clk_div | in | 200 MHz word clock from the lane |
+| d_e, d_o, e_e, e_o [3:0] | in | deserialiser words, read as the stream e0 o0 e1 o1 e2 o2 e3 o3 |
+| ctle, tap, pi_unit, pi_sign, trim_de, trim_do, trim_ee, trim_eo, thr, cal | out | the lane's code inputs |
+| word[15:0], word_valid | out | received words at 100 MHz, bit 0 the earliest |
+| state[2:0] | out | sequencer state |
 
 ## 4. Building and testing
 
@@ -84,20 +98,28 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane and redraws the eye plot. `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner.
+`make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, and `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`.
 
-The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest). Every one of them is served by the package index, so none is replaced.
+BENCH_COSTS
+
+The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb). Every one of them is served by the package index, so none is replaced. The logic bench needs Icarus Verilog 13 on the PATH.
 
 ## 5. Sign-off
 
-The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/iroscan.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and the sign-off, and prints the pending list.
+The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/iroscan.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`, and plants the three faults of `tests/faults/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and the sign-off, and prints the pending list.
+
+The three planted faults are given in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| termination_leg | one termination leg drawn ten times too long | return_loss (input) |
+| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | model_eye_width (model, ss) |
+| lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
 
 ## 6. Not yet built
 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
-- The logic (register block, sequencer, PRBS generator and checker, LMS, eye scan, 8:16 gearbox), its cocotb bench and its OpenROAD flow. The lane's codes come from the model's first search on block runs, not from the logic. When it is built, the sequencer must wait in an IDLE state after reset and begin calibration only when the host writes the start bit, after it has set the CTLE code, so that a late register write or a late neighbour does not train the lane at the reset code.
-- The model's statistical eye at 1e-12, training on the model, and the agreement of model and transistors.
-- The skew and offset benches with mismatch.
-- The drawn decision core and its extraction.
-- The eye scan, the datasheet and the four planted faults.
+- The skew row at every corner in CI: the skew bench costs about 900 CPU seconds a seed, so its ten seeds a corner are run by `make skew` outside CI.
+- The offset bench with mismatch, the drawn decision core and its extraction, and the layout fault.
+- The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
