@@ -189,7 +189,7 @@ def code_levels(codes):
 # Block run: interpolator code table
 # ------------------------------------------------------------------------------
 
-TABLE_RUN     = 15e-9
+TABLE_RUN     = 20e-9
 MEASURED      = list(range(17)) + [24, 40, 56]
 LOADED        = 0
 
@@ -198,7 +198,7 @@ def clock_edges(files, folder, name, codes, loaded):
     """Rising edge of clk_e and clk_o for each code, after the bench I clock's crossing.
 
     Each code starts from its operating point with the bench clocks at their common mode. The converters'
-    bias loops then settle within twelve periods at the cold slow point, so the last edge of the run is
+    bias loops then settle within sixteen periods at the cold slow point, so the last edge of the run is
     taken and the one before must lie a period earlier.
     """
     deck = [preamble(files, name), ".option klu", "vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
