@@ -49,6 +49,9 @@ AC coupling of the clock converters (29 kohm and 0.1 pF) moves the edge for seve
 step, so the second period still carried a quarter of a one-step change and up to 30 ps after a jump. Each
 measured code now starts from its own operating point with the bench clocks at their common mode, runs
 9.5 ns (the settling is slowest at ss), and the last two edges must lie one period apart to within 1 ps.
+With the converters biased from their own outputs, the bias loop settles more slowly at ss, 1.71 V and
+-40 C: clk_o's last period was still 2.9 ps long after 11 ns and 1.1 ps long after 15 ns (lane-cold), so
+each code now runs 20 ns.
 
 6. Interpolator edges and linearity
 -----------------------------------
