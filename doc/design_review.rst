@@ -127,23 +127,27 @@ changes. Its findings are given in the following table in the same form.
      - high
      - The data level lies inside the threshold range with 25% to spare at every corner, with the CTLE
        and summer linear there.
-     - ``model`` prints ``data_level_mv`` and ``threshold_range_mv`` at each corner, ``slicer`` prints
-       both ends of the threshold, and a ``logic`` case converges the tap from both ends with the data
-       level at 80% of the range.
+     - ``model`` prints ``data_level_mv`` and ``threshold_range_mv`` at each corner (79 and 252 mV at tt,
+       110 and 298 mV at ss, 59 and 224 mV at ff), ``slicer`` prints both ends of the threshold (+242.5
+       and -244.5 mV at ss), and the ``logic`` cases ``r31_tap_from_zero`` and ``r31_tap_from_top``
+       converge the tap from both ends with the data level at 80% of the range.
      - 2
    * - R3.2
      - Six mismatch samples of the clock path gave about 11.5 ps sigma of even/odd skew, so the worst
        of ten seeds at three corners is near 25 ps.
      - high
      - Converter device area where the slope is lowest, for 3 ps sigma.
-     - ``skew``, ten seeds at tt, ss and ff.
+     - ``skew`` prints 0.09, 0.30 and 0.10 ps without mismatch at tt, ss and ff, and 3.2 and 1.3 ps for
+       two seeds at tt. Its ten seeds a corner cost about 900 CPU seconds each and run outside CI
+       (``make skew``), so the row is on the pending list.
      - 2
    * - R3.3
      - The lane simulated two clk_div cycles a word, 197 ns to compare 80 ns of bits, at 1,400 CPU
        seconds against 400.
      - medium
      - One word a clk_div cycle, and the transient stops once the compared words are out.
-     - ``lane`` prints its CPU seconds at each corner.
+     - ``lane`` prints the CPU seconds of each stage at each corner (transistor deck 1,179 s at tt and
+       974 s at ss), against 400, so the miss is on the pending list.
      - 2
    * - R3.4
      - The leaf schematics were grids of labels written by a program.
@@ -157,14 +161,16 @@ changes. Its findings are given in the following table in the same form.
      - high
      - The register holds a target, and the logic walks the lines one step every two clk_div cycles,
        the shorter way, with the unit line first and the sign a step later.
-     - A monitor in every ``logic`` case, and the walked sequences in ``dr2``.
+     - A monitor in every ``logic`` case, with no violation in 25 cases. The walked sequences are not yet
+       in ``dr2``, which is on the pending list.
      - 2
    * - R3.6
      - A time-out in READY fails a healthy link after training, and one in IDLE contradicts R2.1.
      - high
      - Time-outs on CAL to ADAPT and on READY's first check only, and 1 ms on training from the start
        bit.
-     - ``logic`` cases that hold READY and IDLE for 2 ms with no cause.
+     - ``logic`` cases ``r36_ready_hold`` and ``idle_hold``, which hold READY and IDLE for 2 ms with no
+       cause.
      - 2
    * - R3.7
      - The eye scan moves the data slicers, so the checker loses lock and fails the link.
@@ -182,21 +188,24 @@ changes. Its findings are given in the following table in the same form.
      - A pclk sampler of clk_div aliases whenever pclk divides 200 MHz.
      - medium
      - A request and echo heartbeat between the domains.
-     - ``logic`` cases at 100, 50, 25 and 12.5 MHz and 100 MHz plus 100 ppm, and the stopped clock.
+     - ``logic`` cases ``r39_pclk_50``, ``r39_pclk_25``, ``r39_pclk_12m5``, ``r39_pclk_100_ppm`` and
+       ``r36_ready_hold`` (100 MHz) hold READY with no cause, and ``dr7_clock_stopped`` still trips.
      - 2
    * - R3.10
      - At ss, 1.71 V and -40 C the load enable's edges fall on clk_o's sampling edges, so the odd
        deserialisers never load.
      - high
      - The load enable crosses into the clk_o domain with margin at every delay.
-     - ``deser`` prints the load enable's setup and hold margins in both domains, and ``make
-       lane-cold`` runs the lane at that point.
+     - ``deser`` prints the load enable's setup and hold margins in both domains, at least 288 ps at tt,
+       ss, ff and the cold slow point, and ``make lane-cold`` runs the lane at that point.
      - 2
    * - R3.11
      - At ss, 1.71 V and -40 C the code table runs backwards near the quadrant edges.
      - high
      - The interpolator's input edges are kept slow against the 312 ps phase spacing.
-     - The code table printed by ``model`` and ``lane`` at each corner, and ``make lane-cold``.
+     - The code table printed by ``model`` and ``lane`` at each corner (DNL 0.20, 0.13 and 0.37 steps at
+       tt, ss and ff, smallest step 12.4 ps at ff), and ``make lane-cold``. The cause found was the
+       converters' delay following the interpolator's amplitude, and the clock buffer was changed.
      - 2
 
 3. Status
