@@ -94,9 +94,11 @@ differential and steps to the first bit after the operating point.
 The whole transistor lane cost about 1,400 CPU seconds at tt in the first release, against a budget of
 about one CPU second a bit, or 400 seconds. Its word was two clk_div cycles, so it simulated 197 ns to
 compare 80 ns of bits. The transient now stops half a word after the sixteenth compared clk_div edge
-(104.5 ns), and it runs on the KLU solver, which ngspice does not pick for these decks by itself. KLU
-factored the equations about three times faster with the same time points. The lane transient then cost
-754 CPU seconds at tt (lane, tt, 2026-12-20) and 765 at the cold slow point (lane-cold). Looser abstol and
+(104.5 ns), and it was moved to the KLU solver, which ngspice does not pick for these decks by itself. KLU
+factored the equations about three times faster with the same time points, and the lane transient then
+cost 754 CPU seconds at tt and 765 at the cold slow point in runs before the last circuit changes were
+joined. KLU failed at ff (note 22), so the transient is back on the default solver, and it cost 1,179,
+974 and 2,073 CPU seconds at tt, ss and ff (lane, 2026-12-20) on a shared machine. Looser abstol and
 vntol saved 1.4% of the iterations, reltol 2e-3 moved clock edges by 3 ps and the summer by 5.7 mV at the
 sampling instants, and gear took 43% more time points, so none of them was kept. Device evaluation is
 77% of the time. The kit-cell deserialisers and dividers hold 7,000 of the 10,743 equations and about half

@@ -27,31 +27,48 @@ Every leaf block is an xschem schematic in `cells/`, edited by hand, with the re
 
 ## 2. Results
 
-The figures below come from transistor schematics (no layout is drawn yet) or from the channel model, as each row says. Each names the bench and corner of the run that made it. Every run was made on 2026-12-19 from the sources of this release. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate.
+The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit 03a350e, 2026-12-20). The later commits of this release lengthen each code of the code table from 11 to 20 ns and print the model's eye in the lane bench under names of its own, and change no circuit. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+
+The lane's figures with the codes that the logic trained on the model are given in the following table.
+
+| Figure | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | schematic | lane |
+| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 114 mVppd | 165 mVppd | 83 mVppd | schematic | lane |
+| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.89 UI | 0.89 UI | 0.91 UI | schematic | lane |
+| Model eye height and width against the lane's (at most 20%) | 3.9%, 1.2% | 7.7%, 2.9% | 4.8%, 3.0% | model, schematic | lane |
+| Supply energy per bit | 9.0 pJ/bit | 8.2 pJ/bit | 10.1 pJ/bit | schematic | lane |
+| Sampling instant of the trained code: table, lane, eye centre | 955, 958, 944 ps | 939, 941, 963 ps | 302, 299, 299 ps | schematic | lane (DR1) |
+| Worst differential return loss, 50 to 800 MHz | -27.7 dB | -17.8 dB | -19.7 dB | schematic | input |
+
+The model's figures and the training are given in the following table.
+
+| Figure | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.47 UI | 0.53 UI | 0.50 UI | model | model |
+| Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 207 us | model, logic | model |
+| PRBS31 bits checked, errors | 65864, 0 | 65992, 0 | 66216, 0 | model, logic | model |
+| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 21, 19, 1 | 2, 4, 14, 23, 1 | 4, 4, 57, 14, 1 | model, logic | model |
+| Data level and threshold range | 79, 252 mV | 110, 298 mV | 59, 224 mV | schematic blocks | model |
+| Interpolator step, smallest and largest, and DNL | 15.6, 21.5 ps, 0.20 | 16.9, 20.9 ps, 0.13 | 12.4, 24.9 ps, 0.37 | schematic | model |
+
+The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the schematic has no mismatch.
+
+The block runs and the logic give the figures in the following table.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, tt |
-| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, ss |
-| PRBS7 errors, bits compared | 0 of 128 | schematic | lane, ff |
-| Vertical eye at the summer output, at the sampling instant (worse half) | 337 mVppd | schematic | lane, tt |
-| Horizontal eye at the summer output (worse half) | 0.90 UI | schematic | lane, tt |
-| Vertical and horizontal eye (rows at the slow corner: at least 60 mVppd and 0.40 UI) | 553 mVppd, 0.88 UI | schematic | lane, ss |
-| Vertical and horizontal eye | 239 mVppd, 0.88 UI | schematic | lane, ff |
-| Supply energy per bit | 8.5 pJ/bit (tt), 7.7 (ss), 9.4 (ff) | schematic | lane |
-| Codes from the model's first search (CTLE, tap, interpolator) | 4, 0, 50 (tt), 3, 4, 43 (ss), 4, 5, 24 (ff) | schematic blocks, model | lane |
-| Sampling instant of the chosen code: table, lane, eye centre | 342, 345, 356 ps after the I clock | schematic | lane, tt (DR1) |
-| Interpolator step, smallest and largest | 14.4, 23.5 ps | schematic | lane, tt |
-| Worst differential return loss, 50 to 800 MHz | -27.5 dB (tt), -17.8 dB (ss), -19.7 dB (ff) | schematic | input |
-| clk_div period through the code steps of DR2 | 4979 to 5009 ps (tt), 4978 to 5003 ps (ss), 4975 to 5002 ps (ff) | schematic | dr2 |
-| Shortest clk_div high and low time in DR2 | 2433 and 2531 ps (tt), 2452 and 2526 ps (ss), 2460 and 2515 ps (ff) | schematic | dr2 |
-| Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 296 ps (tt), 383 ps (ss), 226 ps (ff) | schematic | dr3 |
-| Slicer clock to later SR output, 20 mV in | 258 ps | schematic | slicer, tt |
-| Slicer trim step and range | 1.76 mV, +51 to -60 mV | schematic | slicer, tt |
-| Deserialiser word margins around the clk_div edge | 2521 ps before, 1788 ps after | schematic | deser, tt |
+| Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
+| Even/odd skew without mismatch | 0.09 ps (tt), 0.30 ps (ss), 0.10 ps (ff) | schematic | skew, before the clock buffer change |
+| Even/odd skew, two mismatch seeds | 3.2 and 1.3 ps | schematic | skew, tt, before the clock buffer change |
+| Error slicer threshold ends | +305 and -307 mV (tt), +243 and -245 mV (ss), +379 and -384 mV (ff) | schematic | slicer |
+| Slicer trim ends and step | +52 to -60 mV, 1.76 mV (tt) | schematic | slicer, tt |
+| Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
+| Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
+| Lane at ss, 1.71 V and -40 C | COLD_RESULT | schematic | lane-cold |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
-The largest clk_div period error in DR2 is 25 ps at ff, where the largest interpolator step is 27 ps (lane, ff), so every period stays within one step of 5 ns. The lane's eye at the typical corner is drawn in `doc/figures/eye_tt.png` (lane, tt), and the channel's loss in `doc/figures/channel_loss.png` (model). The lane costs about 1,400 CPU seconds at tt (lane, tt), against a budget of 400, and that miss is listed in `signoff/pending`.
+The skew figures were measured with the first release's clock buffer, before the interpolator's buffer was changed, and `make skew` has not yet been run with ten seeds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt), the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss) and the channel's loss in `doc/figures/channel_loss.png` (model).
 
 ## 3. Ports
 
@@ -100,7 +117,16 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, and `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`.
 
-BENCH_COSTS
+The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores, so they are upper figures. The whole of `.ci/run` then took about 190 CPU minutes against a budget of 120, which is listed in `signoff/pending`.
+
+| Bench | tt | ss | ff | Note |
+|---|---|---|---|---|
+| lane | 2,104 s | 1,840 s | 3,167 s | of which the transistor deck 1,179, 974 and 2,073 s |
+| model | 930 s | 863 s | 1,102 s | almost all block runs, training 7 s |
+| logic | 183 s | | | once, no corner |
+| input | under 10 s | under 10 s | under 10 s | |
+| faults | | 860 s | | ctle_capacitor reruns the model at ss, lms_sign the logic bench (183 s), termination_leg the input bench |
+| skew | about 900 s a seed | | | outside CI (`make skew`) |
 
 The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb). Every one of them is served by the package index, so none is replaced. The logic bench needs Icarus Verilog 13 on the PATH.
 
