@@ -65,7 +65,7 @@ The block runs and the logic give the figures in the following table.
 | Slicer trim ends and step | +52 to -60 mV, 1.76 mV (tt) | schematic | slicer, tt |
 | Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
 | Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
-| Lane at ss, 1.71 V and -40 C | COLD_RESULT | schematic | lane-cold |
+| Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 117 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 7.0% and 13.9% | schematic, model | lane-cold (commit 8792c32) |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
 The skew figures were measured with the first release's clock buffer, before the interpolator's buffer was changed, and `make skew` has not yet been run with ten seeds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt), the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss) and the channel's loss in `doc/figures/channel_loss.png` (model).
