@@ -197,14 +197,16 @@ changes. Its findings are given in the following table in the same form.
      - high
      - The load enable crosses into the clk_o domain with margin at every delay.
      - ``deser`` prints the load enable's setup and hold margins in both domains, at least 288 ps at tt,
-       ss, ff and the cold slow point, and ``make lane-cold`` runs the lane at that point.
+       ss, ff and the cold slow point, and ``make lane-cold`` runs the lane at that point (0 errors in
+       128 bits, both streams in order).
      - 2
    * - R3.11
      - At ss, 1.71 V and -40 C the code table runs backwards near the quadrant edges.
      - high
      - The interpolator's input edges are kept slow against the 312 ps phase spacing.
      - The code table printed by ``model`` and ``lane`` at each corner (DNL 0.20, 0.13 and 0.37 steps at
-       tt, ss and ff, smallest step 12.4 ps at ff), and ``make lane-cold``. The cause found was the
+       tt, ss and ff, smallest step 12.4 ps at ff), and ``make lane-cold`` (12.3 to 22.4 ps, DNL 0.37
+       step). The cause found was the
        converters' delay following the interpolator's amplitude, and the clock buffer was changed.
      - 2
 
