@@ -117,7 +117,7 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, and `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`.
 
-The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores, so they are upper figures. The whole of `.ci/run` then took about 190 CPU minutes against a budget of 120, which is listed in `signoff/pending`.
+The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores, so they are upper figures. The whole of `.ci/run` then took about 190 CPU minutes against a budget of 120, which is listed in `signoff/pending`. The later change of the code table from 11 to 20 ns a code adds about a minute to each lane and model run.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
