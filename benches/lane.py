@@ -471,11 +471,12 @@ class Progress:
         print(f"lane: {name} took {self.seconds[name]:.0f} CPU s", file=sys.stderr, flush=True)
 
 
-def model_stages(files, folder, progress, prefix=""):
+def model_stages(files, folder, progress, lane=False):
     """Block runs, the corner's link parameters, the logic trained on them and the model's eye.
 
-    The lane prints the model's eye figures under the prefix, so that no name is printed twice.
+    The lane prints the model's eye figures under the prefix model_, so that no name is printed twice.
     """
+    prefix = "model_" if lane else ""
     with progress.stage("block runs"):
         table, load_delay, spread = code_table(files, folder / "codes")
         launch, responses = pulse_runs(files, folder / "pulse")
@@ -487,10 +488,17 @@ def model_stages(files, folder, progress, prefix=""):
 
     with progress.stage("training"):
         trained = train.train(folder / "link.npz", first["ctle"], folder / "train")
-    if trained["ready_us"] is None:
+    if trained["ready_us"] is not None:
+        codes = {"ctle": first["ctle"], "tap": trained["tap"], "pi": trained["pi"], "trims": trained["trims"],
+                 "thr": trained["thr"]}
+    elif lane:
         raise LaneError(f"the logic did not train on the model: {trained['state']}, cause {trained['cause']}")
-    codes = {"ctle": first["ctle"], "tap": trained["tap"], "pi": trained["pi"], "trims": trained["trims"],
-             "thr": trained["thr"]}
+    else:
+        # The training rows then go unmeasured, and the eye is read at the first search's codes, so that
+        # a design whose eye has closed still reports how far it has closed.
+        print(f"lane: the logic did not train on the model: {trained['state']}, cause {trained['cause']}; "
+              "the model eye is read at the first search's codes", file=sys.stderr)
+        codes = dict(first, trims=(0, 0, 0, 0), thr=0)
     model_codes = stateye.Codes(ctle=codes["ctle"], tap=codes["tap"], pi=codes["pi"], trims=tuple(codes["trims"]),
                                 threshold=codes["thr"])
     (folder / "codes.json").write_text(json.dumps(codes) + "\n")
@@ -503,9 +511,10 @@ def model_stages(files, folder, progress, prefix=""):
         report(f"model_width_ps_ctle{code}", one.width / 1e-12)
     for name, value in estimate.figures().items():
         report(prefix + name, value)
-    report("ready_us", trained["ready_us"])
-    report("prbs31_bits", trained["prbs31_bits"])
-    report("prbs31_errors", trained["prbs31_errors"])
+    if trained["ready_us"] is not None:
+        report("ready_us", trained["ready_us"])
+        report("prbs31_bits", trained["prbs31_bits"])
+        report("prbs31_errors", trained["prbs31_errors"])
     report("data_level_mv", agreement.data_level(parameters, model_codes) * 1e3)
     report("threshold_range_mv", agreement.threshold_range(parameters) * 1e3)
     report("noise_uv", found["noise"] * 1e6)
@@ -576,8 +585,7 @@ def main():
     files = files_needed()
     progress = Progress()
 
-    prefix = "model_" if sys.argv[1] == "lane" else ""
-    parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress, prefix)
+    parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress, sys.argv[1] == "lane")
     if sys.argv[1] == "lane":
         lane_stages(files, folder, progress, parameters, model_codes, codes, choice)
 
