@@ -134,14 +134,14 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/iroscan.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`, and plants the faults of `tests/faults/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and the sign-off, and prints the pending list.
 
-The planted faults are given in the following table.
+The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`, and no planted circuit fault yet moves a row of the model.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | model_eye_width (model, ss) |
+| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | not caught: the model bench's tap settling run stops on it, which counts as a crash, so it is a listed miss |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
-| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss in `signoff/pending` |
+| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss |
 
 ## 6. Not yet built
 
