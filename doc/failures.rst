@@ -243,3 +243,14 @@ keeps KLU.
 The lane bench printed the model's eye_width_ui before the transistor one, so the sign-off took the
 smaller of the two as the lane's horizontal eye (lane, tt). In the lane bench the model's figures now
 carry the prefix model_.
+
+24. Planted faults against the model
+------------------------------------
+
+The first planted circuit fault for the model drew the CTLE's degeneration capacitor a hundred times too
+large. With the first release's limiting chain it closed the model's eye at ss, but with the linear chain
+of this release the model's eye width at ss stayed at 0.17 UI (model, ss, in the sign-off run's fault
+copy), because the first tap takes the larger post-cursor. A second fault entered the summer's wire loads
+as 15p. The model bench's tap settling run then found that the tap moved the summer by under a millivolt
+and stopped, which the sign-off counts as a crash (model, ss, in a run of the patched copy). Both stay
+in as listed misses, and a circuit fault that moves a row of the model is still open.
