@@ -27,7 +27,7 @@ Every leaf block is an xschem schematic in `cells/`, edited by hand, with the re
 
 ## 2. Results
 
-The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit 03a350e, 2026-12-20). The later commits of this release lengthen each code of the code table from 11 to 20 ns and print the model's eye in the lane bench under names of its own, and change no circuit. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit 03a350e, 2026-12-20). The later commits of this release lengthen each code of the code table from 11 to 20 ns, print the model's eye in the lane bench under names of its own, let the model bench read the eye when training fails, and change no circuit. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
@@ -54,7 +54,7 @@ The model's figures and the training are given in the following table.
 
 The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the schematic has no mismatch.
 
-The block runs and the logic give the figures in the following table.
+The block benches and the logic give the figures in the following table. Apart from the logic bench, these come from runs of each bench made on 2026-12-20 while its block was designed, before the blocks were joined, and not from the sign-off run, which does not run benches that no row uses.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
