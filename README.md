@@ -148,5 +148,7 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row at every corner in CI: the skew bench costs about 900 CPU seconds a seed, so its ten seeds a corner are run by `make skew` outside CI.
+- A planted circuit fault that moves a row of the model (the two tried are listed misses).
 - The offset bench with mismatch, the drawn decision core and its extraction, and the layout fault.
+- The walked interpolator sequences in the dr2 run.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
