@@ -2,7 +2,6 @@
 # blocks.py   block runs that complete the model's link parameters
 # ==============================================================================
 
-import resource
 import sys
 from pathlib import Path
 
@@ -50,11 +49,6 @@ QUIET_SLICER = lane.QUIET_SLICER
 DEVICE_AREAS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
                 "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
                 "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def code_sources(prefix, count, value):
@@ -407,18 +401,11 @@ def code_steps(table):
 
 def complete(files, folder, corner, table, launch, responses, weights, codes):
     """Noise, tap and slicer runs after the code table, pulse and tap weight runs, then the corner's
-    link parameters. Returns the parameters and what the runs found on the way, CPU seconds included."""
-    found = {"seconds": {}}
-
-    def timed(name, run, *arguments):
-        before = cpu_seconds()
-        result = run(*arguments)
-        found["seconds"][name] = cpu_seconds() - before
-        return result
-
-    found["noise"], found["common"] = timed("noise", noise_run, files, folder / "noise", codes)
+    link parameters. Returns the parameters and what the runs found on the way."""
+    found = {}
+    found["noise"], found["common"] = noise_run(files, folder / "noise", codes)
     tap_code = tap_code_for_settling(weights, codes["tap"])
-    settling, found["overdrive"] = timed("tap", tap_run, files, folder / "tap", tap_code, weights[tap_code])
-    found["slicers"] = timed("slicer", slicer_tables, files, folder / "slicer", found["common"])
+    settling, found["overdrive"] = tap_run(files, folder / "tap", tap_code, weights[tap_code])
+    found["slicers"] = slicer_tables(files, folder / "slicer", found["common"])
     parameters = assemble(corner, table, launch, responses, weights, settling, found["noise"], found["slicers"])
     return parameters, found
