@@ -254,3 +254,15 @@ copy), because the first tap takes the larger post-cursor. A second fault entere
 as 15p. The model bench's tap settling run then found that the tap moved the summer by under a millivolt
 and stopped, which the sign-off counts as a crash (model, ss, in a run of the patched copy). Both stay
 in as listed misses, and a circuit fault that moves a row of the model is still open.
+
+25. Tap settling normalised to itself
+-------------------------------------
+
+The model bench read the tap's settling as the summer's step after a decision divided by the same step
+at the end of a 1.2 ns window, so a tap of any speed read as fully settled there, and a tap too slow to
+move within the window stopped the bench (summer_wire_load, model, ss). The step is now divided by twice
+the tap weight from the tap's operating points. A healthy tap reads 1.00 one UI after the deciding edge
+and 0.96 to 0.99 at the window's end (ss, tap codes 8 and 16, a block run of the tap outside the
+benches), and the slow tap of the summer_wire_load fault reads 0.17, so the model's eye closes and the
+fault is caught. A third fault, ctle_load, draws the CTLE's load resistors ten times too long, and the
+model's eye width at ss falls to -0.15 UI with it too (model, ss, in a run of the patched copy).

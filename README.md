@@ -134,12 +134,13 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/iroscan.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`, and plants the faults of `tests/faults/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and the sign-off, and prints the pending list.
 
-The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`, and no planted circuit fault yet moves a row of the model.
+The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | not caught: the model bench's tap settling run stops on it, which counts as a crash, so it is a listed miss |
+| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | model_eye_width (model, ss) |
+| ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss) |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
 | ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss |
 
@@ -148,7 +149,6 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row at every corner in CI: the skew bench costs about 900 CPU seconds a seed, so its ten seeds a corner are run by `make skew` outside CI.
-- A planted circuit fault that moves a row of the model (the two tried are listed misses).
 - The offset bench with mismatch, the drawn decision core and its extraction, and the layout fault.
 - The walked interpolator sequences in the dr2 run.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
