@@ -7,11 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
+WALK     := build/cosim/dr2_walk.vvp
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel lane lane-cold figures input dr2 dr3 logic skew test signoff clean
+.PHONY: all setup netlists channel cosim lane lane-cold figures input dr2 dr2-walk dr3 logic skew test signoff clean
 
-all: netlists channel
+all: netlists channel cosim
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -47,6 +48,16 @@ $(CHANNEL): model/channel.py model/backplane.toml .venv/.installed
 	$(PYTHON) -m model.channel --params model/backplane.toml --netlist $@ --plot doc/figures/channel_loss.png
 
 # ------------------------------------------------------------------------------
+# Logic inside decks
+# ------------------------------------------------------------------------------
+
+cosim: $(WALK)
+
+$(WALK): benches/dr2_walk.sv rtl/rx_walker.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s dr2_walk -o $@ $^
+
+# ------------------------------------------------------------------------------
 # Simulations at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -77,6 +88,12 @@ input: all
 
 dr2: all
 	signoff sim $(CONFIG) dr2 --corner tt
+
+# Walked interpolator sequences at the three corners, kept out of CI for their cost
+dr2-walk: all
+	signoff sim review/walk.toml dr2_walk --corner tt
+	signoff sim review/walk.toml dr2_walk --corner ss
+	signoff sim review/walk.toml dr2_walk --corner ff
 
 dr3: all
 	signoff sim $(CONFIG) dr3 --corner tt
