@@ -120,7 +120,7 @@ Cw2  clk_o  0  130f
 
 .control
 set num_threads=1
-tran 10p 375n
+tran 10p 380n
 let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
 * windows from the walker's window line

@@ -20,7 +20,7 @@ FIRST_EDGE = 2000       # first clk_div rising crossing, ps
 EDGES = 76
 HANDOVER = 51           # rising edge at which the second walker takes the lines
 
-# arrival delay of each line in the single-step run, ps; XSPICE takes 1 ps at least
+# arrival delays of the single-step run, ps, with 1 ps for unit0 as XSPICE needs
 SPREAD = [1, 82, 165, 35, 118, 200, 71, 153, 24, 106, 188, 59, 141, 12, 94, 176, 47, 129]
 
 HARNESS = f"""
@@ -85,8 +85,8 @@ def changes(states):
 # Sequences from rx_walker
 # ------------------------------------------------------------------------------
 
-# Out of a quadrant the unit line moves first and the sign a step later; at 0 the
-# last unit leaves Q, at 16 the last unit leaves I.
+# Out of a quadrant the unit line moves first and the sign a step later. At 0 the
+# last unit has left Q, and at 16 the last unit has left I.
 FIRST_WALK = ([("unit15", 1), ("sign1", 0)] + [(f"unit{line}", 0) for line in range(15)]
               + [("unit15", 0), ("sign0", 1)] + [(f"unit{line}", 1) for line in range(4)])
 SECOND_WALK = [(f"unit{line}", 0) for line in range(8, 16)] + [("sign0", 1)]
