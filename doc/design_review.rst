@@ -161,8 +161,13 @@ changes. Its findings are given in the following table in the same form.
      - high
      - The register holds a target, and the logic walks the lines one step every two clk_div cycles,
        the shorter way, with the unit line first and the sign a step later.
-     - A monitor in every ``logic`` case, with no violation in 25 cases. The walked sequences are not yet
-       in ``dr2``, which is on the pending list.
+     - A monitor in every ``logic`` case, with no violation in 25 cases, and ``dr2_walk``
+       (``make dr2-walk``), in which rx_walker under Icarus moves the lines on the simulated clk_div
+       through 63 to 20 and 8 to 16. Of its 66 periods, the 29 that hold a unit step are longer than 5 ns
+       by that step (15.6 to 21.5 ps at tt, 16.7 to 20.9 ps at ss, 13.3 to 25.2 ps at ff), and the others
+       lie within 0.5 ps of 5 ns, so no period shows a runt or a slip. The shortest high and low times are 2474 and 2525 ps (tt), 2460 and
+       2538 ps (ss) and 2487 and 2512 ps (ff). The run costs 555 to 672 CPU seconds a corner, so it is
+       kept out of CI.
      - 2
    * - R3.6
      - A time-out in READY fails a healthy link after training, and one in IDLE contradicts R2.1.
