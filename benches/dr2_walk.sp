@@ -32,7 +32,7 @@ Rqn  sqn  ckqn  50
 * order. From reset it takes the lines to 63, and walks them to 20 from the
 * 5th rising edge. A second walker takes the lines over at 8 on the 51st and
 * walks them to 16 from the 55th. The window line is high over the measured
-* periods, which leave out the hand-over and the two periods after it.
+* periods, which leave out the period of the hand-over and the two after it.
 aclk   [clk_div] [clk_div_d] sense
 awalk  [clk_div_d]
 +      [walk15 walk14 walk13 walk12 walk11 walk10 walk9 walk8
