@@ -44,6 +44,7 @@ CPP   portp rxp   1u
 CPN   portn rxn   1u
 
 .control
+set num_threads=1
 op
 let supply_ma = -1000 * i(vdd)
 let out_cm_v = (v(outp) + v(outn)) / 2

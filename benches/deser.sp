@@ -124,6 +124,7 @@ Vhold   hold_src   0 pwl(
 .tran 10p 48n
 
 .control
+set num_threads=1
 run
 
 * ------------------------------------------------------------------------------

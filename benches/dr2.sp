@@ -81,6 +81,7 @@ Cw2  clk_o  0  130f
 * ------------------------------------------------------------------------------
 
 .control
+set num_threads=1
 tran 10p 140050.0p
 let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let wstart = vector(4)
@@ -101,10 +102,17 @@ let periods = 0
 let w = 0
 while w < 4
   let t_from = wstart[w]
+  let rise_a = wstop[w]
   meas tran rise_a when v(clk_div)=$&vmid rise=1 from=$&t_from
-  while rise_a < wstop[w]
+  let fall_a = rise_a
+  let rise_b = rise_a
+  let count = 0
+  while rise_a < wstop[w] and count < 100
     meas tran fall_a when v(clk_div)=$&vmid fall=1 from=$&rise_a
     meas tran rise_b when v(clk_div)=$&vmid rise=1 from=$&fall_a
+    if rise_b <= rise_a
+      break
+    end
     if rise_b < wstop[w]
       let high = fall_a - rise_a
       let low = rise_b - fall_a
@@ -126,6 +134,7 @@ while w < 4
       let periods = periods + 1
     end
     let rise_a = rise_b
+    let count = count + 1
   end
   let w = w + 1
 end

@@ -44,6 +44,7 @@ CPP   portp rxp   1u
 CPN   portn rxn   1u
 
 .control
+set num_threads=1
 ac dec 100 50meg 800meg
 let ip = (v(srcp) - v(portp)) / 50
 let in = (v(srcn) - v(portn)) / 50
