@@ -160,6 +160,49 @@ def test_code_table_fails_on_a_ladder_outside_the_searched_codes_or_a_dead_ladde
 
 
 # ------------------------------------------------------------------------------
+# Clock table edges
+# ------------------------------------------------------------------------------
+
+def settling_edges(final, start_error, ratio=0.56, count=12):
+    """Rising edges a period apart from 0.7 ns, each off its settled place by a shrinking error."""
+    number = np.arange(count)
+    return 0.7e-9 + number * lane.PERIOD + final + start_error * ratio ** number
+
+
+def test_settled_edge_is_the_last_edge_within_the_period():
+    rising = settling_edges(40e-12, 60e-12, count=16)
+    assert lane.settled_edge(rising, "clk_e") == pytest.approx(0.7e-9 + 40e-12, abs=0.02e-12)
+    assert lane.settled_edge(rising + lane.PERIOD / 2, "clk_e") == pytest.approx(0.7e-9 + 40e-12 - lane.UI,
+                                                                                 abs=0.02e-12)
+
+
+def test_an_edge_still_moving_has_not_settled():
+    with pytest.raises(MeasureError):
+        lane.settled_edge(settling_edges(40e-12, 60e-12, ratio=0.8), "clk_e")
+    with pytest.raises(MeasureError):
+        lane.settled_edge(settling_edges(40e-12, 60e-12)[:2], "clk_e")
+
+
+def test_same_edge_delay_reads_the_load_before_either_run_settles():
+    bare = settling_edges(0.0, 60e-12, ratio=0.56, count=8)
+    loaded = settling_edges(14.2e-12, 61e-12, ratio=0.56, count=8)
+    assert lane.same_edge_delay(np.append(bare, bare[-1] + lane.PERIOD), loaded) == pytest.approx(14.2e-12, abs=0.05e-12)
+    assert lane.same_edge_delay(loaded, bare) == pytest.approx(-14.2e-12, abs=0.05e-12)
+
+
+def test_same_edge_delay_fails_when_it_moves_or_the_edges_do_not_pair():
+    bare = settling_edges(0.0, 60e-12, count=8)
+    with pytest.raises(MeasureError):
+        lane.same_edge_delay(bare, settling_edges(14.2e-12, 90e-12, ratio=0.8, count=8))
+    with pytest.raises(MeasureError):
+        lane.same_edge_delay(bare[:5], settling_edges(14.2e-12, 60e-12, count=8))
+    with pytest.raises(MeasureError):
+        lane.same_edge_delay(bare, bare[1:] + 14.2e-12)
+    with pytest.raises(MeasureError):
+        lane.same_edge_delay(bare, bare[:2])
+
+
+# ------------------------------------------------------------------------------
 # Code table and pulse grid
 # ------------------------------------------------------------------------------
 
