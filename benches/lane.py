@@ -243,6 +243,8 @@ def settled_edge(rising, name):
     The converters' bias loops settle in about twelve periods at every corner, so a 15 ns run leaves
     the last edge within 0.15 ps of where it stands after 20 ns.
     """
+    if not np.all(np.isfinite(rising)):
+        raise MeasureError(f"{name} has an edge that is not a number")
     if rising.size < 3 or abs(rising[-1] - rising[-2] - PERIOD) > SETTLED:
         raise MeasureError(f"{name} has not settled to the bench period")
     return rising[-1] % PERIOD
@@ -258,6 +260,8 @@ def same_edge_delay(bare, loaded):
     if count < 3 or bare.size < count:
         raise MeasureError(f"the loaded run has {count} rising edges and the bare run {bare.size}")
     delays = loaded[count - 2:] - bare[count - 2:count]
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("an edge of the loaded or bare run is not a number")
     if np.any(np.abs(delays) > PERIOD / 4):
         raise MeasureError("the loaded and bare runs' edges of the same count lie a quarter period apart")
     if abs(delays[1] - delays[0]) > LOAD_SETTLED:

@@ -2,6 +2,7 @@
 # test_blocks.py   measurements of the model's block runs
 # ==============================================================================
 
+import re
 import sys
 
 import numpy as np
@@ -125,6 +126,18 @@ def test_flip_point_tells_a_flip_before_the_ramp(upward):
     assert missed.value.side == -1
 
 
+def test_slicer_deck_runs_long_enough_to_read_the_last_decision_on_the_ramp(tmp_path):
+    files = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    deck = blocks.slicer_deck(files, 1.3, [(0, 0, True), (0, 0, False)], [0.8, 0.8], [0.0, 0.0])
+    stop = float(re.search(r"(?m)^tran 10p (\S+) ", deck)[1])
+    ramp_end = blocks.SEARCH_START + blocks.SEARCH_CYCLES * blocks.SEARCH_CLOCK
+    assert stop > ramp_end + 0.9 * blocks.SEARCH_CLOCK + 50e-12
+    ramp = re.search(r"(?m)^vsrcp0 \S+ 0 pwl\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", deck)
+    assert float(ramp[2]) == pytest.approx(blocks.SEARCH_START)
+    assert float(ramp[4]) == pytest.approx(ramp_end)
+    assert float(ramp[1]) == pytest.approx(1.3 - 0.4) and float(ramp[5]) == pytest.approx(1.3 + 0.4)
+
+
 def curved(gate):
     return 0.1 * (gate - 0.6) + 0.05 * (gate - 0.6) ** 2 - 0.2 * (gate - 0.6) ** 3
 
@@ -181,6 +194,10 @@ def test_an_edge_still_moving_has_not_settled():
         lane.settled_edge(settling_edges(40e-12, 60e-12, ratio=0.8), "clk_e")
     with pytest.raises(MeasureError):
         lane.settled_edge(settling_edges(40e-12, 60e-12)[:2], "clk_e")
+    garbled = settling_edges(40e-12, 60e-12, count=16)
+    garbled[-1] = np.nan
+    with pytest.raises(MeasureError):
+        lane.settled_edge(garbled, "clk_e")
 
 
 def test_same_edge_delay_reads_the_load_before_either_run_settles():
@@ -200,6 +217,10 @@ def test_same_edge_delay_fails_when_it_moves_or_the_edges_do_not_pair():
         lane.same_edge_delay(bare, bare[1:] + 14.2e-12)
     with pytest.raises(MeasureError):
         lane.same_edge_delay(bare, bare[:2])
+    garbled = settling_edges(14.2e-12, 60e-12, count=8)
+    garbled[-1] = np.nan
+    with pytest.raises(MeasureError):
+        lane.same_edge_delay(bare, garbled)
 
 
 # ------------------------------------------------------------------------------
