@@ -36,7 +36,7 @@ TAP_STEP         = 2e-12
 TAP_CLEAR        = 10e-3       # V, smallest tap step that is normalised
 
 SEARCH_CLOCK     = 1.25e-9
-SEARCH_START     = 1.25e-9     # first clock edge, at the foot of the ramp
+SEARCH_START     = 2.5e-9
 SEARCH_CYCLES    = 8
 SEARCH_PASSES    = 6
 SEARCH_RETRIES   = 3
@@ -213,7 +213,7 @@ def slicer_deck(files, common, cases, spans, centres):
                  + " ".join(f"thr{index}_{bit}" for bit in range(7)) + " vdd 0 slicer",
                  f"cload_q{index} q{index} 0 30f", f"cload_qb{index} qb{index} 0 30f"]
         columns += [f"v(clk{index})", f"v(q{index})", f"in{index}"]
-    stop = ramp_end + SEARCH_CLOCK
+    stop = ramp_end + 1.5 * SEARCH_CLOCK
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 50p",
                *[f"let in{index} = v(inp{index}) - v(inn{index})" for index in range(len(cases))],
                "wrdata flips.txt " + " ".join(columns), ".endc", ".end"]
