@@ -36,9 +36,12 @@ CLOCK_REF   = CLOCK_EDGE / 2
 PRBS_SEED   = 0x5A
 TAP_CODES   = 32
 CTLE_CODES  = 8
-WORDS       = 16           # 128 bits compared
-SETTLE      = 22e-9
 SCAN_STEP   = 5e-12
+
+# The first PRBS bits fill a deserialiser word at about 15.5 ns (channel delay and word latency at ff),
+# and the converters' bias loops settle within 10 ns, so the compared words start 17 ns in.
+WORDS       = 16           # 128 bits compared
+SETTLE      = 17e-9        # no compared clk_div edge before this
 
 CODE_PORTS = (
     [f"ctle{bit}" for bit in range(3)] + [f"tap{bit}" for bit in range(5)]
@@ -82,8 +85,9 @@ def files_needed():
 
 
 # ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors faster with the
-# same time points, but at ff the front end's operating point under KLU needed gmin stepping and met
-# an overflow in a resistor's body expression, so only the clock path's code table asks for it.
+# same time points. Under KLU the pulse runs' operating point at ff, for the third code after two
+# transients, met an overflow in a poly resistor's body expression during gmin stepping, so the pulse
+# runs stay on SPARSE. The code table and the lane ask for KLU.
 def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
@@ -372,7 +376,7 @@ def lane_run(files, folder, codes, sent):
     levels = code_levels(codes)
     ports = ["rxp rxn ckip ckin ckqp ckqn iref", *(("hi" if levels[port] else "0") for port in CODE_PORTS),
              *OUTPUT_PORTS, "vdd 0 iroscan"]
-    deck = [preamble(files, "transistor lane"), "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
+    deck = [preamble(files, "transistor lane"), ".option klu", "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}",
             "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
