@@ -97,14 +97,17 @@ compare 80 ns of bits. The transient now stops half a word after the sixteenth c
 (104.5 ns), and it was moved to the KLU solver, which ngspice does not pick for these decks by itself. KLU
 factored the equations about three times faster with the same time points, and the lane transient then
 cost 754 CPU seconds at tt and 765 at the cold slow point in runs before the last circuit changes were
-joined. KLU failed at ff (note 22), so the transient is back on the default solver, and it cost 1,179,
-974 and 2,073 CPU seconds at tt, ss and ff (lane, 2026-12-20) on a shared machine. Looser abstol and
-vntol saved 1.4% of the iterations, reltol 2e-3 moved clock edges by 3 ps and the summer by 5.7 mV at the
-sampling instants, and gear took 43% more time points, so none of them was kept. Device evaluation is
-77% of the time. The kit-cell deserialisers and dividers hold 7,000 of the 10,743 equations and about half
-the CPU, but they do not set the time step, which bunches at the clock edges and the slicers' resolution.
-Custom flip-flops with about a third of the devices are the next step. The miss is listed in
-signoff/pending.
+joined. KLU was then taken off for a while (note 22), and the transient cost 1,179, 974 and 2,073 CPU
+seconds at tt, ss and ff (lane, 2026-12-20) on a shared machine. Looser abstol and vntol saved 1.4% of
+the iterations, reltol 2e-3 moved clock edges by 3 ps and the summer by 5.7 mV at the sampling instants,
+and gear took 43% more time points, so none of them was kept. The deck is now on KLU at every corner
+again, and the compared words start at 17 ns in place of 22 ns, because the first PRBS bits fill a
+deserialiser word at about 15.5 ns and the converters' bias loops have settled by 10 ns at the three
+corners. The deck then cost 859, 593 and 1,351 CPU seconds (lane deck at tt, ss and ff on saved block
+results, commit 914a523), with every lane figure within 0.3 mV and 0.002 UI of the earlier runs. Device
+evaluation is 78% of that time. The kit-cell deserialisers and dividers hold 7,000 of the 11,151
+equations, and the 669 breakpoints of the PWL bench clocks put a quarter of the time points just after
+a breakpoint, where ngspice cuts its step to a tenth. The deck still misses its 400 second budget.
 
 11. Even/odd skew with mismatch
 -------------------------------
@@ -231,11 +234,14 @@ skew outside CI, and the skew row stays on the pending list.
 22. KLU at the fast corner
 --------------------------
 
-KLU factored the lane's equations about three times faster than ngspice's default solver. At ff the
-front end's operating point under KLU needed gmin stepping, which met an overflow in a poly resistor's
-body expression, and ngspice reported it as an error (model, ff). The pulse runs and the lane transient
-are back on the default solver, and only the clock path's code table, which ran clean at every corner,
-keeps KLU.
+KLU factored the lane's equations about three times faster than ngspice's default solver. At ff an
+operating point under KLU needed gmin stepping, which met an overflow in a poly resistor's body
+expression (the squared voltage term of res_xhigh_po), and ngspice reported it as an error (model, ff).
+The error was first put on the lane's front end, and the pulse runs and the lane transient went back to
+the default solver. A later search found it in the pulse runs' deck alone, at the third CTLE code's
+operating point after two transients, where source stepping avoids it. Under KLU the lane deck's
+operating point converges by gmin stepping at tt and ff and directly at ss, so the lane deck is on KLU
+again (note 10). The pulse runs stay on the default solver.
 
 23. Model eye printed under the lane's name
 -------------------------------------------
