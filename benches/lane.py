@@ -197,7 +197,7 @@ def code_levels(codes):
 # Block run: interpolator code table
 # ------------------------------------------------------------------------------
 
-TABLE_RUN     = 15e-9
+TABLE_RUN     = 20e-9
 LOADED_RUN    = 10e-9
 MEASURED      = list(range(17)) + [24, 40, 56]
 LOADED        = 0
@@ -244,8 +244,8 @@ def clock_runs(files, folder, name, codes, loaded, stop):
 def settled_edge(rising, name):
     """The last rising edge within the period, once the one before lies a period earlier.
 
-    The converters' bias loops settle in about twelve periods at every corner, so a 15 ns run leaves
-    the last edge within 0.15 ps of where it stands after 20 ns.
+    The converters' bias loops settle in about twelve periods at tt, ss and ff, but a 15 ns run left clk_o
+    unsettled at ss, 1.71 V and -40 C, which lies inside the specification's range, so each code runs 20 ns.
     """
     if not np.all(np.isfinite(rising)):
         raise MeasureError(f"{name} has an edge that is not a number")
