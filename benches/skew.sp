@@ -62,40 +62,48 @@ xslice_ee  slice_p slice_n clk_e q_ee qb_ee  0 0 0 0 0 0  0 0 0 0 0 0 0  vdd 0 s
 xslice_do  slice_p slice_n clk_o q_do qb_do  0 0 0 0 0 0  0 0 0 0 0 0 0  vdd 0 slicer
 xslice_eo  slice_p slice_n clk_o q_eo qb_eo  0 0 0 0 0 0  0 0 0 0 0 0 0  vdd 0 slicer
 
-xdes_de  q_de  clk_e  ld  w_de0 w_de1 w_de2 w_de3  vdd 0  deser4
-xdes_ee  q_ee  clk_e  ld  w_ee0 w_ee1 w_ee2 w_ee3  vdd 0  deser4
-xdes_do  q_do  clk_o  ld  w_do0 w_do1 w_do2 w_do3  vdd 0  deser4
-xdes_eo  q_eo  clk_o  ld  w_eo0 w_eo1 w_eo2 w_eo3  vdd 0  deser4
+* The deserialisers and dividers are kit cells, and each clock pin is the gate
+* of one input inverter, so they are entered as their clock pin capacitances
+* from the kit's typical Liberty. The full cells gave the same skew within
+* 0.02 ps at tt and cost more than twice as much.
 
-* The dummy divider gives clk_o the load of the divider on clk_e.
-xdiv        clk_e  clk_div    ld        vdd 0  div4
-xdiv_dummy  clk_o  div_dummy  ld_dummy  vdd 0  div4
+* deserialisers: six dfxtp and four edfxtp each, and 12 fF of clock wire
+Cde_e  clk_e  0  35.6f
+Cwd_e  clk_e  0  24f
+Cde_o  clk_o  0  35.6f
+Cwd_o  clk_o  0  24f
 
-* wire loads of the lane: ld to four deserialisers, clk_div to the logic,
-* error slicer outputs to their deserialisers
-Cw1  ld        0  45f
-Cw2  ld_dummy  0  45f
-Cw3  clk_div   0  30f
-Cw4  q_ee      0  6f
-Cw5  q_eo      0  6f
+* The dummy divider gives clk_o the load of the divider on clk_e: a dfxtp, a
+* dfxbp and a dlxtn.
+Cdiv        clk_e  0  5.3f
+Cdiv_dummy  clk_o  0  5.3f
+
+* deserialiser data inputs, and the error slicer outputs' wires
+Cd1  q_de  0  1f
+Cd2  q_ee  0  1f
+Cd3  q_do  0  1f
+Cd4  q_eo  0  1f
+Cw4  q_ee  0  6f
+Cw5  q_eo  0  6f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set high = "$&supply"
 
 * Each code starts from its own operating point, with the bench clocks at their
-* common mode. The converters' gate bias settles to 0.1 ps within 10 ns at ss,
-* so each code runs 11 ns and its last 4 ns go to the measurement
-* script, which also takes the converter delay from the interpolator output.
+* common mode. The skew starts about 110 ps off and closes by about half each
+* period, so each code runs 16 ns. The measurement script checks that the last
+* two periods agree within 0.1 ps.
 
 * code 0
 alter vulo = $high
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c0.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -104,7 +112,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c8.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -113,7 +121,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c16.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -122,7 +130,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c24.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -131,7 +139,7 @@ alter vulo = $high
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c32.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -140,7 +148,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c40.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -149,7 +157,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c48.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -158,7 +166,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 11n 7n 20p
+tran 2p 16n 12n 20p
 wrdata skew_c56.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 .endc

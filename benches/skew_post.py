@@ -19,13 +19,15 @@ UI      = 625e-12
 PERIOD  = 2 * UI
 CODES   = (0, 8, 16, 24, 32, 40, 48, 56)
 SETTLED = 1e-12
+STEADY  = 0.1e-12
 
 
 def code_skew(time, clk_e, clk_o, vdd):
     """Time from the last clk_e rising edge that has a clk_o edge after it to that clk_o edge, less a UI.
 
     Both clocks must have settled: their last two rising edges before the measured pair lie one period
-    apart to within a picosecond.
+    apart to within a picosecond, and the skew a period earlier agrees with the measured one to within
+    STEADY.
     """
     even = measure.crossings(time, clk_e, vdd / 2)
     odd = measure.crossings(time, clk_o, vdd / 2)
@@ -44,7 +46,12 @@ def code_skew(time, clk_e, clk_o, vdd):
     for name, drift in (("clk_e", start - followed[-2] - PERIOD), ("clk_o", stop - earlier_odd[-1] - PERIOD)):
         if abs(drift) > SETTLED:
             raise MeasureError(f"{name} has not settled: its last period is {drift * 1e12:+.2f} ps off")
-    return stop - start - UI
+
+    skew = stop - start - UI
+    earlier = odd[odd > followed[-2]][0] - followed[-2] - UI
+    if abs(skew - earlier) > STEADY:
+        raise MeasureError(f"the skew has not settled: it moved {(skew - earlier) * 1e12:+.2f} ps over its last period")
+    return skew
 
 
 def converter_delay(time, outp, outn, converted, vdd):

@@ -80,6 +80,30 @@ def test_unsettled_clock_fails():
         skew_post.code_skew(time, even, odd, VDD)
 
 
+def drifting(step):
+    """Regular clk_e, and a clk_o whose skew grows by step each period while its period stays within 1 ps."""
+    time = np.arange(0, 4e-9, STEP)
+    even = clock(time, 200e-12)
+    odd = np.zeros_like(time)
+    for index in range(-1, 4):
+        rise = 200e-12 + index * PERIOD + PERIOD / 2 + 2e-12 + index * step
+        odd += VDD * (np.clip((time - rise) / EDGE + 0.5, 0, 1) - np.clip((time - rise - PERIOD / 2) / EDGE + 0.5, 0, 1))
+    return time, even, odd
+
+
+@pytest.mark.parametrize("step", [0.15e-12, -0.15e-12])
+def test_moving_skew_fails(step):
+    time, even, odd = drifting(step)
+    with pytest.raises(MeasureError, match="skew has not settled"):
+        skew_post.code_skew(time, even, odd, VDD)
+
+
+def test_slow_drift_within_the_limit_is_measured():
+    time, even, odd = drifting(0.07e-12)
+    # the third clk_o edge is measured: 2 ps and two steps
+    assert skew_post.code_skew(time, even, odd, VDD) == pytest.approx(2.14e-12, abs=0.02e-12)
+
+
 def test_stopped_clock_fails():
     time, even, _ = waves(0.0)
     with pytest.raises(MeasureError):
