@@ -64,8 +64,9 @@ xslice_eo  slice_p slice_n clk_o q_eo qb_eo  0 0 0 0 0 0  0 0 0 0 0 0 0  vdd 0 s
 
 * The deserialisers and dividers are kit cells, and each clock pin is the gate
 * of one input inverter, so they are entered as their clock pin capacitances
-* from the kit's typical Liberty. The full cells gave the same skew within
-* 0.02 ps at tt and cost more than twice as much.
+* from the kit's typical Liberty. The full cells gave the same skew at every
+* code within 0.25 ps (tt and ss, nominal and one mismatch seed) and cost more
+* than twice as much.
 
 * deserialisers: six dfxtp and four edfxtp each, and 12 fF of clock wire
 Cde_e  clk_e  0  35.6f
