@@ -96,8 +96,9 @@ set high = "$&supply"
 
 * Each code starts from its own operating point, with the bench clocks at their
 * common mode. The skew starts about 110 ps off and closes by about half each
-* period, so each code runs 16 ns. The measurement script checks that the last
-* two periods agree within 0.1 ps.
+* period, so each code runs 16 ns and ends within about 0.2 ps of its settled
+* value. The measurement script checks that the last two periods agree within
+* 0.2 ps.
 
 * code 0
 alter vulo = $high

@@ -19,7 +19,7 @@ UI      = 625e-12
 PERIOD  = 2 * UI
 CODES   = (0, 8, 16, 24, 32, 40, 48, 56)
 SETTLED = 1e-12
-STEADY  = 0.1e-12
+STEADY  = 0.2e-12
 
 
 def code_skew(time, clk_e, clk_o, vdd):

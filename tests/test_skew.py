@@ -91,7 +91,7 @@ def drifting(step):
     return time, even, odd
 
 
-@pytest.mark.parametrize("step", [0.15e-12, -0.15e-12])
+@pytest.mark.parametrize("step", [0.3e-12, -0.3e-12])
 def test_moving_skew_fails(step):
     time, even, odd = drifting(step)
     with pytest.raises(MeasureError, match="skew has not settled"):
@@ -99,9 +99,9 @@ def test_moving_skew_fails(step):
 
 
 def test_slow_drift_within_the_limit_is_measured():
-    time, even, odd = drifting(0.07e-12)
+    time, even, odd = drifting(0.15e-12)
     # the third clk_o edge is measured: 2 ps and two steps
-    assert skew_post.code_skew(time, even, odd, VDD) == pytest.approx(2.14e-12, abs=0.02e-12)
+    assert skew_post.code_skew(time, even, odd, VDD) == pytest.approx(2.3e-12, abs=0.02e-12)
 
 
 def test_stopped_clock_fails():
