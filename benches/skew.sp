@@ -96,16 +96,16 @@ set high = "$&supply"
 
 * Each code starts from its own operating point, with the bench clocks at their
 * common mode. The skew starts about 110 ps off and closes by about half each
-* period, so each code runs 16 ns and ends within about 0.2 ps of its settled
-* value. The measurement script checks that the last two periods agree within
-* 0.2 ps.
+* period, but two seeds at ss still moved 0.2 ps a period after 16 ns, so each
+* code runs 20 ns. The measurement script checks that the last two periods
+* agree within 0.2 ps.
 
 * code 0
 alter vulo = $high
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c0.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -114,7 +114,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = 0
 alter vs1 = 0
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c8.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -123,7 +123,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c16.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -132,7 +132,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = $high
 alter vs1 = 0
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c24.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -141,7 +141,7 @@ alter vulo = $high
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c32.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -150,7 +150,7 @@ alter vulo = 0
 alter vuhi = $high
 alter vs0 = $high
 alter vs1 = $high
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c40.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -159,7 +159,7 @@ alter vulo = 0
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c48.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 
@@ -168,7 +168,7 @@ alter vulo = $high
 alter vuhi = 0
 alter vs0 = 0
 alter vs1 = $high
-tran 2p 16n 12n 20p
+tran 2p 20n 16n 20p
 wrdata skew_c56.txt v(clk_e) v(clk_o) v(xclock.outp) v(xclock.outn) v(xclock.ck_e)
 destroy all
 .endc
