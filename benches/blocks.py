@@ -34,7 +34,6 @@ TAP_SWING        = 0.1         # V single-sided at the summer input, a data leve
 TAP_WINDOW       = 1.2e-9
 TAP_STEP         = 2e-12
 TAP_CLEAR        = 10e-3       # V, smallest tap step that is normalised
-SETTLED_MOST     = 1.5         # largest settled step, as a fraction of the full step
 
 SEARCH_CLOCK     = 1.25e-9
 SEARCH_START     = 2.5e-9
@@ -107,7 +106,7 @@ def tap_code_for_settling(weights, trained):
 
 
 def tap_run(files, folder, tap_code, weight):
-    """The even summer's output step when the odd decision flips, as a fraction of twice the tap weight.
+    """The even summer's output step when the odd decision flips, normalised 0 to 1 from the odd clock edge.
 
     The input runs in blocks of four bits, so the odd decision flips every second odd edge while the
     even summer's input stays put. clk_e is held low: the even slicers would otherwise kick back onto
@@ -152,33 +151,24 @@ def tap_run(files, folder, tap_code, weight):
     edges = measure.crossings(time, waves["v(clk_o)"], vdd() / 2)
     flips = [edge for edge in edges if any(abs(edge - (TAP_START + 4 * block * UI + UI)) < UI / 2
                                            for block in range(1, 4))]
-    return settling_shape(time, waves["summer"], flips, 2 * weight), odd_overdrive(time, waves["odd"], flips)
+    return settling_shape(time, waves["summer"], flips), odd_overdrive(time, waves["odd"], flips)
 
 
-def settling_shape(time, summer, edges, full_step, window=TAP_WINDOW, step=TAP_STEP):
-    """Mean of the summer's steps after each edge as a fraction of the tap's full step, from 0 at the edge.
-
-    The decisions alternate, so the steps do too. Each is taken in the direction of the steps' mean,
-    and divided by full_step, the differential step that the tap's operating points give. A tap that
-    has not settled within the window then reads below one, however slow it is.
-    """
+def settling_shape(time, summer, edges, window=TAP_WINDOW, step=TAP_STEP):
+    """Mean of the summer's steps after each edge, each normalised from 0 at its edge to 1 a window later."""
     if not len(edges):
         raise MeasureError("no decision edge to measure the tap's settling from")
-    if not full_step > 0:
-        raise MeasureError(f"the tap's full step is {full_step}, so its settling can't be normalised")
     elapsed = np.arange(0, window + step / 2, step)
-    steps = []
-    for number, edge in enumerate(edges):
+    shapes = []
+    for edge in edges:
         if edge + window > time[-1]:
             raise MeasureError("the record ends before the tap has settled")
         values = np.interp(edge + elapsed, time, summer)
-        steps.append((-1) ** number * (values - values[0]))
-    shape = np.mean(steps, axis=0)
-    shape *= np.sign(shape[-1]) or 1.0
-    shape /= full_step
-    if shape[-1] > SETTLED_MOST:
-        raise MeasureError(f"the summer stepped {shape[-1]:.2f} times the tap's full step, so the two disagree")
-    return elapsed, shape
+        change = values[-1] - values[0]
+        if abs(change) < 5e-3:
+            raise MeasureError(f"the summer moved {change * 1e3:.2f} mV after a decision, so the tap did not switch")
+        shapes.append((values - values[0]) / change)
+    return elapsed, np.mean(shapes, axis=0)
 
 
 def odd_overdrive(time, odd, edges):

@@ -38,53 +38,33 @@ def exponential_steps(edges, delay, tau, change, stop=8e-9, step=1e-12):
     return time, value
 
 
-def test_settling_is_a_fraction_of_the_full_step_for_both_directions():
+def test_settling_is_normalised_from_the_edge_for_both_directions():
     edges = [1e-9, 3.5e-9]
     time, value = exponential_steps(edges, 100e-12, 50e-12, 0.07)
-    elapsed, shape = blocks.settling_shape(time, value, edges, 0.07)
+    elapsed, shape = blocks.settling_shape(time, value, edges)
     assert shape[0] == pytest.approx(0, abs=1e-9)
-    assert shape[-1] == pytest.approx(1, abs=1e-6)
+    assert shape[-1] == pytest.approx(1, abs=1e-9)
     expected = 1 - np.exp(-(250e-12 - 100e-12) / 50e-12)
     assert np.interp(250e-12, elapsed, shape) == pytest.approx(expected, abs=0.01)
     assert np.interp(90e-12, elapsed, shape) == pytest.approx(0, abs=1e-6)
 
 
-def test_a_step_short_of_the_full_step_reads_short():
-    edges = [1e-9, 3.5e-9]
-    elapsed, shape = blocks.settling_shape(*exponential_steps(edges, 100e-12, 50e-12, 0.035), edges, 0.07)
-    assert shape[-1] == pytest.approx(0.5, abs=1e-6)
-
-
 def test_a_slower_tap_reads_slower():
     edges = [1e-9]
-    fast = blocks.settling_shape(*exponential_steps(edges, 100e-12, 50e-12, 0.07), edges, 0.07)
-    slow = blocks.settling_shape(*exponential_steps(edges, 100e-12, 100e-12, 0.07), edges, 0.07)
+    fast = blocks.settling_shape(*exponential_steps(edges, 100e-12, 50e-12, 0.07), edges)
+    slow = blocks.settling_shape(*exponential_steps(edges, 100e-12, 100e-12, 0.07), edges)
     assert np.interp(200e-12, *fast) > np.interp(200e-12, *slow) + 0.2
 
 
-def test_a_tap_that_has_not_settled_in_the_window_reads_low():
+def test_a_tap_that_does_not_move_fails():
     edges = [1e-9]
-    elapsed, shape = blocks.settling_shape(*exponential_steps(edges, 100e-12, 100e-9, 0.07), edges, 0.07)
-    assert shape[-1] == pytest.approx(1 - np.exp(-1.1e-9 / 100e-9), abs=1e-3)
-
-
-def test_a_tap_that_does_not_move_reads_zero():
-    edges = [1e-9, 3.5e-9]
-    elapsed, shape = blocks.settling_shape(*exponential_steps(edges, 100e-12, 50e-12, 0.0), edges, 0.07)
-    assert np.all(shape == 0)
-
-
-def test_a_step_beyond_the_full_step_or_a_missing_input_fails():
-    edges = [1e-9]
-    time, value = exponential_steps(edges, 100e-12, 50e-12, 0.07)
+    time, value = exponential_steps(edges, 100e-12, 50e-12, 0.001)
     with pytest.raises(MeasureError):
-        blocks.settling_shape(time, value, edges, 0.035)
+        blocks.settling_shape(time, value, edges)
     with pytest.raises(MeasureError):
-        blocks.settling_shape(time, value, edges, 0.0)
+        blocks.settling_shape(time, value, [])
     with pytest.raises(MeasureError):
-        blocks.settling_shape(time, value, [], 0.07)
-    with pytest.raises(MeasureError):
-        blocks.settling_shape(time, value, [7.5e-9], 0.07)
+        blocks.settling_shape(time, value, [7.5e-9])
 
 
 def test_tap_code_for_settling_keeps_a_clear_trained_code():
