@@ -270,6 +270,5 @@ move within the window stopped the bench (summer_wire_load, model, ss). The step
 the tap weight from the tap's operating points. A healthy tap reads 1.00 one UI after the deciding edge
 and 0.96 to 0.99 at the window's end (ss, tap codes 8 and 16, a block run of the tap outside the
 benches), and the slow tap of the summer_wire_load fault reads 0.17, so the model's eye closes and the
-fault is caught. A third slip was tried on a patched copy, the CTLE's load resistors drawn 24.3 um long in
-place of 2.43 um, and the model's eye width at ss fell to -0.15 UI with it too (model, ss). It is not
-kept as a planted fault, because each fault on the model reruns the model bench at ss.
+fault is caught. A third fault, ctle_load, draws the CTLE's load resistors ten times too long, and the
+model's eye width at ss falls to -0.15 UI with it too (model, ss, in a run of the patched copy).
