@@ -264,11 +264,15 @@ in as listed misses, and a circuit fault that moves a row of the model is still 
 25. Tap settling normalised to itself
 -------------------------------------
 
-The model bench read the tap's settling as the summer's step after a decision divided by the same step
-at the end of a 1.2 ns window, so a tap of any speed read as fully settled there, and a tap too slow to
-move within the window stopped the bench (summer_wire_load, model, ss). The step is now divided by twice
-the tap weight from the tap's operating points. A healthy tap reads 1.00 one UI after the deciding edge
-and 0.96 to 0.99 at the window's end (ss, tap codes 8 and 16, a block run of the tap outside the
-benches), and the slow tap of the summer_wire_load fault reads 0.17, so the model's eye closes and the
-fault is caught. A third fault, ctle_load, draws the CTLE's load resistors ten times too long, and the
-model's eye width at ss falls to -0.15 UI with it too (model, ss, in a run of the patched copy).
+The model bench reads the tap's settling as the summer's step after a decision divided by the same step
+at the end of a 1.2 ns window, so a tap of any speed reads as fully settled there, and a tap too slow to
+move within the window stops the bench (summer_wire_load, model, ss). The step was then divided by
+twice the tap weight from the tap's operating points. A healthy tap read 1.00 one UI after the deciding
+edge and 0.96 to 0.99 at the window's end (ss, tap codes 8 and 16, a block run of the tap outside the
+benches), the slow tap of the summer_wire_load fault read 0.17, and the fault was caught. At ss, 1.71 V
+and -40 C the step at the window's end came to 1.63 times the tap's full step (lane-cold), so the block
+run of the tap and the tap weights disagree there, and the change was withdrawn. The tap run drives the
+summers from sources at 1.27 V while the weights are taken at the CTLE's output common mode, which is
+one difference between them that has not been run apart. summer_wire_load stays a listed miss. A third
+slip, the CTLE's load resistors drawn 24.3 um long in place of 2.43 um, closes the model's eye at ss
+(-0.15 UI, model, ss, in a run of the patched copy) and is the planted fault that moves the model's row.

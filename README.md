@@ -139,7 +139,7 @@ The planted faults are given in the following table. A fault that is not caught 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | model_eye_width (model, ss) |
+| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | not caught: the model bench's tap settling run stops on it, which counts as a crash, so it is a listed miss |
 | ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss) |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
 | ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss |
