@@ -256,7 +256,8 @@ def slicer_search(files, folder, common):
     slicer near its flip point can regenerate slowly and credit the edge after. A ramp that misses the
     flip point is moved by its own width and run again, up to SEARCH_RETRIES times. Near some codes the
     slicer's decision depends on its last one over a few millivolts, so the last SEARCH_SPARED passes
-    may be missing, and the widest final step is returned as the search's resolution.
+    may be missing. Each case returns the flip point of its last ramp that turned, with that ramp's step
+    as its resolution, and the retries stop for a case once it holds enough flips.
     """
     cases = [(0, 0, True), (0, 0, False)]
     cases += [(trim, 0, True) for trim in TRIM_SEARCHED]
@@ -264,8 +265,11 @@ def slicer_search(files, folder, common):
     centres = [0.0] * len(cases)
     spans = [SEARCH_SPAN] * len(cases)
     passes = [0] * len(cases)
+    flips = [None] * len(cases)
+    steps = [None] * len(cases)
     for number in range(SEARCH_PASSES + SEARCH_RETRIES):
-        open_cases = [index for index in range(len(cases)) if passes[index] < SEARCH_PASSES]
+        enough = SEARCH_PASSES if number < SEARCH_PASSES else SEARCH_PASSES - SEARCH_SPARED
+        open_cases = [index for index in range(len(cases)) if passes[index] < enough]
         if not open_cases:
             break
         subset = [cases[index] for index in open_cases]
@@ -286,10 +290,11 @@ def slicer_search(files, folder, common):
             centres[index] = found - step / 2 if upward else found + step / 2
             spans[index] = step
             passes[index] += 1
+            flips[index], steps[index] = centres[index], step
     missed = [cases[index] for index in range(len(cases)) if passes[index] < SEARCH_PASSES - SEARCH_SPARED]
     if missed:
         raise MeasureError(f"the slicer search did not converge for trim, threshold and direction {missed}")
-    return cases, centres, max(spans)
+    return cases, flips, steps
 
 
 def ladder_run(files, folder):
@@ -340,7 +345,7 @@ def slicer_tables(files, folder, common):
     upward and downward flips at codes 0, which cancels hysteresis. Trim and threshold are differences of
     upward flips from the upward flip at code 0, so both tables are zero there.
     """
-    cases, flips, resolution = slicer_search(files, folder, common)
+    cases, flips, steps = slicer_search(files, folder, common)
     gates_trim, gates_threshold = ladder_run(files, folder)
     up, down = flips[0], flips[1]
     offset = -(up + down) / 2
@@ -350,7 +355,7 @@ def slicer_tables(files, folder, common):
     threshold_flips = code_table_of([code for code, _ in threshold_cases], [flip for _, flip in threshold_cases],
                                     gates_threshold, 7)
     return {"offset": offset, "hysteresis": up - down, "trim": trim_flips[0] - trim_flips,
-            "threshold": threshold_flips - threshold_flips[0], "resolution": resolution}
+            "threshold": threshold_flips - threshold_flips[0], "resolution": max(steps)}
 
 
 # ------------------------------------------------------------------------------

@@ -288,3 +288,98 @@ def test_noise_run_without_the_sparse_solver_fails(monkeypatch, tmp_path):
 def test_noise_run_with_a_garbled_total_fails(monkeypatch, tmp_path, total):
     with pytest.raises((MeasureError, lane.LaneError)):
         noise_from(monkeypatch, tmp_path, NOISE_LOG.replace("1.3173743147e-03", total))
+
+
+# ------------------------------------------------------------------------------
+# Slicer search
+# ------------------------------------------------------------------------------
+
+class RampedSlicer:
+    """Ideal slicers on the search's ramps, one flip point a case, that miss every ramp from a given pass."""
+
+    def __init__(self, monkeypatch, flip_at, misses_from):
+        self.flip_at, self.misses_from, self.runs, self.centres = flip_at, misses_from, 0, {}
+        monkeypatch.setattr(blocks, "slicer_deck", self.deck)
+        monkeypatch.setattr(blocks, "ngspice", lambda deck, folder, name: "")
+        monkeypatch.setattr(blocks.measure, "read_waveforms", self.waveforms)
+        monkeypatch.setattr(blocks, "flip_point", self.flip)
+
+    def deck(self, files, common, cases, spans, centres):
+        self.ramps = list(zip(cases, spans, centres))
+        return ""
+
+    def waveforms(self, path, names):
+        self.runs += 1
+        waves = {name: None for name in names}
+        waves.update({f"v(clk{place})": (self.runs - 1, ramp) for place, ramp in enumerate(self.ramps)})
+        return None, waves
+
+    def flip(self, time, clock, output, differential, upward, level):
+        number, ((trim, threshold, _), span, centre) = clock
+        case = (trim, threshold, upward)
+        self.centres[number, case] = centre
+        if number >= self.misses_from.get(case, 99):
+            raise blocks.NoFlip("missed", +1)
+        inputs = centre + np.linspace(-span, span, blocks.SEARCH_CYCLES + 1) * (1 if upward else -1)
+        turned = inputs >= self.flip_at[case] if upward else inputs <= self.flip_at[case]
+        if turned[0] or not turned.any():
+            raise blocks.NoFlip("outside the ramp", -1 if turned[0] else +1)
+        return float(inputs[np.argmax(turned)])
+
+
+def search_cases():
+    cases = [(0, 0, True), (0, 0, False)] + [(trim, 0, True) for trim in blocks.TRIM_SEARCHED]
+    return cases + [(0, threshold, True) for threshold in blocks.THRESHOLD_SEARCHED]
+
+
+def known_flips():
+    return {case: 0.0123 + 0.0011 * number - (0.0047 if not case[2] else 0.0) for number, case in enumerate(search_cases())}
+
+
+def test_slicer_search_finds_every_flip_within_its_step(monkeypatch, tmp_path):
+    flip_at = known_flips()
+    slicer = RampedSlicer(monkeypatch, flip_at, {})
+    cases, flips, steps = blocks.slicer_search({}, tmp_path, 1.3)
+    assert slicer.runs == blocks.SEARCH_PASSES
+    final = 2 * blocks.SEARCH_SPAN / blocks.SEARCH_CYCLES ** blocks.SEARCH_PASSES * 2 ** (blocks.SEARCH_PASSES - 1)
+    for case, flip, step in zip(cases, flips, steps):
+        assert step == pytest.approx(final)
+        assert abs(flip - flip_at[case]) <= step / 2 + 1e-12
+
+
+def test_slicer_search_returns_the_last_found_flip_of_a_case_that_missed_its_last_ramp(monkeypatch, tmp_path):
+    flip_at = known_flips()
+    missed = (0, 63, True)
+    reference = RampedSlicer(monkeypatch, flip_at, {})
+    cases, full, full_steps = blocks.slicer_search({}, tmp_path, 1.3)
+    slicer = RampedSlicer(monkeypatch, flip_at, {missed: blocks.SEARCH_PASSES - 1})
+    cases, flips, steps = blocks.slicer_search({}, tmp_path, 1.3)
+    index = cases.index(missed)
+    last = blocks.SEARCH_PASSES - 1
+    assert flips[index] == pytest.approx(reference.centres[last, missed], abs=1e-12)
+    assert slicer.centres[last, missed] == pytest.approx(reference.centres[last, missed], abs=1e-12)
+    assert steps[index] == pytest.approx(4 * full_steps[index])
+    assert abs(flips[index] - flip_at[missed]) <= steps[index] / 2 + 1e-12
+    assert slicer.runs == blocks.SEARCH_PASSES
+    assert [flip for number, flip in enumerate(flips) if number != index] == \
+        [flip for number, flip in enumerate(full) if number != index]
+    assert reference.runs == blocks.SEARCH_PASSES
+
+
+def test_slicer_search_retries_a_case_short_of_flips_and_keeps_its_last_one(monkeypatch, tmp_path):
+    flip_at = known_flips()
+    late = (-32, 0, True)
+    slicer = RampedSlicer(monkeypatch, flip_at, {late: blocks.SEARCH_PASSES - 2})
+    cases, flips, steps = blocks.slicer_search({}, tmp_path, 1.3)
+    index = cases.index(late)
+    assert slicer.runs == blocks.SEARCH_PASSES
+    assert abs(flips[index] - flip_at[late]) <= steps[index] / 2 + 1e-12
+
+
+def test_slicer_search_with_too_few_found_flips_fails(monkeypatch, tmp_path):
+    flip_at = known_flips()
+    short = (0, -64, True)
+    slicer = RampedSlicer(monkeypatch, flip_at, {short: blocks.SEARCH_PASSES - blocks.SEARCH_SPARED - 1})
+    with pytest.raises(MeasureError, match="did not converge"):
+        blocks.slicer_search({}, tmp_path, 1.3)
+    assert slicer.runs == blocks.SEARCH_PASSES + blocks.SEARCH_RETRIES
