@@ -214,7 +214,8 @@ def slicer_deck(files, common, cases, spans, centres):
                  f"cload_q{index} q{index} 0 30f", f"cload_qb{index} qb{index} 0 30f"]
         columns += [f"v(clk{index})", f"v(q{index})", f"in{index}"]
     stop = ramp_end + 1.5 * SEARCH_CLOCK
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6g} 0 50p",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 10p {stop:.6g} 0 50p",
                *[f"let in{index} = v(inp{index}) - v(inn{index})" for index in range(len(cases))],
                "wrdata flips.txt " + " ".join(columns), ".endc", ".end"]
     return "\n".join(deck + control) + "\n"

@@ -333,7 +333,8 @@ def search_cases():
 
 
 def known_flips():
-    return {case: 0.0123 + 0.0011 * number - (0.0047 if not case[2] else 0.0) for number, case in enumerate(search_cases())}
+    return {case: 0.0123 + 0.0011 * number - (0.0 if case[2] else 0.0047)
+            for number, case in enumerate(search_cases())}
 
 
 def test_slicer_search_finds_every_flip_within_its_step(monkeypatch, tmp_path):
