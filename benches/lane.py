@@ -224,7 +224,7 @@ def clock_runs(files, folder, name, codes, loaded, stop):
                             f"w{kind}{half}2 w{kind}{half}3 vdd 0 deser4")
             deck.append(f"xdiv_{half} clk_{half} div_{half} {'ld' if half == 'e' else 'ld_dummy'} vdd 0 div4")
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         units, signs = picode.lines(code)
         control += [f"alter vu{bit} = {units[bit] * vdd():.4g}" for bit in range(16)]
@@ -329,7 +329,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
             f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
             f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in range(CTLE_CODES):
         control += [f"alter vcode{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(3)]
         control += [f"tran 2p {len(bits) * UI:.6g} 0 20p",
@@ -356,7 +356,7 @@ def tap_weights(files, folder):
             *[f"vtap{bit} t{bit} 0 0" for bit in range(5)], "vtapp tapp 0 0", "vtapn tapn 0 {vdd}",
             "xsum ctp ctn tapp tapn sump sumn t0 t1 t2 t3 t4 vbn vdd 0 summer",
             f"xslice_d sump sumn 0 qd qdb {QUIET_SLICER}", f"xslice_x sump sumn 0 qx qxb {QUIET_SLICER}"]
-    control = [".control"]
+    control = [".control", "set num_threads=1"]
     for code in range(TAP_CODES):
         control += [f"alter vtap{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(5)]
         for polarity in (0, 1):
@@ -415,7 +415,7 @@ def lane_run(files, folder, codes, sent):
             "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 10p {stop:.6g} 0 40p", "rusage all",
                *[f"let {name} = {expression}" for name, expression in PROBES.items()],
                "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
