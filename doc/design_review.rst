@@ -137,17 +137,18 @@ changes. Its findings are given in the following table in the same form.
        of ten seeds at three corners is near 25 ps.
      - high
      - Converter device area where the slope is lowest, for 3 ps sigma.
-     - ``skew`` prints 0.09, 0.30 and 0.10 ps without mismatch at tt, ss and ff, and 3.2 and 1.3 ps for
-       two seeds at tt. Its ten seeds a corner cost about 900 CPU seconds each and run outside CI
-       (``make skew``), so the row is on the pending list.
+     - ``skew`` gives a worst of 2.96, 3.77 and 3.42 ps over ten mismatch seeds at tt, ss and ff
+       (review/skew.toml, commits 520b908 and eb7df0d). A seed costs about 500 CPU seconds, so the
+       thirty seeds run outside CI (``make skew``) and the row is on the pending list.
      - 2
    * - R3.3
      - The lane simulated two clk_div cycles a word, 197 ns to compare 80 ns of bits, at 1,400 CPU
        seconds against 400.
      - medium
      - One word a clk_div cycle, and the transient stops once the compared words are out.
-     - ``lane`` prints the CPU seconds of each stage at each corner (transistor deck 1,179 s at tt and
-       974 s at ss), against 400, so the miss is on the pending list.
+     - ``lane`` prints the CPU seconds of each stage at each corner (transistor deck 844, 703 and
+       1,377 s at tt, ss and ff on KLU, CI run of fd14837), against 400, so the miss is on the
+       pending list.
      - 2
    * - R3.4
      - The leaf schematics were grids of labels written by a program.

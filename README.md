@@ -27,30 +27,30 @@ Every leaf block is an xschem schematic in `cells/`, edited by hand, with the re
 
 ## 2. Results
 
-The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit 03a350e, 2026-12-20). The later commits of this release lengthen each code of the code table from 11 to 20 ns, print the model's eye in the lane bench under names of its own, let the model bench read the eye when training fails, and change no circuit. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit fd14837, 2026-12-20). The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | schematic | lane |
-| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 114 mVppd | 165 mVppd | 83 mVppd | schematic | lane |
-| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.89 UI | 0.89 UI | 0.91 UI | schematic | lane |
-| Model eye height and width against the lane's (at most 20%) | 3.9%, 1.2% | 7.7%, 2.9% | 4.8%, 3.0% | model, schematic | lane |
-| Supply energy per bit | 9.0 pJ/bit | 8.2 pJ/bit | 10.1 pJ/bit | schematic | lane |
-| Sampling instant of the trained code: table, lane, eye centre | 955, 958, 944 ps | 939, 941, 963 ps | 302, 299, 299 ps | schematic | lane (DR1) |
+| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 114 mVppd | 162 mVppd | 83 mVppd | schematic | lane |
+| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.89 UI | 0.90 UI | 0.91 UI | schematic | lane |
+| Model eye height and width against the lane's (at most 20%) | 4.0%, 1.2% | 7.7%, 3.6% | 4.7%, 3.0% | model, schematic | lane |
+| Supply energy per bit | 9.1 pJ/bit | 8.2 pJ/bit | 10.1 pJ/bit | schematic | lane |
+| Sampling instant of the trained code: table, lane, eye centre | 956, 958, 944 ps | 939, 941, 961 ps | 302, 299, 299 ps | schematic | lane (DR1) |
 | Worst differential return loss, 50 to 800 MHz | -27.7 dB | -17.8 dB | -19.7 dB | schematic | input |
 
 The model's figures and the training are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.47 UI | 0.53 UI | 0.50 UI | model | model |
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.47 UI | 0.54 UI | 0.50 UI | model | model |
 | Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 207 us | model, logic | model |
 | PRBS31 bits checked, errors | 65864, 0 | 65992, 0 | 66216, 0 | model, logic | model |
-| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 21, 19, 1 | 2, 4, 14, 23, 1 | 4, 4, 57, 14, 1 | model, logic | model |
-| Data level and threshold range | 79, 252 mV | 110, 298 mV | 59, 224 mV | schematic blocks | model |
-| Interpolator step, smallest and largest, and DNL | 15.6, 21.5 ps, 0.20 | 16.9, 20.9 ps, 0.13 | 12.4, 24.9 ps, 0.37 | schematic | model |
+| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 21, 18, 1 | 2, 5, 14, 23, 1 | 4, 4, 57, 14, 1 | model, logic | model |
+| Data level and threshold range | 79, 253 mV | 110, 298 mV | 59, 224 mV | schematic blocks | model |
+| Interpolator step, smallest and largest, and DNL | 15.7, 21.5 ps, 0.19 | 17.1, 21.0 ps, 0.12 | 12.4, 24.9 ps, 0.37 | schematic | model |
 
 The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the schematic has no mismatch.
 
@@ -59,16 +59,17 @@ The block benches and the logic give the figures in the following table. Apart f
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
-| Even/odd skew without mismatch | 0.09 ps (tt), 0.30 ps (ss), 0.10 ps (ff) | schematic | skew, before the clock buffer change |
-| Even/odd skew, two mismatch seeds | 3.2 and 1.3 ps | schematic | skew, tt, before the clock buffer change |
+| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit 520b908), ss and ff at 20 ns a code (commit eb7df0d) |
+| Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit 520b908) |
+| clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
 | Error slicer threshold ends | +305 and -307 mV (tt), +243 and -245 mV (ss), +379 and -384 mV (ff) | schematic | slicer |
 | Slicer trim ends and step | +52 to -60 mV, 1.76 mV (tt) | schematic | slicer, tt |
 | Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
 | Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
-| Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 117 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 7.0% and 13.9% | schematic, model | lane-cold (commit 8792c32) |
+| Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 116 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 6.9% and 13.8% | schematic, model | lane-cold (commit fd14837) |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
-The skew figures were measured with the first release's clock buffer, before the interpolator's buffer was changed, and `make skew` has not yet been run with ten seeds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt), the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss) and the channel's loss in `doc/figures/channel_loss.png` (model).
+The skew bench puts the slicers on both clocks as transistors and the deserialisers and dividers as their clock-pin capacitances from the kit's Liberty, which gave the same skew as the full cells within 0.25 ps (tt and ss, nominal and one seed). At tt the ten seeds ran 16 ns a code and were read by the bench's script on the kept waveforms, and two seeds at ss still moving after 16 ns led to 20 ns a code. A period that holds a walked unit step of the interpolator is longer than 5 ns by that step, and no clk_div period slipped. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt), the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss) and the channel's loss in `doc/figures/channel_loss.png` (model).
 
 ## 3. Ports
 
@@ -115,18 +116,19 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, and `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`.
+`make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
-The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores, so they are upper figures. The whole of `.ci/run` then took about 190 CPU minutes against a budget of 120, which is listed in `signoff/pending`. The later change of the code table from 11 to 20 ns a code adds about a minute to each lane and model run.
+The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores. The whole of `.ci/run` took 12,645 CPU seconds (211 CPU minutes) and 63 minutes on eight cores, against a budget of 120 CPU minutes, which is listed in `signoff/pending`. On a two-core machine it would take about two hours.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lane | 2,104 s | 1,840 s | 3,167 s | of which the transistor deck 1,179, 974 and 2,073 s |
-| model | 930 s | 863 s | 1,102 s | almost all block runs, training 7 s |
-| logic | 183 s | | | once, no corner |
+| lane | 1,902 s | 1,728 s | 2,589 s | of which the transistor deck 844, 703 and 1,377 s |
+| model | 1,045 s | 1,011 s | 1,225 s | almost all block runs, training 7 to 12 s |
+| logic | 213 s | | | once, no corner |
 | input | under 10 s | under 10 s | under 10 s | |
-| faults | | 860 s | | ctle_capacitor reruns the model at ss, lms_sign the logic bench (183 s), termination_leg the input bench |
-| skew | about 900 s a seed | | | outside CI (`make skew`) |
+| faults | | about 2,700 s | | ctle_load 931 s, ctle_capacitor 955 s and summer_wire_load (stops at the tap run) rerun the model at ss, lms_sign the logic bench (180 s), termination_leg the input bench |
+| skew | about 500 s a seed | | | outside CI (`make skew`), 20 ns a code |
+| dr2_walk | 672 s | 567 s | 555 s | outside CI (`make dr2-walk`, commit ad96444) |
 
 The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb). Every one of them is served by the package index, so none is replaced. The logic bench needs Icarus Verilog 13 on the PATH.
 
@@ -148,7 +150,6 @@ The planted faults are given in the following table. A fault that is not caught 
 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
-- The skew row at every corner in CI: the skew bench costs about 900 CPU seconds a seed, so its ten seeds a corner are run by `make skew` outside CI.
+- The skew row in CI: the skew bench costs about 500 CPU seconds a seed, so its thirty seeds would take about 250 CPU minutes, and they are run outside CI from `review/skew.toml`.
 - The offset bench with mismatch, the drawn decision core and its extraction, and the layout fault.
-- The walked interpolator sequences in the dr2 run.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
