@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from lane import UI, PERIOD, LaneError, ngspice, preamble, vdd  # noqa: E402
+from lane import CONTROL, UI, PERIOD, LaneError, ngspice, preamble, vdd  # noqa: E402
 from model import measure, stateye  # noqa: E402
 from model.link import LinkParameters  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -78,7 +78,7 @@ def noise_run(files, folder, codes):
                  f"xslice_d{half} sum_{half}p sum_{half}n 0 qd{half} qdb{half} {QUIET_SLICER}",
                  f"xslice_x{half} sum_{half}p sum_{half}n 0 qx{half} qxb{half} {QUIET_SLICER}",
                  f"Cw_{half}p sum_{half}p 0 {SUMMER_WIRE}", f"Cw_{half}n sum_{half}n 0 {SUMMER_WIRE}"]
-    control = [".control", "set num_threads=1", "op", "let common = (v(sum_ep) + v(sum_en)) / 2", "print common",
+    control = [*CONTROL, "op", "let common = (v(sum_ep) + v(sum_en)) / 2", "print common",
                f"noise v(sum_ep, sum_en) vtxp dec 40 {NOISE_START:.4g} {SLICER_BANDWIDTH:.4g}",
                "setplot noise2", "print onoise_total", ".endc", ".end"]
     log = ngspice("\n".join(deck + control) + "\n", folder, "noise")
@@ -143,7 +143,7 @@ def tap_run(files, folder, tap_code, weight):
              "xerr_o sum_op sum_on clk_o e_o e_ob " + " ".join(["0"] * 13) + " vdd 0 slicer",
              "cdeser_e d_e 0 10f", "cdeser_o d_o 0 10f", "cerr_e e_e 0 10f", "cerr_o e_o 0 10f"]
     stop = TAP_START + 4 * 4 * UI + TAP_WINDOW
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 10p",
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 10p",
                "let summer = v(sum_ep) - v(sum_en)", "let odd = v(sum_op) - v(sum_on)",
                "wrdata tap.txt summer odd v(clk_o) v(d_o) v(d_ob)", ".endc", ".end"]
     ngspice("\n".join(deck + control) + "\n", folder, "tap")
@@ -214,7 +214,7 @@ def slicer_deck(files, common, cases, spans, centres):
                  f"cload_q{index} q{index} 0 30f", f"cload_qb{index} qb{index} 0 30f"]
         columns += [f"v(clk{index})", f"v(q{index})", f"in{index}"]
     stop = ramp_end + 1.5 * SEARCH_CLOCK
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames",
                f"tran 10p {stop:.6g} 0 50p",
                *[f"let in{index} = v(inp{index}) - v(inn{index})" for index in range(len(cases))],
                "wrdata flips.txt " + " ".join(columns), ".endc", ".end"]
@@ -304,7 +304,7 @@ def ladder_run(files, folder):
             "vclk clk 0 0", *[f"vtrim{bit} trim{bit} 0 0" for bit in range(6)],
             *[f"vthr{bit} thr{bit} 0 0" for bit in range(7)],
             "xdut inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 thr6 vdd 0 slicer"]
-    control = [".control", "set num_threads=1"]
+    control = [*CONTROL]
     for port in range(64):
         control += [f"alter vtrim{bit} = {(port >> bit & 1) * vdd():.4g}" for bit in range(6)]
         control += ["op", f"let trim_{port} = v(xdut.aux1)", f"print trim_{port}", "destroy all"]

@@ -92,6 +92,9 @@ def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
 
+# head of every deck's control section, one ngspice thread a run
+CONTROL = [".control", "set num_threads=1"]
+
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|singular matrix|unable to open|undefined parameter")
 
@@ -224,7 +227,7 @@ def clock_runs(files, folder, name, codes, loaded, stop):
                             f"w{kind}{half}2 w{kind}{half}3 vdd 0 deser4")
             deck.append(f"xdiv_{half} clk_{half} div_{half} {'ld' if half == 'e' else 'ld_dummy'} vdd 0 div4")
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         units, signs = picode.lines(code)
         control += [f"alter vu{bit} = {units[bit] * vdd():.4g}" for bit in range(16)]
@@ -329,7 +332,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
             f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
             f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for code in range(CTLE_CODES):
         control += [f"alter vcode{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(3)]
         control += [f"tran 2p {len(bits) * UI:.6g} 0 20p",
@@ -356,7 +359,7 @@ def tap_weights(files, folder):
             *[f"vtap{bit} t{bit} 0 0" for bit in range(5)], "vtapp tapp 0 0", "vtapn tapn 0 {vdd}",
             "xsum ctp ctn tapp tapn sump sumn t0 t1 t2 t3 t4 vbn vdd 0 summer",
             f"xslice_d sump sumn 0 qd qdb {QUIET_SLICER}", f"xslice_x sump sumn 0 qx qxb {QUIET_SLICER}"]
-    control = [".control", "set num_threads=1"]
+    control = [*CONTROL]
     for code in range(TAP_CODES):
         control += [f"alter vtap{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(5)]
         for polarity in (0, 1):
@@ -415,7 +418,7 @@ def lane_run(files, folder, codes, sent):
             "iref hi iref 20u",
             *clock_sources(stop), *driver(sent), "xip " + " ".join(ports),
             *[f"cload_{port} {port} 0 20f" for port in OUTPUT_PORTS]]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames",
                f"tran 10p {stop:.6g} 0 40p", "rusage all",
                *[f"let {name} = {expression}" for name, expression in PROBES.items()],
                "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
