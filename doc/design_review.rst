@@ -138,7 +138,7 @@ changes. Its findings are given in the following table in the same form.
      - high
      - Converter device area where the slope is lowest, for 3 ps sigma.
      - ``skew`` gives a worst of 2.96, 3.77 and 3.42 ps over ten mismatch seeds at tt, ss and ff
-       (review/skew.toml, commits 520b908 and eb7df0d). A seed costs about 500 CPU seconds, so the
+       (review/skew.toml, commits f7dabb6 and eb7df0d). A seed costs about 500 CPU seconds, so the
        thirty seeds run outside CI (``make skew``) and the row is on the pending list.
      - 2
    * - R3.3
@@ -166,9 +166,9 @@ changes. Its findings are given in the following table in the same form.
        (``make dr2-walk``), in which rx_walker under Icarus moves the lines on the simulated clk_div
        through 63 to 20 and 8 to 16. Of its 66 periods, the 29 that hold a unit step are longer than 5 ns
        by that step (15.6 to 21.5 ps at tt, 16.7 to 20.9 ps at ss, 13.3 to 25.2 ps at ff), and the others
-       lie within 0.5 ps of 5 ns, so no period shows a runt or a slip. The shortest high and low times are 2474 and 2525 ps (tt), 2460 and
-       2538 ps (ss) and 2487 and 2512 ps (ff). The run costs 555 to 672 CPU seconds a corner, so it is
-       kept out of CI.
+       lie within 0.5 ps of 5 ns, so no period shows a runt or a slip. The shortest high and low times
+       are 2474 and 2525 ps (tt), 2460 and 2538 ps (ss) and 2487 and 2512 ps (ff) (dr2_walk, commit
+       ad96444). The run costs 555 to 672 CPU seconds a corner, so it is kept out of CI.
      - 2
    * - R3.6
      - A time-out in READY fails a healthy link after training, and one in IDLE contradicts R2.1.

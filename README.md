@@ -59,8 +59,8 @@ The block benches and the logic give the figures in the following table. Apart f
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
-| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit 520b908), ss and ff at 20 ns a code (commit eb7df0d) |
-| Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit 520b908) |
+| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit f7dabb6), ss and ff at 20 ns a code (commit eb7df0d) |
+| Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit f7dabb6) |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
 | Error slicer threshold ends | +305 and -307 mV (tt), +243 and -245 mV (ss), +379 and -384 mV (ff) | schematic | slicer |
 | Slicer trim ends and step | +52 to -60 mV, 1.76 mV (tt) | schematic | slicer, tt |
