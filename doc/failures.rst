@@ -231,6 +231,15 @@ takes about 100 seconds for 11 ns, and the converters' gate bias needs 10 ns fro
 ss, so the run can't be shortened. Thirty seeds would cost seven CPU hours, so the bench is run by make
 skew outside CI, and the skew row stays on the pending list.
 
+A later profile put the read at about 12 seconds a seed and the deserialisers and dividers, kit cells,
+at about 60% of the transient. They are now entered as their clock-pin capacitances from the kit's
+Liberty, which gave the same skew as the full cells within 0.25 ps (tt and ss, nominal and one seed),
+and the deck runs on KLU. The same profile showed the skew starting about 110 ps off and closing by about
+half each period, so the 11 ns runs read it up to 0.7 ps before it settled, and the measurement now
+checks that the skew moved at most 0.2 ps over its last period. At 16 ns a code two seeds at ss failed
+that check, so each code runs 20 ns, and a seed costs about 500 CPU seconds (skew, ss and ff, commit
+eb7df0d). Walking the codes in one transient left 3 to 16 ps of disturbance after each walk.
+
 22. KLU at the fast corner
 --------------------------
 
@@ -276,3 +285,27 @@ summers from sources at 1.27 V while the weights are taken at the CTLE's output 
 one difference between them that has not been run apart. summer_wire_load stays a listed miss. A third
 slip, the CTLE's load resistors drawn 24.3 um long in place of 2.43 um, closes the model's eye at ss
 (-0.15 UI, model, ss, in a run of the patched copy) and is the planted fault that moves the model's row.
+
+26. Code table runs cut too short
+---------------------------------
+
+The code table's runs were cut from 20 to 15 ns a code to save CPU time, after the last edges at tt, ss
+and ff were found within 0.13 ps of those at 20 ns. At ss, 1.71 V and -40 C clk_o had then not settled
+to the bench period at code 0, and the lane bench stopped in its block runs (lane-cold). The runs are
+back at 20 ns a code, and lane-cold passes on commit fd14837.
+
+27. A measurement loop without an end
+--------------------------------------
+
+The dr2 deck walks clk_div's edges with a loop of measures. If clk_div stopped inside a window, a
+failed measure kept its old value and the loop never ended, so the run would have lasted until the
+sign-off's time-out (found on the walked-sequence deck's copy of the loop with a clock that stops at
+57 ns). Both loops now stop when a measure finds no later edge, and after a hundred periods.
+
+28. Decks on two threads
+------------------------
+
+The decks that the lane script writes set no thread count, and ngspice's own start-up file leaves
+OpenMP at two threads, so the code table's loaded run took 49 CPU seconds in 35 seconds of wall time.
+Every deck that the script writes now starts its control section with one thread, as the hand-written
+decks do.
