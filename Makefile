@@ -8,11 +8,13 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 WALK     := build/cosim/dr2_walk.vvp
+LAYOUT   := build/gds/dcore.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel cosim lane lane-cold figures input dr2 dr2-walk dr3 logic skew test signoff clean
+.PHONY: all setup netlists channel cosim layout lane lane-cold figures input dr2 dr2-walk dr3 logic skew test signoff clean
 
-all: netlists channel cosim
+all: netlists channel cosim layout
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -46,6 +48,18 @@ channel: $(CHANNEL)
 
 $(CHANNEL): model/channel.py model/backplane.toml .venv/.installed
 	$(PYTHON) -m model.channel --params model/backplane.toml --netlist $@ --plot doc/figures/channel_loss.png
+
+# ------------------------------------------------------------------------------
+# Decision core layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+# Magic reads a cell's old .mag before drawing, so the folders start empty.
+$(LAYOUT): layout/dcore.tcl
+	rm -rf build/mag build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcore.tcl > build/layout.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout.log)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic inside decks
