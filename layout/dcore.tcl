@@ -37,6 +37,14 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicer trim and threshold ladders
+# ------------------------------------------------------------------------------
+
+proc slicer_dac {} {
+    load slicer_dac
+}
+
+# ------------------------------------------------------------------------------
 # Slicer
 # ------------------------------------------------------------------------------
 
@@ -64,10 +72,13 @@ proc dcore {} {
 # Output
 # ------------------------------------------------------------------------------
 
-foreach cell {slicer summer dcore} {
+foreach cell {slicer_dac slicer summer dcore} {
     $cell
     select top cell
     save $cell
+}
+foreach cell {slicer summer dcore} {
+    load $cell
     gds write ../gds/$cell.gds
 }
 quit -noprompt
