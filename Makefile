@@ -12,7 +12,7 @@ LAYOUT   := build/gds/dcore.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel cosim layout lane lane-cold figures input dr2 dr2-walk dr3 logic skew test signoff clean
+.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic skew test signoff clean
 
 all: netlists channel cosim layout
 
@@ -60,6 +60,10 @@ $(LAYOUT): layout/dcore.tcl
 	rm -rf build/mag build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcore.tcl > build/layout.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout.log)"; exit 1; }
+
+# klayout's Python module renders the core (PYTHON_EXE on this machine)
+layout-figure: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/figures/dcore_layout.png
 
 # ------------------------------------------------------------------------------
 # Logic inside decks

@@ -29,11 +29,13 @@ proc place {name device x y {params {}}} {
     magic::gencell sky130::$device $name {*}$p
 }
 
-# A port label on metal, numbered in the order drawn
+# A port label on metal, numbered in the order drawn; the level above reads
+# its place from ::pins(CELL,NAME)
 proc pin {name layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
+    set ::pins([cellname list self],$name) [list $x0 $y0 $x1 $y1]
 }
 
 # ------------------------------------------------------------------------------
