@@ -40,8 +40,284 @@ proc pin {name layer x0 y0 x1 y1} {
 # Slicer trim and threshold ladders
 # ------------------------------------------------------------------------------
 
+# Metal1 runs vertically and metal2 horizontally throughout, so wires of the
+# two directions cross freely. The ladders sit in one row of xhigh_po units
+# above a routing channel of metal2 tracks. The leg inverters, the bottom
+# pins and the two MIM capacitors sit below the channel. A unit of length L
+# stands L + 4.16 um tall, with 2.105 um metal1 heads 0.03 um in from its ends.
+
+set slicer_dac_pitch   0.83
+set slicer_dac_channel 7.8
+set slicer_dac_track   0.5
+set slicer_dac_row     20.0
+
+# Track order, lowest first. The threshold nets lie below the trim nets and
+# the divider nets on top, so that no drop from the ladders comes down past
+# the height of a riser from the inverters beneath it.
+set slicer_dac_tracks {
+    thr0 thr1 thr2 thr3 thr4 thr5 thr6
+    thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr_leg6
+    trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5
+    aux2 aux1 vdd vss
+}
+
+# Metal1 to metal2 via with its pads, centred at x y
+proc slicer_dac_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Substrate or well tap on metal1, centred at x y
+proc slicer_dac_tap {diffusion contact x y} {
+    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    rect $contact   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali     [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect viali      [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1     [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# Height of a net's channel track
+proc slicer_dac_track_y {net} {
+    global slicer_dac_tracks slicer_dac_channel slicer_dac_track
+    return [expr {$slicer_dac_channel + $slicer_dac_track * [lsearch -exact $slicer_dac_tracks $net]}]
+}
+
+# Metal1 drop from y to a net's channel track
+proc slicer_dac_drop {net x y} {
+    global slicer_dac_ends
+    set track [slicer_dac_track_y $net]
+    rect metal1 [expr {$x - 0.125}] [expr {min($y, $track)}] [expr {$x + 0.125}] [expr {max($y, $track)}]
+    slicer_dac_via $x $track
+    dict lappend slicer_dac_ends $net $x
+}
+
+# Row of xhigh_po units from x, returns the column centres
+proc slicer_dac_units {name x length count} {
+    global slicer_dac_pitch slicer_dac_row
+    place $name sky130_fd_pr__res_xhigh_po_0p35 $x $slicer_dac_row [list l $length nx $count guard 0]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend columns [expr {$x + 0.175 + $slicer_dac_pitch * $i}]
+    }
+    return $columns
+}
+
+# Metal1 strap between two unit ends, at the bottom or the top of the row
+proc slicer_dac_strap {x0 x1 end length} {
+    global slicer_dac_row
+    if {$end eq "bottom"} {
+        set y0 [expr {$slicer_dac_row + 0.03}]
+    } else {
+        set y0 [expr {$slicer_dac_row + $length + 4.16 - 2.135}]
+    }
+    rect metal1 [expr {$x0 - 0.125}] $y0 [expr {$x1 + 0.125}] [expr {$y0 + 2.105}]
+}
+
+# Units in series from column first to last, both ends left at the bottom
+proc slicer_dac_series {columns first last length} {
+    for {set i $first} {$i < $last} {incr i} {
+        set end [expr {($i - $first) % 2 ? "bottom" : "top"}]
+        slicer_dac_strap [lindex $columns $i] [lindex $columns [expr {$i + 1}]] $end $length
+    }
+}
+
+# Dummy unit shorted end to end and strapped to its neighbour
+proc slicer_dac_dummy {columns dummy neighbour length} {
+    global slicer_dac_row
+    set x [lindex $columns $dummy]
+    rect metal1 [expr {$x - 0.125}] [expr {$slicer_dac_row + 0.03}] [expr {$x + 0.125}] [expr {$slicer_dac_row + $length + 4.13}]
+    set pair [lsort -real [list $x [lindex $columns $neighbour]]]
+    slicer_dac_strap [lindex $pair 0] [lindex $pair 1] bottom $length
+}
+
+# R-2R ladder with a dummy unit at each end. A step is drawn as `units` units,
+# a leg and the end resistor from rail as twice that. A single-unit step has
+# its upper end brought down in the gap to its right.
+proc slicer_dac_ladder {name x length units rail legs aux} {
+    global slicer_dac_row
+    set span  [expr {3 * $units}]
+    set count [expr {2 + 4 * $units + $span * ([llength $legs] - 1)}]
+    set columns [slicer_dac_units $name $x $length $count]
+    set base [expr {$slicer_dac_row + 1.08}]
+    set head [expr {$slicer_dac_row + 1.0}]
+    set top  [expr {$slicer_dac_row + $length + 4.13}]
+
+    slicer_dac_dummy $columns 0 1 $length
+    slicer_dac_dummy $columns [expr {$count - 1}] [expr {$count - 2}] $length
+    slicer_dac_series $columns 1 [expr {2 * $units}] $length
+    slicer_dac_drop $rail [lindex $columns 1] $head
+
+    set left [expr {2 * $units + 1}]
+    foreach leg $legs {
+        set previous [expr {$left - 1}]
+        if {$left > 2 * $units + 1} {
+            set step [expr {$left - $units}]
+            slicer_dac_series $columns $step $previous $length
+
+            # Node jumper over the previous leg
+            set from [lindex $columns [expr {$step - 2 * $units}]]
+            set to   [lindex $columns $step]
+            slicer_dac_via $from $base
+            slicer_dac_via $to $base
+            rect metal2 $from [expr {$base - 0.16}] $to [expr {$base + 0.16}]
+        }
+        set near [lindex $columns $previous]
+        set far  [lindex $columns $left]
+        if {$units == 1 && $left > 3} {
+            set gap [expr {$near + 0.415}]
+            rect metal1 [expr {$near - 0.125}] [expr {$top - 2.105}] [expr {$gap + 0.07}] $top
+            rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$gap + 0.07}] $top
+            rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$far + 0.125}] [expr {$slicer_dac_row + 2.135}]
+        } else {
+            slicer_dac_strap $near $far bottom $length
+        }
+        set right [expr {$left + 2 * $units - 1}]
+        slicer_dac_series $columns $left $right $length
+        slicer_dac_drop $leg [lindex $columns $right] $head
+        incr left $span
+    }
+    slicer_dac_drop $aux [lindex $columns [expr {$left - $span}]] $head
+    return [expr {[lindex $columns end] + 0.175}]
+}
+
+# Leg inverter over bottom pin x, input at the pin and output on metal1
+proc slicer_dac_inverter {index x input output} {
+    place n$index sky130_fd_pr__nfet_01v8 [expr {$x - 0.365}] 2.1  {w 0.42 l 0.15 nf 1 guard 0}
+    place p$index sky130_fd_pr__pfet_01v8 [expr {$x - 0.545}] 4.39 {w 0.42 l 0.15 nf 1 guard 0}
+
+    # Gate from the pin
+    slicer_dac_via $x 0.65
+    rect metal1 [expr {$x - 0.13}] 0.65 [expr {$x + 0.13}] 2.38
+    rect metal1 [expr {$x - 0.145}] 3.12 [expr {$x + 0.145}] 4.685
+
+    # Upper gate pad grown to the minimum metal1 area
+    rect metal1 [expr {$x - 0.145}] 5.5  [expr {$x + 0.145}] 5.9
+
+    # Sources to the rails
+    rect metal1 [expr {$x - 0.75}] 2.54 [expr {$x - 0.105}] 2.96
+    rect metal1 [expr {$x - 0.75}] 1.3  [expr {$x - 0.49}]  2.96
+    slicer_dac_tap psd psc [expr {$x - 0.62}] 1.5
+    slicer_dac_via [expr {$x - 0.62}] 1.5
+    rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.105}] 5.31
+    rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.49}]  6.6
+    slicer_dac_tap nsd nsc [expr {$x - 0.62}] 6.4
+    slicer_dac_via [expr {$x - 0.62}] 6.4
+
+    # Drains joined into the output riser
+    rect metal1 [expr {$x + 0.105}] 2.54 [expr {$x + 0.75}] 2.96
+    rect metal1 [expr {$x + 0.105}] 4.89 [expr {$x + 0.75}] 5.31
+    rect metal1 [expr {$x + 0.49}]  2.54 [expr {$x + 0.75}] 5.31
+    slicer_dac_drop $output [expr {$x + 0.62}] 5.31
+
+    # Gate up to the channel where the pin also drives a ladder leg
+    if {$input ne ""} {
+        slicer_dac_drop $input $x 5.6
+    }
+}
+
+# MIM capacitor from aux to vss under the channel, each plate taken up to
+# its own track. The top plate's metal3 island keeps the 1.34 um that an
+# unrelated metal3 needs from the capacitor.
+proc slicer_dac_capacitor {name x aux} {
+    global slicer_dac_ends
+    place $name sky130_fd_pr__cap_mim_m3_1 $x 0.5 {w 10 l 10}
+
+    # Top plate
+    set y [slicer_dac_track_y $aux]
+    rect metal4 [expr {$x + 4.0}]  10.0 [expr {$x + 5.0}]  [expr {$y + 0.3}]
+    rect metal3 [expr {$x + 4.0}]  [expr {$y - 0.3}]  [expr {$x + 5.0}]  [expr {$y + 0.3}]
+    rect via3   [expr {$x + 4.34}] [expr {$y - 0.16}] [expr {$x + 4.66}] [expr {$y + 0.16}]
+    rect via2   [expr {$x + 4.36}] [expr {$y - 0.14}] [expr {$x + 4.64}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x + 4.3}]  [expr {$y - 0.16}] [expr {$x + 4.7}]  [expr {$y + 0.16}]
+    dict lappend slicer_dac_ends $aux [expr {$x + 4.5}]
+
+    # Bottom plate
+    set y [slicer_dac_track_y vss]
+    rect metal3 [expr {$x + 10.4}]  10.0 [expr {$x + 10.9}]  [expr {$y + 0.3}]
+    rect via2   [expr {$x + 10.51}] [expr {$y - 0.14}] [expr {$x + 10.79}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x + 10.45}] [expr {$y - 0.16}] [expr {$x + 10.85}] [expr {$y + 0.16}]
+    dict lappend slicer_dac_ends vss [expr {$x + 10.65}]
+}
+
 proc slicer_dac {} {
+    global slicer_dac_ends slicer_dac_tracks slicer_dac_row slicer_dac_pitch
     load slicer_dac
+    set slicer_dac_ends [dict create]
+
+    # Bottom pins and leg inverters
+    set names {trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 thr6}
+    set outputs {
+        trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 {}
+        thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr_leg6
+    }
+    foreach name $names output $outputs index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+        set x [expr {1.25 + 2.0 * $index}]
+        rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+        pin $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+        if {$output eq ""} {
+            slicer_dac_via $x 0.65
+            slicer_dac_drop $name $x 0.65
+        } elseif {[string match thr* $name]} {
+            slicer_dac_inverter $index $x $name $output
+        } else {
+            slicer_dac_inverter $index $x "" $output
+        }
+    }
+
+    # Inverter rails and wells
+    rect nwell  0.2 4.0 26.3 7.3
+    rect metal2 0   1.3 27.3 1.7
+    rect metal2 0   6.2 27.3 6.6
+    slicer_dac_via 26.6 1.5
+    slicer_dac_drop vss 26.6 1.5
+    slicer_dac_via 27.1 6.4
+    slicer_dac_drop vdd 27.1 6.4
+
+    # Filter capacitors
+    slicer_dac_capacitor c1 28.5 aux1
+    slicer_dac_capacitor c2 42.0 aux2
+
+    # Aux dividers, each top end returned beside its unit
+    set top [expr {$slicer_dac_row + 4.13}]
+    set x 0.5
+    foreach {name length aux} {r27 5.02 aux2 r28 5.4 aux1} {
+        set column [lindex [slicer_dac_units $name $x $length 1] 0]
+        set return [expr {$column + $slicer_dac_pitch}]
+        slicer_dac_drop $aux $column [expr {$slicer_dac_row + 1.0}]
+        rect metal1 [expr {$column - 0.125}] [expr {$top + $length - 2.105}] [expr {$return + 0.125}] [expr {$top + $length}]
+        slicer_dac_drop vdd $return [expr {$top + $length}]
+        set x [expr {$x + 2 * $slicer_dac_pitch}]
+    }
+    foreach {name length count aux} {r30 12.3 2 aux2 r29 19.0 2 aux1} {
+        set columns [slicer_dac_units $name $x $length $count]
+        slicer_dac_series $columns 0 [expr {$count - 1}] $length
+        slicer_dac_drop vss [lindex $columns 0] [expr {$slicer_dac_row + 1.0}]
+        slicer_dac_drop $aux [lindex $columns end] [expr {$slicer_dac_row + 1.0}]
+        set x [expr {$x + $count * $slicer_dac_pitch}]
+    }
+
+    # Ladders
+    set x [slicer_dac_ladder trim [expr {$x + 0.5}] 17.5 2 vdd {trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5} aux1]
+    set x [slicer_dac_ladder thr  [expr {$x + 1.0}] 12.9 1 vss {thr0 thr1 thr2 thr3 thr4 thr5 thr_leg6} aux2]
+    set x [slicer_dac_ladder thrb [expr {$x + 1.0}] 12.9 1 vdd {thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr6} aux1]
+
+    # Right-hand pins, each with a riser to its track
+    set width [expr {$x + 4.8}]
+    foreach {name y0 y1 offset} {aux1 2.0 2.5 3.7 aux2 4.0 4.5 3.1 vdd 6.0 7.0 2.5 vss 8.0 9.0 1.9} {
+        set x [expr {$width - $offset}]
+        rect metal2 [expr {$x - 0.16}] $y0 $width $y1
+        slicer_dac_via $x [expr {($y0 + $y1) / 2}]
+        slicer_dac_drop $name $x [expr {($y0 + $y1) / 2}]
+        pin $name metal2 [expr {$width - 1.0}] $y0 $width $y1
+    }
+
+    # Channel tracks
+    dict for {net ends} $slicer_dac_ends {
+        set y [slicer_dac_track_y $net]
+        set ends [lsort -real $ends]
+        rect metal2 [expr {[lindex $ends 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $ends end] + 0.16}] [expr {$y + 0.16}]
+    }
 }
 
 # ------------------------------------------------------------------------------
