@@ -187,8 +187,7 @@ proc slicer_dac_inverter {index x input output} {
     place p$index sky130_fd_pr__pfet_01v8 [expr {$x - 0.545}] 4.39 {w 0.42 l 0.15 nf 1 guard 0}
 
     # Gate from the pin
-    slicer_dac_via $x 0.65
-    rect metal1 [expr {$x - 0.13}] 0.65 [expr {$x + 0.13}] 2.38
+    slicer_dac_via $x 2.2
     rect metal1 [expr {$x - 0.145}] 3.12 [expr {$x + 0.145}] 4.685
 
     # Upper gate pad grown to the minimum metal1 area
@@ -196,9 +195,8 @@ proc slicer_dac_inverter {index x input output} {
 
     # Sources to the rails
     rect metal1 [expr {$x - 0.75}] 2.54 [expr {$x - 0.105}] 2.96
-    rect metal1 [expr {$x - 0.75}] 1.3  [expr {$x - 0.49}]  2.96
-    slicer_dac_tap psd psc [expr {$x - 0.62}] 1.5
-    slicer_dac_via [expr {$x - 0.62}] 1.5
+    rect metal1 [expr {$x - 0.75}] 1.0  [expr {$x - 0.49}]  2.96
+    slicer_dac_tap psd psc [expr {$x - 0.62}] 1.0
     rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.105}] 5.31
     rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.49}]  6.6
     slicer_dac_tap nsd nsc [expr {$x - 0.62}] 6.4
@@ -253,11 +251,11 @@ proc slicer_dac {} {
     }
     foreach name $names output $outputs index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
         set x [expr {1.25 + 2.0 * $index}]
-        rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+        rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 2.36
         pin $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
         if {$output eq ""} {
-            slicer_dac_via $x 0.65
-            slicer_dac_drop $name $x 0.65
+            slicer_dac_via $x 2.2
+            slicer_dac_drop $name $x 2.2
         } elseif {[string match thr* $name]} {
             slicer_dac_inverter $index $x $name $output
         } else {
@@ -267,10 +265,8 @@ proc slicer_dac {} {
 
     # Inverter rails and wells
     rect nwell  0.2 4.0 26.3 7.3
-    rect metal2 0   1.3 27.3 1.7
     rect metal2 0   6.2 27.3 6.6
-    slicer_dac_via 26.6 1.5
-    slicer_dac_drop vss 26.6 1.5
+    slicer_dac_drop vss 26.6 1.0
     slicer_dac_via 27.1 6.4
     slicer_dac_drop vdd 27.1 6.4
 
@@ -302,8 +298,12 @@ proc slicer_dac {} {
     set x [slicer_dac_ladder thr  [expr {$x + 1.0}] 12.9 1 vss {thr0 thr1 thr2 thr3 thr4 thr5 thr_leg6} aux2]
     set x [slicer_dac_ladder thrb [expr {$x + 1.0}] 12.9 1 vdd {thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr6} aux1]
 
-    # Right-hand pins, each with a riser to its track
+    # Metal1 rail along the bottom edge, so that the slicer's own vss rail
+    # can run over it
     set width [expr {$x + 4.8}]
+    rect metal1 0 0 $width 1.6
+
+    # Right-hand pins, each with a riser to its track
     foreach {name y0 y1 offset} {aux1 2.0 2.5 3.7 aux2 4.0 4.5 3.1 vdd 6.0 7.0 2.5 vss 8.0 9.0 1.9} {
         set x [expr {$width - $offset}]
         rect metal2 [expr {$x - 0.16}] $y0 $width $y1
