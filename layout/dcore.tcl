@@ -542,9 +542,8 @@ proc dcore {} {
 
 foreach cell {slicer_dac slicer summer dcore} {
     $cell
-    select top cell
-    save $cell
 }
+writeall force
 foreach cell {slicer summer dcore} {
     load $cell
     gds write ../gds/$cell.gds
