@@ -34,19 +34,11 @@ T {mirror of R1} 420 -550 0 0 0.2 0.2 {}
 N 0 -470 0 -400 {lab=sump}
 N 0 -400 0 -330 {lab=sump}
 N -300 -400 0 -400 {lab=sump}
-N 0 -400 100 -400 {lab=sump}
 C {lab_pin.sym} 0 -400 0 1 {name=l5 lab=sump}
-C {capa.sym} 100 -370 0 0 {name=Cw1 value=15f m=1}
-C {lab_pin.sym} 100 -340 0 0 {name=l6 lab=vss}
-T {100 um to the data and error slicers} 120 -390 0 0 0.2 0.2 {}
 N 400 -470 400 -400 {lab=sumn}
 N 400 -400 400 -330 {lab=sumn}
-N 400 -400 500 -400 {lab=sumn}
-N 500 -400 700 -400 {lab=sumn}
+N 400 -400 700 -400 {lab=sumn}
 C {lab_pin.sym} 400 -400 0 0 {name=l7 lab=sumn}
-C {capa.sym} 500 -370 0 0 {name=Cw2 value=15f m=1}
-C {lab_pin.sym} 500 -340 0 0 {name=l8 lab=vss}
-T {mirror of Cw1} 520 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -300 0 0 {name=M2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 -300 0 1 {name=l9 lab=vss}
 N -120 -300 -40 -300 {lab=inn}
