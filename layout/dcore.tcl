@@ -136,9 +136,9 @@ proc summer {} {
     set top    [expr {$height - $rail}]
 
     # Trunks, left channel outside in, right channel mirrored
-    set xVssA  16.5
+    set xVbn   16.5
     set xTapS  17.2
-    set xVbn   17.9
+    set xVssA  17.9
     set xSdn   18.6
     set xInp   19.3
     set xSump  20.0
@@ -146,7 +146,7 @@ proc summer {} {
     set xSumn  [expr {2 * $xc - $xSump}]
     set xInn   [expr {2 * $xc - $xInp}]
     set xSdp   [expr {2 * $xc - $xSdn}]
-    set xVssR  [expr {2 * $xc - $xVbn}]
+    set xVssR  [expr {2 * $xc - $xVssA}]
 
     # Row centres
     set yTail  {4.15 8.25 12.35 16.45}
