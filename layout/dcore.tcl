@@ -824,6 +824,18 @@ proc dcore_pinbox {cell name} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
+# Escape from an edge pin into the gap: a short stub, a jog away from the
+# neighbouring pin, then along to the track
+proc dcore_escape {side xpin ypin yother xtrack} {
+    set sign [expr {$xtrack > $xpin ? 1 : -1}]
+    set xjog [expr {$xpin + 0.65 * $sign}]
+    set yout [expr {$ypin + ($ypin > $yother ? 1.2 : -1.2)}]
+    dcore_rect $side metal2 [expr {min($xpin, $xjog) - 0.15}] [expr {$ypin - 0.15}] [expr {max($xpin, $xjog) + 0.15}] [expr {$ypin + 0.15}]
+    dcore_rect $side metal2 [expr {$xjog - 0.15}] [expr {min($ypin, $yout) - 0.15}] [expr {$xjog + 0.15}] [expr {max($ypin, $yout) + 0.15}]
+    dcore_hwire $side metal2 $xjog $xtrack $yout
+    return $yout
+}
+
 proc dcore {} {
     global core
     set edge [expr {$core(gap) / 2}]
@@ -875,23 +887,23 @@ proc dcore {} {
 
         # First-tap routes: own slicer out, across the gap, into the other summer
         set level 0
-        foreach {q tap} {q tapp qb tapn} {
+        foreach {q tap other_q other_tap} {q tapp qb tapn qb tapn q tapp} {
             lassign [dcore_pin slicer $q] xq yq
             lassign [dcore_pin summer $tap] xt yt
             set source [expr {-[dict get $core(source) $tap]}]
             set dest   [dict get $core(dest) $tap]
             set y [expr {$track + 2.0 + 1.5 * (2 * $level + $side)}]
-            dcore_hwire $side metal2 $xq $source $yq
-            dcore_via   $side $source $yq 2 4
-            dcore_vwire $side metal4 $source $yq $y
+            set yq_out [dcore_escape $side $xq $yq [lindex [dcore_pin slicer $other_q] 1] $source]
+            dcore_via   $side $source $yq_out 2 4
+            dcore_vwire $side metal4 $source $yq_out $y
             dcore_via   $side $source $y 3 4
             dcore_hwire $side metal3 $source $dest $y
             dcore_via   $side $dest $y 3 4
-            dcore_vwire $side metal4 $dest $y $yt
-            dcore_via   $side $dest $yt 2 4
-            dcore_hwire $side metal2 $dest [expr {-$xt}] $yt
-            set x [expr {$side ? $edge - 1.0 : 1.0 - $edge}]
-            pin [expr {$q eq "q" ? "d_$half" : "d_${half}b"}] metal2 [expr {$x - 0.2}] [expr {$yq - 0.2}] [expr {$x + 0.2}] [expr {$yq + 0.2}]
+            set yt_out [dcore_escape $side [expr {-$xt}] $yt [lindex [dcore_pin summer $other_tap] 1] $dest]
+            dcore_vwire $side metal4 $dest $y $yt_out
+            dcore_via   $side $dest $yt_out 2 4
+            set x [expr {$side ? -$xq - 0.2 : $xq + 0.2}]
+            pin [expr {$q eq "q" ? "d_$half" : "d_${half}b"}] metal2 [expr {$x - 0.1}] [expr {$yq - 0.1}] [expr {$x + 0.1}] [expr {$yq + 0.1}]
             incr level
         }
 
