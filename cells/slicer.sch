@@ -59,20 +59,12 @@ N 100 -30 100 0 {lab=o1}
 N 100 0 100 70 {lab=o1}
 N 100 0 220 0 {lab=o1}
 N 220 -30 220 0 {lab=o1}
-N -40 0 100 0 {lab=o1}
 C {lab_pin.sym} 100 0 0 1 {name=l12 lab=o1}
-C {capa.sym} -40 30 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} -40 60 0 0 {name=l13 lab=vss}
-T {20 um to the latch} -180 20 0 0 0.2 0.2 {}
 N 500 -30 500 0 {lab=o2}
 N 500 0 500 70 {lab=o2}
 N 380 0 500 0 {lab=o2}
 N 380 -30 380 0 {lab=o2}
-N 500 0 640 0 {lab=o2}
 C {lab_pin.sym} 500 0 0 0 {name=l14 lab=o2}
-C {capa.sym} 640 30 0 0 {name=Cw2 value=3f m=1}
-C {lab_pin.sym} 640 60 0 0 {name=l15 lab=vss}
-T {mirror of Cw1} 660 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 100 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 100 0 1 {name=l16 lab=vss}
 N 0 100 60 100 {lab=o2}
