@@ -8,7 +8,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CHANNEL  := build/channel/backplane.spice
 WALK     := build/cosim/dr2_walk.vvp
-LAYOUT   := build/gds/dcore.gds
+LAYOUT   := build/mag/dcore.mag
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
@@ -63,7 +63,7 @@ $(LAYOUT): layout/dcore.tcl
 
 # klayout's Python module renders the core (PYTHON_EXE on this machine)
 layout-figure: $(LAYOUT)
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/figures/dcore_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/dcore.gds doc/figures/dcore_layout.png
 
 # ------------------------------------------------------------------------------
 # Logic inside decks

@@ -138,6 +138,7 @@ def tap_run(files, folder, tap_code, weight):
              "rsource_p srcp inp 600", "rsource_n srcn inn 600", "csource_p inp 0 20f", "csource_n inn 0 20f",
              "xdut inp inn clk_e clk_o t0 t1 t2 t3 t4 " + " ".join(["0"] * 12)
              + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+             "xroutes inp inn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
              *code_sources("t", 5, tap_code),
              "xerr_e sum_ep sum_en clk_e e_e e_eb " + " ".join(["0"] * 13) + " vdd 0 slicer",
              "xerr_o sum_op sum_on clk_o e_o e_ob " + " ".join(["0"] * 13) + " vdd 0 slicer",

@@ -4,6 +4,7 @@ dr3 first-tap loop timing of the decision core
 * ==============================================================================
 
 .include ../spice/dcore.spice
+.include ../spice/dcore_routes.spice
 
 .param amp=0.02 h1=0.12 cm=1.27
 .param ui=625p t0=2.5n
@@ -55,6 +56,7 @@ csource_n inn 0 20f
 
 xdut inp inn clk_e clk_o vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0
 + sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore
+xroutes inp inn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes
 
 xerr_e sum_ep sum_en clk_e e_e e_eb 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
 xerr_o sum_op sum_on clk_o e_o e_ob 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer

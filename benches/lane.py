@@ -330,6 +330,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
             *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
             "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+            "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
             f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
             f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
     control = [*CONTROL, "set wr_singlescale", "set wr_vecnames"]

@@ -4,7 +4,7 @@
 
 # Run headless from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dcore.tcl
-# Cells go to build/mag, streams to build/gds.
+# Cells go to build/mag, the core's stream to build/gds.
 
 drc off
 snap internal
@@ -1341,9 +1341,10 @@ proc dcore {} {
             set y [expr {$summer_top + 2.0 + 1.5 * $k}]
             lassign [dcore_pin summer $name] xp yp
             if {$k < 2} {
+                set span [expr {min([lindex [dcore_pin summer inp] 0], [lindex [dcore_pin summer inn] 0])}]
                 dcore_vwire $side metal2 $xp $yp $y
                 dcore_via   $side $xp $y 2 3
-                dcore_hwire 0 metal3 $xp [expr {-$xp}] $y
+                dcore_hwire 0 metal3 $span [expr {-$span}] $y
                 set xl $xp
             } else {
                 set x [expr {-$outer - 4.0 - 1.5 * ($k - 2)}]
@@ -1407,8 +1408,8 @@ foreach cell {slicer_dac slicer summer dcore} {
     $cell
 }
 writeall force
-foreach cell {slicer summer dcore} {
-    load $cell
-    gds write ../gds/$cell.gds
-}
+# Magic streams each cell once a session, so only the top is streamed here
+# (for plots); the checks read the .mag files.
+load dcore
+gds write ../gds/dcore.gds
 quit -noprompt

@@ -24,14 +24,4 @@ x_slice_de sum_ep sum_en clk_e d_e d_eb trim_de0 trim_de1 trim_de2 trim_de3 trim
 x_slice_do sum_op sum_on clk_o d_o d_ob trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5
 + vss vss vss vss vss vss vss vdd vss slicer
 
-* ------------------------------------------------------------------------------
-* Cross routes to the tap pairs
-* ------------------------------------------------------------------------------
-
-* 100 um each, drawn as mirror images so both halves feed back alike
-Cw1 d_e  vss 15f
-Cw2 d_eb vss 15f
-Cw3 d_o  vss 15f
-Cw4 d_ob vss 15f
-
 .ends dcore

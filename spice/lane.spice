@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include dcore.spice
+.include dcore_routes.spice
 .include clocking.spice
 
 .subckt iroscan rxp rxn ckip ckin ckqp ckqn iref ctle0 ctle1 ctle2 tap0 tap1 tap2 tap3 tap4 pi_unit0
@@ -28,6 +29,7 @@ xctle      inp inn vcm ctp ctn ctle0 ctle1 ctle2 cal vbn vdd vss ctle
 xdcore     ctp ctn clk_e clk_o tap0 tap1 tap2 tap3 tap4 trim_de0 trim_de1 trim_de2 trim_de3 trim_de4
 + trim_de5 trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 sum_ep sum_en sum_op sum_on d_e
 + d_eb d_o d_ob vbn vdd vss dcore
+xroutes    ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vss dcore_routes
 xslice_ee  sum_ep sum_en clk_e e_e e_eb trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 thr0
 + thr1 thr2 thr3 thr4 thr5 thr6 vdd vss slicer
 xslice_eo  sum_op sum_on clk_o e_o e_ob trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 thr0
