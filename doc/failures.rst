@@ -309,3 +309,23 @@ The decks that the lane script writes set no thread count, and ngspice's own sta
 OpenMP at two threads, so the code table's loaded run took 49 CPU seconds in 35 seconds of wall time.
 Every deck that the script writes now starts its control section with one thread, as the hand-written
 decks do.
+
+29. Streams written once a session
+----------------------------------
+
+The layout script streamed the slicer, the summer and the core from one Magic session. Magic writes
+each cell's definition into the first stream only, so the core's stream held the resistors' devices
+without their implant layers, and the core's LVS read them as generic poly resistors (92 of them, where
+the schematic has none). The checks now read the .mag files that the script saves with every
+generated device, and the script streams only the core, for its plot.
+
+30. Slicer ladder layout
+------------------------
+
+The first drawn ladders failed LVS twice. A riser of a filter capacitor lay on the column of a ladder
+drop and shorted aux2 to thr0, so both capacitor plates now go straight up to their tracks through
+via2 and via3. The drops stopped 0.03 um short of the resistor heads, which begin inside the unit, so
+they now land 1 um into the head. DRC then found the unused gate pads of the leg inverters under the
+minimum metal1 area (met1.6) and a well tap too close to the n-well's edge (diff/tap.10), and both
+were grown. In the slicer, a tall ladder cell lifted the vdd rail far enough from the pfets to break
+the latch-up rule (LU.3), so a well tap is drawn over them when that happens.
