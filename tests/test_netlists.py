@@ -74,7 +74,7 @@ def test_every_cell_has_a_schematic():
 
 # Each even element of the levels above the leaves and its odd mirror
 HALVES = {
-    "dcore.spice":    [("x_sum_e", "x_sum_o"), ("x_slice_de", "x_slice_do"), ("Cw1", "Cw3"), ("Cw2", "Cw4")],
+    "dcore.spice":    [("x_sum_e", "x_sum_o"), ("x_slice_de", "x_slice_do")],
     "clocking.spice": [("xc2c_e", "xc2c_o"), ("xclkbuf_e", "xclkbuf_o"), ("Cw5", "Cw6"), ("Cw7", "Cw8"),
                        ("Cw9", "Cw10")],
     "lane.spice":     [("xslice_ee", "xslice_eo"), ("xdiv", "xdiv_dummy"), ("xdes_de", "xdes_do"),
@@ -99,8 +99,27 @@ def test_halves_are_mirror_images(name):
                 f"{name}: {even} and {odd} are not the same cell"
 
 
+# The drawn core's routes, extracted, where the tap routes' crossing keeps the
+# halves from being exact mirror images
+DRAWN_HALVES = {"dcore_routes.spice": [("Cw3", "Cw5"), ("Cw4", "Cw6"), ("Cw7", "Cw9"), ("Cw8", "Cw10")]}
+DRAWN_MATCH  = 0.02
+
+
+def farads(word):
+    return float(re.sub(r"f$", "e-15", word))
+
+
+@pytest.mark.parametrize("name", sorted(DRAWN_HALVES))
+def test_drawn_halves_load_alike(name):
+    table = element_table(ROOT / "spice" / name)
+    for even, odd in DRAWN_HALVES[name]:
+        assert even.lower() in table and odd.lower() in table, f"{name}: {even} or {odd} is missing"
+        first, second = farads(table[even.lower()][3]), farads(table[odd.lower()][3])
+        assert abs(first - second) <= DRAWN_MATCH * max(first, second), f"{name}: {even} and {odd} differ"
+
+
 def test_every_level_net_with_a_route_has_a_wire_load():
-    for name in HALVES:
+    for name in ["clocking.spice", "lane.spice", *DRAWN_HALVES]:
         loads = [words for words in elements(ROOT / "spice" / name) if words[0].lower().startswith("cw")]
         assert loads, f"{name}: no estimated wire load"
-        assert all(float(re.sub(r"f$", "e-15", words[3])) > 0 for words in loads), f"{name}: a wire load is not positive"
+        assert all(farads(words[3]) > 0 for words in loads), f"{name}: a wire load is not positive"
