@@ -329,3 +329,13 @@ they now land 1 um into the head. DRC then found the unused gate pads of the leg
 minimum metal1 area (met1.6) and a well tap too close to the n-well's edge (diff/tap.10), and both
 were grown. In the slicer, a tall ladder cell lifted the vdd rail far enough from the pfets to break
 the latch-up rule (LU.3), so a well tap is drawn over them when that happens.
+
+31. Pulse runs at ff on the extracted core
+------------------------------------------
+
+With the summer and slicer simulated from their extracted layouts, the pulse runs at ff crashed
+ngspice at the third CTLE code's operating point after two transients: gmin stepping on the default
+solver reported a pivot not found, and ngspice stopped with a segmentation fault (lane, ff). It is the
+operating point of note 22. A run of that code alone converged, and the whole deck with gmin stepping
+left out (source stepping only) ran all eight codes, so the pulse runs now go straight to source
+stepping.
