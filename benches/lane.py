@@ -88,8 +88,8 @@ def files_needed():
 # same time points. Under KLU the pulse runs' operating point at ff, for the third code after two
 # transients, met an overflow in a poly resistor's body expression during gmin stepping, so the pulse
 # runs stay on SPARSE. With the drawn core's extraction the same operating point lost its pivot in
-# gmin stepping and ngspice crashed, so the pulse runs go straight to source stepping. The code table
-# and the lane ask for KLU.
+# gmin stepping and ngspice crashed, and source stepping alone met singular matrices at ladder nodes,
+# so the pulse runs put 1e12 ohm from every node to ground. The code table and the lane ask for KLU.
 def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
@@ -328,7 +328,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
     bits = [0] * launch_bits + [1] + [0] * after_bits
-    deck = [preamble(files, "pulse response"), ".option gminsteps=0", *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
+    deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
             *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
             "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
             + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",

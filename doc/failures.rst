@@ -336,6 +336,7 @@ the latch-up rule (LU.3), so a well tap is drawn over them when that happens.
 With the summer and slicer simulated from their extracted layouts, the pulse runs at ff crashed
 ngspice at the third CTLE code's operating point after two transients: gmin stepping on the default
 solver reported a pivot not found, and ngspice stopped with a segmentation fault (lane, ff). It is the
-operating point of note 22. A run of that code alone converged, and the whole deck with gmin stepping
-left out (source stepping only) ran all eight codes, so the pulse runs now go straight to source
-stepping.
+operating point of note 22. A run of that code alone converged. With gmin stepping left out, source
+stepping ran all eight codes but warned of a singular matrix at a ladder node of an error slicer, which
+the lane script counts as a failure (lane, ff). With 1e12 ohm from every node to ground (rshunt) the
+whole deck converged by gmin stepping with no warning, and the pulse runs now carry it.
