@@ -9,7 +9,7 @@ offset slicer offsets before and after the trim search, from the CTLE input in c
 * at its centre and first steps by half its span, both in V at its input.
 .param trim_de=0 trim_do=0 trim_ee=0 trim_eo=0
 .param centre_de=0 centre_do=0 centre_ee=0 centre_eo=0
-.param span_de=72m span_do=72m span_ee=72m span_eo=72m
+.param span_de=80m span_do=80m span_ee=80m span_eo=80m
 .param ohms_e=1500 ohms_o=1500
 .param period=1.25n first_edge=0.1n
 
