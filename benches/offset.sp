@@ -4,6 +4,7 @@ offset slicer offsets before and after the trim search, from the CTLE input in c
 * ==============================================================================
 
 .include ../spice/dcore.spice
+.include ../spice/dcore_routes.spice
 
 * Trim codes are two's complement, from -32 to 31. Each slicer's search starts
 * at its centre and first steps by half its span, both in V at its input.
@@ -138,6 +139,7 @@ vteo5 teo5 0 {vdd*(floor(port_eo/32)-2*floor(port_eo/64))}
 xdcore   ctp ctn clk_e clk_o tap tap tap tap tap
 +        tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5
 +        sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore
+xroutes  ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes
 xerr_e   sum_ep sum_en clk_e e_e e_eb tee0 tee1 tee2 tee3 tee4 tee5
 +        thr thr thr thr thr thr thr vdd 0 slicer
 xerr_o   sum_op sum_on clk_o e_o e_ob teo0 teo1 teo2 teo3 teo4 teo5

@@ -83,6 +83,7 @@ def offset_deck(folder, rest=0.0, slicers=None):
     deck = placed(placed(deck, "xerr_e", "ee"), "xerr_o", "eo")
     (folder / "dcore.spice").write_text(core)
     deck = deck.replace(".include ../spice/dcore.spice", ".include dcore.spice")
+    deck = deck.replace("../spice/dcore_routes.spice", str(ROOT / "spice" / "dcore_routes.spice"))
     title, body = deck.split("\n", 1)
     return f"{title}\n.param vdd={VDD} rest={rest}\n{STAND_INS}\n{body}"
 
