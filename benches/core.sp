@@ -1,0 +1,285 @@
+core even/odd sampling-instant skew and first-tap loop time of the decision core
+* ==============================================================================
+* core.sp   sampling-instant skew and loop time of the decision core
+* ==============================================================================
+
+.include ../spice/dcore.spice
+
+.param ui=625p cm=1.27 tfirst=300p
+.param swing=0.15 ramp=300p
+.csparam supply={vdd}
+
+* ------------------------------------------------------------------------------
+* Supply, reference and bias
+* ------------------------------------------------------------------------------
+
+* The bias cell is not one of the drawn cells, so its mirror and filter are
+* entered here with the same devices.
+vsupply vdd 0 {vdd}
+iref    vdd iref 20u
+xmirror iref iref 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xfilter vbn iref 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.75
+xhold   vbn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=10 MF=1
+cwire   vbn 0 60f
+
+* ------------------------------------------------------------------------------
+* Clock drivers
+* ------------------------------------------------------------------------------
+
+.subckt clkinv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+.ends
+
+* Both ideal inputs are the same pulse, clk_o's half a period later. The loop
+* runs start with both clocks low, clk_e rising first at tfirst. The control
+* section moves the pulses for the skew runs.
+vclk_e  ck_e_in 0 {vdd} PULSE({vdd} 0 {tfirst-25p} 50p 50p {ui-50p} {2*ui})
+vclk_o  ck_o_in 0 {vdd} PULSE({vdd} 0 {tfirst+ui-25p} 50p 50p {ui-50p} {2*ui})
+xdrv_e  ck_e_in clk_e vdd 0 clkinv
+xdrv_o  ck_o_in clk_o vdd 0 clkinv
+cck_e   clk_e 0 30f
+cck_o   clk_o 0 30f
+
+* ------------------------------------------------------------------------------
+* Tap code
+* ------------------------------------------------------------------------------
+
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vtap3 tap3 0 0
+vtap4 tap4 0 0
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+
+* Skew runs: a rising ramp centred delay1 after the first clock edge and a
+* falling one centred delay2 after the next, both in ps. The ramps are long
+* against the summer's time constant, so a crossing off zero still lies on the
+* straight part of the summer output, where offset moves the rising and the
+* falling flip by the same amount.
+vdelay1 delay1 0 0
+vdelay2 delay2 0 0
+bpattern pattern 0 V=-1
++ +2*min(max((time-tfirst-1e-12*v(delay1))/ramp+0.5, 0), 1)
++ -2*min(max((time-tfirst-ui-1e-12*v(delay2))/ramp+0.5, 0), 1)
+
+* Loop runs: runs of four bits, so each odd decision flips with the even
+* summer input held.
+vcursor   cursor   0 PWL(0 -1 1217p -1 1258p 1 3717p 1 3758p -1 6218p -1 6258p 1)
+vprevious previous 0 PWL(0 -1 1842p -1 1883p 1 4343p 1 4383p -1 6840p -1 6880p 1)
+
+* source levels in volts: skew ramps, cursor and first postcursor
+vswing swing 0 {swing}
+vamp   amp   0 0
+vh1    h1    0 0
+bsource_p srcp 0 V={cm}+0.5*(v(swing)*v(pattern)+v(amp)*v(cursor)+v(h1)*v(previous))
+bsource_n srcn 0 V={cm}-0.5*(v(swing)*v(pattern)+v(amp)*v(cursor)+v(h1)*v(previous))
+rsource_p srcp inp 600
+rsource_n srcn inn 600
+csource_p inp 0 20f
+csource_n inn 0 20f
+
+* ------------------------------------------------------------------------------
+* Decision core, error slicers and deserialiser loads
+* ------------------------------------------------------------------------------
+
+xdut inp inn clk_e clk_o tap0 tap1 tap2 tap3 tap4 0 0 0 0 0 0 0 0 0 0 0 0
++ sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore
+
+xerr_e sum_ep sum_en clk_e e_e e_eb 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
+xerr_o sum_op sum_on clk_o e_o e_ob 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
+
+cdeser_e d_e 0 10f
+cdeser_o d_o 0 10f
+cerr_e   e_e 0 10f
+cerr_o   e_o 0 10f
+
+* Every latch starts from a low decision, not from its balanced point.
+.nodeset v(d_e)=0 v(d_eb)={vdd} v(d_o)=0 v(d_ob)={vdd}
+.nodeset v(e_e)=0 v(e_eb)={vdd} v(e_o)=0 v(e_ob)={vdd}
+
+.control
+set num_threads=1
+save d_e d_eb d_o d_ob sum_ep sum_en clk_o
+set high = "$&supply"
+let vhalf = 0.5*$high
+
+* ------------------------------------------------------------------------------
+* Flip searches, tap code 0
+* ------------------------------------------------------------------------------
+
+* Pass 1 starts from the operating point just before a clk_e edge at 300 ps
+* (clk_e low, clk_o high) and tests even rising, then odd falling. Pass 2 is
+* its mirror: odd rising, then even falling. A delay counts as early when the
+* slicer already took the new level. Both delays of a pass are halved
+* together, and each end of a window must have been seen on its own side.
+foreach edge er of or ef
+  let early_$edge = -40
+  let late_$edge = 200
+  let seen_early_$edge = 0
+  let seen_late_$edge = 0
+end
+
+foreach pass 1 2
+  if $pass = 1
+    alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+    alter @vclk_o[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
+    alter @vclk_e[dc] = $high
+    alter @vclk_o[dc] = 0
+    set rising = er
+    set falling = of
+    set first = d_e
+    set second = d_o
+  else
+    alter @vclk_o[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+    alter @vclk_e[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
+    alter @vclk_o[dc] = $high
+    alter @vclk_e[dc] = 0
+    set rising = or
+    set falling = ef
+    set first = d_o
+    set second = d_e
+  end
+
+  let step = 0
+  while step lt 11
+    let middle_rising = (early_$rising + late_$rising)/2
+    let middle_falling = (early_$falling + late_$falling)/2
+    alter vdelay1 = middle_rising
+    alter vdelay2 = middle_falling
+    tran 50p 1.425n
+    meas tran q_first find v($first) at=0.8n
+    meas tran q_second find v($second) at=1.4n
+    if q_first gt vhalf
+      let early_$rising = middle_rising
+      let seen_early_$rising = 1
+    else
+      let late_$rising = middle_rising
+      let seen_late_$rising = 1
+    end
+    if q_second lt vhalf
+      let early_$falling = middle_falling
+      let seen_early_$falling = 1
+    else
+      let late_$falling = middle_falling
+      let seen_late_$falling = 1
+    end
+    destroy all
+    let step = step + 1
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Sampling instants and skew
+* ------------------------------------------------------------------------------
+
+* Offset moves the rising and falling flips apart by the same amount, so each
+* instant is their mean. A search that never crossed its flip fails the bench.
+let flip_er_ps = (early_er + late_er)/2
+let flip_ef_ps = (early_ef + late_ef)/2
+let flip_or_ps = (early_or + late_or)/2
+let flip_of_ps = (early_of + late_of)/2
+let instant_e_ps = (flip_er_ps + flip_ef_ps)/2
+let instant_o_ps = (flip_or_ps + flip_of_ps)/2
+let skew_signed_ps = instant_o_ps - instant_e_ps
+let skew_ps = abs(skew_signed_ps)
+let found = seen_early_er & seen_late_er & seen_early_ef & seen_late_ef
+let found = found & seen_early_or & seen_late_or & seen_early_of & seen_late_of
+if found = 0
+  echo core: a flip search ended at its window edge
+  let skew_ps = 1e6
+end
+print flip_er_ps flip_ef_ps flip_or_ps flip_of_ps
+print instant_e_ps instant_o_ps
+print skew_signed_ps
+print skew_ps
+
+* ------------------------------------------------------------------------------
+* First-tap loop time, tap code 3
+* ------------------------------------------------------------------------------
+
+* The trained tap code at tt on the model. Its weight and the summer gain are
+* read from operating points with every latch holding a low decision, where
+* the odd decision adds the full tap to the even summer.
+alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
+alter @vclk_e[dc] = $high
+alter @vclk_o[dc] = $high
+alter vswing = 0
+alter vh1 = 0
+let sum_high = 0
+let sum_low = 0
+let sum_tap = 0
+let gain = 0
+let tap_mv = 0
+let h1_set = 0
+
+alter vamp = -0.02
+op
+let sum_high = v(sum_ep) - v(sum_en)
+alter vamp = 0.02
+op
+let sum_low = v(sum_ep) - v(sum_en)
+alter vtap0 = $high
+alter vtap1 = $high
+alter vamp = -0.02
+op
+let sum_tap = v(sum_ep) - v(sum_en)
+let gain = (sum_high - sum_low)/0.04
+let tap_mv = 1000*(sum_tap - sum_high)
+let h1_set = (sum_tap - sum_high)/gain
+print gain tap_mv
+destroy all
+
+* loop run, the odd slicer sees 20 mV times the gain after the tap
+alter vamp = 0.02
+alter vh1 = h1_set
+tran 50p 5.7n
+let dsum = v(sum_ep) - v(sum_en)
+let loop_ps = 0
+let loop_cq_ps = 0
+
+* a failed meas keeps its old value, so each is primed with a marker first
+foreach tstart 1.9n 4.4n
+  let te = -1
+  meas tran te when v(clk_o)=$&vhalf rise=1 td=$tstart
+  let tlate = te + 900p
+  let v0 = 0
+  let v1 = 0
+  meas tran v0 find dsum at=$&te
+  meas tran v1 find dsum at=$&tlate
+  let target = v0 + 0.95*(v1 - v0)
+  let tset = -1
+  let tq = -1
+  let tqb = -1
+  meas tran tset when dsum=$&target cross=1 td=$&te
+  meas tran tq when v(d_o)=$&vhalf cross=1 td=$&te
+  meas tran tqb when v(d_ob)=$&vhalf cross=1 td=$&te
+  let settle = 1e12*(tset - te)
+  let late = tq
+  if tqb gt tq
+    let late = tqb
+  end
+  let cq = 1e12*(late - te)
+  if te lt 0 | tset lt 0 | tq lt 0 | tqb lt 0 | abs(v1 - v0) lt abs(sum_tap - sum_high)
+    let settle = 1e6
+    let cq = 1e6
+  end
+  if settle gt loop_ps
+    let loop_ps = settle
+  end
+  if cq gt loop_cq_ps
+    let loop_cq_ps = cq
+  end
+end
+
+print loop_ps
+print loop_cq_ps
+.endc
+.end
