@@ -59,16 +59,14 @@ vtap4 tap4 0 0
 * Input
 * ------------------------------------------------------------------------------
 
-* Skew runs: a rising ramp centred delay1 after the first clock edge and a
-* falling one centred delay2 after the next, both in ps. The ramps are long
-* against the summer's time constant, so a crossing off zero still lies on the
-* straight part of the summer output, where offset moves the rising and the
-* falling flip by the same amount.
-vdelay1 delay1 0 0
-vdelay2 delay2 0 0
-bpattern pattern 0 V=-1
-+ +2*min(max((time-tfirst-1e-12*v(delay1))/ramp+0.5, 0), 1)
-+ -2*min(max((time-tfirst-ui-1e-12*v(delay2))/ramp+0.5, 0), 1)
+* Skew runs: one ramp of the given direction (1 rising, -1 falling), centred
+* delay ps after the first clock edge, at 1 mV/ps differential from -150 to
+* 150 mV. The ramp is long against the summer's time constant, so a crossing
+* off zero still lies on the straight part of the summer output, where offset
+* moves the rising and the falling flip by the same amount.
+vdelay     delay     0 0
+vdirection direction 0 1
+bpattern pattern 0 V=v(direction)*(2*min(max((time-tfirst-1e-12*v(delay))/ramp+0.5, 0), 1)-1)
 
 * Loop runs: runs of four bits, so each odd decision flips with the even
 * summer input held.
@@ -115,61 +113,64 @@ let vhalf = 0.5*$high
 * Flip searches, tap code 0
 * ------------------------------------------------------------------------------
 
-* Pass 1 starts from the operating point just before a clk_e edge at 300 ps
-* (clk_e low, clk_o high) and tests even rising, then odd falling. Pass 2 is
-* its mirror: odd rising, then even falling. A delay counts as early when the
-* slicer already took the new level. Both delays of a pass are halved
-* together, and each end of a window must have been seen on its own side.
-foreach edge er of or ef
+* Each run starts from the operating point just before the tested slicer's
+* clock edge at 300 ps, its own clock low and the other one high, and tests
+* one delay of one search. The even and odd runs are mirror images, and no run
+* carries the history of another search. A delay counts as early when the
+* slicer already took the new level 500 ps after its edge. The window runs
+* from -80 to 240 ps after the ideal clock edge, so eleven halvings leave
+* 0.16 ps, and each end must have been seen on its own side.
+foreach edge er ef or of
   let early_$edge = -80
   let late_$edge = 240
   let seen_early_$edge = 0
   let seen_late_$edge = 0
 end
 
-foreach pass 1 2
-  if $pass = 1
+foreach search 1 2 3 4
+  if $search lt 3
     alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
     alter @vclk_o[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
     alter @vclk_e[dc] = $high
     alter @vclk_o[dc] = 0
-    set rising = er
-    set falling = of
-    set first = d_e
-    set second = d_o
+    set node = d_e
   else
     alter @vclk_o[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
     alter @vclk_e[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
     alter @vclk_o[dc] = $high
     alter @vclk_e[dc] = 0
-    set rising = or
-    set falling = ef
-    set first = d_o
-    set second = d_e
+    set node = d_o
   end
+  if $search = 1
+    set edge = er
+  end
+  if $search = 2
+    set edge = ef
+  end
+  if $search = 3
+    set edge = or
+  end
+  if $search = 4
+    set edge = of
+  end
+  let rising = $search % 2
+  let level = 2*rising - 1
+  alter vdirection = level
 
   let step = 0
   while step lt 11
-    let middle_rising = (early_$rising + late_$rising)/2
-    let middle_falling = (early_$falling + late_$falling)/2
-    alter vdelay1 = middle_rising
-    alter vdelay2 = middle_falling
-    tran 50p 1.425n
-    meas tran q_first find v($first) at=0.8n
-    meas tran q_second find v($second) at=1.4n
-    if q_first gt vhalf
-      let early_$rising = middle_rising
-      let seen_early_$rising = 1
+    let middle = (early_$edge + late_$edge)/2
+    alter vdelay = middle
+    tran 50p 0.825n
+    meas tran decision find v($node) at=0.8n
+    let taken = decision gt vhalf
+    let early = taken eq rising
+    if early
+      let early_$edge = middle
+      let seen_early_$edge = 1
     else
-      let late_$rising = middle_rising
-      let seen_late_$rising = 1
-    end
-    if q_second lt vhalf
-      let early_$falling = middle_falling
-      let seen_early_$falling = 1
-    else
-      let late_$falling = middle_falling
-      let seen_late_$falling = 1
+      let late_$edge = middle
+      let seen_late_$edge = 1
     end
     destroy all
     let step = step + 1
