@@ -206,39 +206,33 @@ print skew_ps
 * First-tap loop time, tap code 3
 * ------------------------------------------------------------------------------
 
-* The trained tap code at tt on the model. Its weight and the summer gain are
-* read from operating points with every latch holding a low decision, where
-* the odd decision adds the full tap to the even summer. Untrimmed mismatch
-* offsets reach the 11 mV that the odd slicer sees, so the loop runs only
-* without mismatch.
+* The trained tap code at tt on the model. Untrimmed mismatch offsets reach
+* the 11 mV that the odd slicer sees, so the loop runs only without mismatch.
 if mismatch = 0
   alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
   alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
   alter @vclk_e[dc] = $high
   alter @vclk_o[dc] = $high
   alter vswing = 0
-  alter vh1 = 0
-  let sum_high = 0
-  let sum_low = 0
-  let sum_tap = 0
-  let gain = 0
-  let tap_mv = 0
-  let h1_set = 0
-
-  alter vamp = -0.02
-  op
-  let sum_high = v(sum_ep) - v(sum_en)
-  alter vamp = 0.02
-  op
-  let sum_low = v(sum_ep) - v(sum_en)
   alter vtap0 = $high
   alter vtap1 = $high
-  alter vamp = -0.02
-  op
-  let sum_tap = v(sum_ep) - v(sum_en)
-  let gain = (sum_high - sum_low)/0.04
-  let tap_mv = 1000*(sum_tap - sum_high)
-  let h1_set = (sum_tap - sum_high)/gain
+  let tap_mv = 0
+  let gain = 0
+  let h1_set = 0
+
+  * trial run with a wide cursor: tap and summer gain from the first odd flip
+  alter vamp = 0.05
+  alter vh1 = 0.01
+  tran 50p 3.2n
+  let dsum = v(sum_ep) - v(sum_en)
+  let te = -1
+  meas tran te when v(clk_o)=$&vhalf rise=1 td=1.9n
+  let tlate = te + 900p
+  meas tran v0 find dsum at=$&te
+  meas tran v1 find dsum at=$&tlate
+  let tap_mv = 1000*(v0 - v1)/2
+  let gain = (v0 + v1)/(2*(0.05 + 0.01))
+  let h1_set = 0.001*tap_mv/gain
   print gain tap_mv
   destroy all
 
@@ -272,7 +266,7 @@ if mismatch = 0
       let late = tqb
     end
     let cq = 1e12*(late - te)
-    if te lt 0 | tset lt 0 | tq lt 0 | tqb lt 0 | abs(v1 - v0) lt abs(sum_tap - sum_high)
+    if te lt 0 | tset lt 0 | tq lt 0 | tqb lt 0 | tap_mv lt 1 | abs(v1 - v0) lt 0.001*tap_mv
       let settle = 1e6
       let cq = 1e6
     end
