@@ -1,0 +1,287 @@
+core even/odd sampling-instant skew and first-tap loop time of the decision core
+* ==============================================================================
+* core.sp   sampling-instant skew and loop time of the decision core
+* ==============================================================================
+
+.include ../spice/dcore.spice
+
+.param ui=625p cm=1.27 tfirst=300p
+.param swing=0.15 ramp=300p
+.csparam supply={vdd}
+.csparam mismatch={MC_MM_SWITCH}
+
+* ------------------------------------------------------------------------------
+* Supply, reference and bias
+* ------------------------------------------------------------------------------
+
+* The bias cell is not one of the drawn cells, so its mirror and filter are
+* entered here with the same devices.
+vsupply vdd 0 {vdd}
+iref    vdd iref 20u
+xmirror iref iref 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xfilter vbn iref 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.75
+xhold   vbn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=10 MF=1
+cwire   vbn 0 60f
+
+* ------------------------------------------------------------------------------
+* Clock drivers
+* ------------------------------------------------------------------------------
+
+.subckt clkinv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+.ends
+
+* Both ideal inputs are the same pulse, clk_o's half a period later. The loop
+* runs start with both clocks low, clk_e rising first at tfirst. The control
+* section moves the pulses for the skew runs.
+vclk_e  ck_e_in 0 {vdd} PULSE({vdd} 0 {tfirst-25p} 50p 50p {ui-50p} {2*ui})
+vclk_o  ck_o_in 0 {vdd} PULSE({vdd} 0 {tfirst+ui-25p} 50p 50p {ui-50p} {2*ui})
+xdrv_e  ck_e_in clk_e vdd 0 clkinv
+xdrv_o  ck_o_in clk_o vdd 0 clkinv
+cck_e   clk_e 0 30f
+cck_o   clk_o 0 30f
+
+* ------------------------------------------------------------------------------
+* Tap code
+* ------------------------------------------------------------------------------
+
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vtap3 tap3 0 0
+vtap4 tap4 0 0
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+
+* Skew runs: one ramp of the given direction (1 rising, -1 falling), centred
+* delay ps after the first clock edge, at 1 mV/ps differential from -150 to
+* 150 mV. The ramp is long against the summer's time constant, so a crossing
+* off zero still lies on the straight part of the summer output, where offset
+* moves the rising and the falling flip by the same amount.
+vdelay     delay     0 0
+vdirection direction 0 1
+bpattern pattern 0 V=v(direction)*(2*min(max((time-tfirst-1e-12*v(delay))/ramp+0.5, 0), 1)-1)
+
+* Loop runs: runs of four bits, so each odd decision flips with the even
+* summer input held.
+vcursor   cursor   0 PWL(0 -1 1217p -1 1258p 1 3717p 1 3758p -1 6218p -1 6258p 1)
+vprevious previous 0 PWL(0 -1 1842p -1 1883p 1 4343p 1 4383p -1 6840p -1 6880p 1)
+
+* source levels in volts: skew ramps, cursor and first postcursor
+vswing swing 0 {swing}
+vamp   amp   0 0
+vh1    h1    0 0
+bsource_p srcp 0 V={cm}+0.5*(v(swing)*v(pattern)+v(amp)*v(cursor)+v(h1)*v(previous))
+bsource_n srcn 0 V={cm}-0.5*(v(swing)*v(pattern)+v(amp)*v(cursor)+v(h1)*v(previous))
+rsource_p srcp inp 600
+rsource_n srcn inn 600
+csource_p inp 0 20f
+csource_n inn 0 20f
+
+* ------------------------------------------------------------------------------
+* Decision core, error slicers and deserialiser loads
+* ------------------------------------------------------------------------------
+
+xdut inp inn clk_e clk_o tap0 tap1 tap2 tap3 tap4 0 0 0 0 0 0 0 0 0 0 0 0
++ sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore
+
+xerr_e sum_ep sum_en clk_e e_e e_eb 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
+xerr_o sum_op sum_on clk_o e_o e_ob 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
+
+cdeser_e d_e 0 10f
+cdeser_o d_o 0 10f
+cerr_e   e_e 0 10f
+cerr_o   e_o 0 10f
+
+* Every latch starts from a low decision, not from its balanced point.
+.nodeset v(d_e)=0 v(d_eb)={vdd} v(d_o)=0 v(d_ob)={vdd}
+.nodeset v(e_e)=0 v(e_eb)={vdd} v(e_o)=0 v(e_ob)={vdd}
+
+.control
+set num_threads=1
+save d_e d_eb d_o d_ob sum_ep sum_en clk_o
+set high = "$&supply"
+let vhalf = 0.5*$high
+
+* ------------------------------------------------------------------------------
+* Flip searches, tap code 0
+* ------------------------------------------------------------------------------
+
+* Each run starts from the operating point just before the tested slicer's
+* clock edge at 300 ps, its own clock low and the other one high, and tests
+* one delay of one search. The even and odd runs are mirror images, and no run
+* carries the history of another search. A delay counts as early when the
+* slicer already took the new level 500 ps after its edge. The window runs
+* from -80 to 240 ps after the ideal clock edge, so eleven halvings leave
+* 0.16 ps, and each end must have been seen on its own side.
+foreach edge er ef or of
+  let early_$edge = -80
+  let late_$edge = 240
+  let seen_early_$edge = 0
+  let seen_late_$edge = 0
+end
+
+foreach search 1 2 3 4
+  if $search lt 3
+    alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+    alter @vclk_o[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
+    alter @vclk_e[dc] = $high
+    alter @vclk_o[dc] = 0
+    set node = d_e
+  else
+    alter @vclk_o[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+    alter @vclk_e[pulse] = [ 0 $high 275p 50p 50p 575p 1250p ]
+    alter @vclk_o[dc] = $high
+    alter @vclk_e[dc] = 0
+    set node = d_o
+  end
+  if $search = 1
+    set edge = er
+  end
+  if $search = 2
+    set edge = ef
+  end
+  if $search = 3
+    set edge = or
+  end
+  if $search = 4
+    set edge = of
+  end
+  let rising = $search % 2
+  let level = 2*rising - 1
+  alter vdirection = level
+
+  let step = 0
+  while step lt 11
+    let middle = (early_$edge + late_$edge)/2
+    alter vdelay = middle
+    tran 50p 0.825n
+    meas tran decision find v($node) at=0.8n
+    let taken = decision gt vhalf
+    let early = taken eq rising
+    if early
+      let early_$edge = middle
+      let seen_early_$edge = 1
+    else
+      let late_$edge = middle
+      let seen_late_$edge = 1
+    end
+    destroy all
+    let step = step + 1
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Sampling instants and skew
+* ------------------------------------------------------------------------------
+
+* Offset moves the rising and falling flips apart by the same amount, so each
+* instant is their mean. A search that never crossed its flip fails the bench.
+let flip_er_ps = (early_er + late_er)/2
+let flip_ef_ps = (early_ef + late_ef)/2
+let flip_or_ps = (early_or + late_or)/2
+let flip_of_ps = (early_of + late_of)/2
+let instant_e_ps = (flip_er_ps + flip_ef_ps)/2
+let instant_o_ps = (flip_or_ps + flip_of_ps)/2
+let skew_signed_ps = instant_o_ps - instant_e_ps
+let skew_ps = abs(skew_signed_ps)
+let found = seen_early_er & seen_late_er & seen_early_ef & seen_late_ef
+let found = found & seen_early_or & seen_late_or & seen_early_of & seen_late_of
+if found = 0
+  echo core: a flip search ended at its window edge
+  let skew_ps = 1e6
+end
+print flip_er_ps flip_ef_ps flip_or_ps flip_of_ps
+print instant_e_ps instant_o_ps
+print skew_signed_ps
+print skew_ps
+
+* ------------------------------------------------------------------------------
+* First-tap loop time, tap code 3
+* ------------------------------------------------------------------------------
+
+* The trained tap code at tt on the model. Untrimmed mismatch offsets reach
+* the 11 mV that the odd slicer sees, so the loop runs only without mismatch.
+if mismatch = 0
+  alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+  alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
+  alter @vclk_e[dc] = $high
+  alter @vclk_o[dc] = $high
+  alter vswing = 0
+  alter vtap0 = $high
+  alter vtap1 = $high
+  let tap_mv = 0
+  let gain = 0
+  let h1_set = 0
+
+  * trial run with a wide cursor: tap and summer gain from the first odd flip
+  alter vamp = 0.05
+  alter vh1 = 0.01
+  tran 50p 3.2n
+  let dsum = v(sum_ep) - v(sum_en)
+  let te = -1
+  meas tran te when v(clk_o)=$&vhalf rise=1 td=1.9n
+  let tlate = te + 900p
+  meas tran v0 find dsum at=$&te
+  meas tran v1 find dsum at=$&tlate
+  let tap_mv = 1000*(v0 - v1)/2
+  let gain = (v0 + v1)/(2*(0.05 + 0.01))
+  let h1_set = 0.001*tap_mv/gain
+  print gain tap_mv
+  destroy all
+
+  * loop run, the odd slicer sees 20 mV times the gain after the tap
+  alter vamp = 0.02
+  alter vh1 = h1_set
+  tran 50p 5.7n
+  let dsum = v(sum_ep) - v(sum_en)
+  let loop_ps = 0
+  let loop_cq_ps = 0
+
+  * a failed meas keeps its old value, so each is primed with a marker first
+  foreach tstart 1.9n 4.4n
+    let te = -1
+    meas tran te when v(clk_o)=$&vhalf rise=1 td=$tstart
+    let tlate = te + 900p
+    let v0 = 0
+    let v1 = 0
+    meas tran v0 find dsum at=$&te
+    meas tran v1 find dsum at=$&tlate
+    let target = v0 + 0.95*(v1 - v0)
+    let tset = -1
+    let tq = -1
+    let tqb = -1
+    meas tran tset when dsum=$&target cross=1 td=$&te
+    meas tran tq when v(d_o)=$&vhalf cross=1 td=$&te
+    meas tran tqb when v(d_ob)=$&vhalf cross=1 td=$&te
+    let settle = 1e12*(tset - te)
+    let late = tq
+    if tqb gt tq
+      let late = tqb
+    end
+    let cq = 1e12*(late - te)
+    if te lt 0 | tset lt 0 | tq lt 0 | tqb lt 0 | tap_mv lt 1 | abs(v1 - v0) lt 0.001*tap_mv
+      let settle = 1e6
+      let cq = 1e6
+    end
+    if settle gt loop_ps
+      let loop_ps = settle
+    end
+    if cq gt loop_cq_ps
+      let loop_cq_ps = cq
+    end
+  end
+
+  print loop_ps
+  print loop_cq_ps
+else
+  echo core: loop run left out with mismatch
+end
+.endc
+.end
