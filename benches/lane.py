@@ -87,9 +87,9 @@ def files_needed():
 # ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors faster with the
 # same time points. Under KLU the pulse runs' operating point at ff, for the third code after two
 # transients, met an overflow in a poly resistor's body expression during gmin stepping, so the pulse
-# runs stay on SPARSE. With the drawn core's extraction the same operating point lost its pivot in
-# gmin stepping and ngspice crashed, and source stepping alone met singular matrices at ladder nodes,
-# so the pulse runs put 1e12 ohm from every node to ground. The code table and the lane ask for KLU.
+# runs stay on SPARSE. With the drawn core's extraction the same operating point, reached after two
+# transients, made ngspice crash at ff now and then, so each code is a run of its own, with 1e12 ohm
+# from every node to ground. The code table and the lane ask for KLU.
 def preamble(files, title):
     return "\n".join([f"* {title}", *(f'.include "{files[name]}"' for name in ("header", "netlist", "lane", "channel")), ""])
 
@@ -328,21 +328,19 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
     bits = [0] * launch_bits + [1] + [0] * after_bits
-    deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END, *driver(bits, from_mean=False), "vcal cal 0 0",
-            *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
-            "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
-            + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
-            "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
-            f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
-            f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
-    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for code in range(CTLE_CODES):
-        control += [f"alter vcode{bit} = {(code >> bit & 1) * vdd():.4g}" for bit in range(3)]
-        control += [f"tran 2p {len(bits) * UI:.6g} 0 20p",
-                    "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
-                    f"wrdata pulse{code}.txt summer pads", "destroy all"]
-    control += [".endc", ".end"]
-    ngspice("\n".join(deck + control) + "\n", folder, "pulse")
+        deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END,
+                *driver(bits, from_mean=False), "vcal cal 0 0",
+                *[f"vcode{bit} code{bit} 0 {(code >> bit & 1) * vdd():.4g}" for bit in range(3)],
+                "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
+                + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+                "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
+                f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
+                f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
+        control = [*CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran 2p {len(bits) * UI:.6g} 0 20p",
+                   "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
+                   f"wrdata pulse{code}.txt summer pads", ".endc", ".end"]
+        ngspice("\n".join(deck + control) + "\n", folder, f"pulse{code}")
 
     launch = launch_bits * UI
     responses = []

@@ -338,5 +338,7 @@ ngspice at the third CTLE code's operating point after two transients: gmin step
 solver reported a pivot not found, and ngspice stopped with a segmentation fault (lane, ff). It is the
 operating point of note 22. A run of that code alone converged. With gmin stepping left out, source
 stepping ran all eight codes but warned of a singular matrix at a ladder node of an error slicer, which
-the lane script counts as a failure (lane, ff). With 1e12 ohm from every node to ground (rshunt) the
-whole deck converged by gmin stepping with no warning, and the pulse runs now carry it.
+the lane script counts as a failure. With 1e12 ohm from every node to ground (rshunt) the whole deck
+converged by gmin stepping with no warning in one run, but the same deck crashed at the fourth code in
+the lane bench and passed again when rerun alone, so the crash does not repeat from run to run. Each
+CTLE code is now a run of its own from a fresh operating point, with the shunt kept.
