@@ -447,10 +447,10 @@ proc slicer {} {
     set row4_h [expr {$base4 - 0.75}]
     set row4_a [expr {$base4 + 0.2}]
     set row4_b [expr {$base4 + 0.6}]
-    set cross_clk  10.55
+    set cross_clk   2.6
     set cross_b    {-1 11.1 1 12.8}
     set cross_q    {-1 11.65 1 12.25}
-    set cross_aux  13.4
+    set shield_y   10.55
     set cross_o    {-1 15.2 1 15.6}
     set own_x      {-1 8.0 1 8.8}
 
@@ -625,7 +625,7 @@ proc slicer {} {
 
         # Internal node: input drains, cross-coupled source, reset pfet
         slicer_track $row3_b [lindex $outer 0] [slicer_ch $s 2] [list [lindex $outer 0] [slicer_ch $s 2]]
-        slicer_m1 [slicer_ch $s 2] $lvl_x $row4_a
+        slicer_m1 [slicer_ch $s 2] [lindex $own_x 1] $row4_a
         slicer_via [slicer_ch $s 2] $lvl_x
         slicer_track $row4_a [slicer_ch $s 2] [lindex $inner 2] [list [slicer_ch $s 2] [lindex $inner 2]]
 
@@ -687,13 +687,16 @@ proc slicer {} {
     # ------------------------------------------------------------------------
 
     # Clock: axis line from the tail gates to the pfet gates, fed from the pin
-    slicer_m1 0 $row1_g $row4_g
-    foreach y [list $row1_g $cross_clk $row4_g] { slicer_via 0 $y }
+    # under the right half's bottom row, away from the input and x tracks
+    slicer_m1 0 $cross_clk $row4_g
+    foreach y [list $cross_clk $row1_g $row4_g] { slicer_via 0 $y }
     set clk_u [expr {$edge - 0.7}]
     slicer_m2 $cross_clk 0 $clk_u
     rect metal2 [expr {[slicer_x $clk_u] - 0.2}] 0 [expr {[slicer_x $clk_u] + 0.2}] [expr {$cross_clk + 0.2}]
 
-    # Input pair drains, ABBA: x1 on the lower track, x2 on the upper
+    # Input pair drains, ABBA: x1 crosses the axis on the lower track, x2 on
+    # the upper. Over its own trim pair each takes both tracks, so the two
+    # nets carry the same wire and the same neighbours there.
     set c0 [slicer_col 0]
     set c1 [slicer_col 1]
     set c2 [slicer_col 2]
@@ -702,6 +705,12 @@ proc slicer {} {
         [list -[expr {$c3 + 0.22}] -[expr {$c2 + 0.22}] -[expr {$c1 + 0.22}] [expr {$c1 + 0.22}] -3.0]
     slicer_track $row2_a -[expr {$c1 + 0.22}] [expr {$c3 + 0.22}] \
         [list [expr {$c3 + 0.22}] [expr {$c2 + 0.22}] [expr {$c0 + 0.22}] -[expr {$c0 + 0.22}] 3.0]
+    slicer_track $row2_a -[expr {$c3 + 0.22}] -2.95 [list -[expr {$c3 + 0.22}] -[expr {$c2 + 0.22}] -3.0]
+    slicer_track $row2_c [expr {$c3 + 0.22}] 2.95 [list [expr {$c3 + 0.22}] [expr {$c2 + 0.22}] 3.0]
+
+    # Ground shield between the input tracks and the cross tracks above
+    set shield_u [slicer_ch 1 7]
+    slicer_track $shield_y -$shield_u $shield_u [list -$shield_u $shield_u]
 
     # Input gates from the top edge
     set drop [expr {$rail - 0.4}]
@@ -717,19 +726,26 @@ proc slicer {} {
         pin $name metal2 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
     }
 
-    # Trim pair gates
+    # Trim pair gates. A ladder output is a high impedance that holds a kick
+    # for many cycles, so both come over the pfets, clear of the switching
+    # nets, and drop to their gates at mirrored points.
     foreach u [list -$c2 -$c3 $c2 $c3] { slicer_pad $u $row2_g }
     set aux1_u [expr {-$slicer_axis + $dac_w + 1.5}]
-    slicer_track $row2_g $aux1_u -$c2 [list -$c3 -$c2]
-    slicer_track $row2_g $c2 9.0 [list $c2 $c3 9.0]
-    slicer_m1 9.0 $row2_g $cross_aux
     set aux2_u [expr {$aux1_u + 0.5}]
-    slicer_track $cross_aux $aux2_u 9.0 [list $aux2_u 9.0]
+    set aux_drop [slicer_ch 1 6]
+    set aux1_y [expr {$base4 + 5.6}]
+    set aux2_y [expr {$base4 + 6.2}]
+    foreach {s level u} [list -1 $aux1_y $aux1_u 1 $aux2_y $aux2_u] {
+        set drop_u [expr {$s * $aux_drop}]
+        slicer_track $row2_g [expr {$s * $c2}] $drop_u [list [expr {$s * $c2}] [expr {$s * $c3}] $drop_u]
+        slicer_m1 $drop_u $row2_g $level
+        slicer_track $level $u $drop_u [list $u $drop_u]
+    }
 
     # Ladder cell: its supplies and trim outputs
     set dac_edge [expr {$dac_w}]
-    set lines [list aux1 [expr {$dac_y + 2.25}] $aux1_u $row2_g \
-                    aux2 [expr {$dac_y + 4.25}] $aux2_u $cross_aux \
+    set lines [list aux1 [expr {$dac_y + 2.25}] $aux1_u $aux1_y \
+                    aux2 [expr {$dac_y + 4.25}] $aux2_u $aux2_y \
                     vdd  [expr {$dac_y + 6.5}] [expr {$aux1_u - 0.5}] [expr {$height - 0.75}] \
                     vss  [expr {$dac_y + 8.5}] [expr {$aux1_u - 1.0}] 0.75]
     foreach {name y u end} $lines {
