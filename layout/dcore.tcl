@@ -468,7 +468,7 @@ proc slicer {} {
     set slicer_axis [expr {$dac_w + 18.8}]
     set edge 17.6
     set width  [format %.3f [expr {$slicer_axis + $edge}]]
-    set height [expr {max(25.3, $dac_y + $dac_h + 2.0)}]
+    set height [expr {max($base4 + 8.2, $dac_y + $dac_h + 2.0)}]
     set rail [expr {$height - 1.5}]
 
     # ------------------------------------------------------------------------
@@ -625,7 +625,7 @@ proc slicer {} {
 
         # Internal node: input drains, cross-coupled source, reset pfet
         slicer_track $row3_b [lindex $outer 0] [slicer_ch $s 2] [list [lindex $outer 0] [slicer_ch $s 2]]
-        slicer_m1 [slicer_ch $s 2] [lindex $own_x 1] $row4_a
+        slicer_m1 [slicer_ch $s 2] $row2_c $row4_a
         slicer_via [slicer_ch $s 2] $lvl_x
         slicer_track $row4_a [slicer_ch $s 2] [lindex $inner 2] [list [slicer_ch $s 2] [lindex $inner 2]]
 
