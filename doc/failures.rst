@@ -342,3 +342,19 @@ the lane script counts as a failure. With 1e12 ohm from every node to ground (rs
 converged by gmin stepping with no warning in one run, but the same deck crashed at the fourth code in
 the lane bench and passed again when rerun alone, so the crash does not repeat from run to run. Each
 CTLE code is now a run of its own from a fresh operating point, with the shunt kept.
+
+32. Systematic offset of the drawn slicer
+-----------------------------------------
+
+The extracted slicer flipped at -8.4 mV at tt with no mismatch, against -1.7 mV for the schematic, so
+the trained trims sat at code 5. Setting each coupling capacitor equal to its mirror in a copy of the
+extracted netlist gave back the schematic's flip point, so the offset was all in the wiring. The
+largest part came from the trim ladders' outputs, whose high impedance holds a kick for many cycles:
+aux2 crossed the latch beside b2's cross track (2.0 fF) and the clock, and lay over x2's track. The
+clock's crossing also ran beside inn's track. Both ladder outputs now come over the pfets and drop to
+their gates at mirrored points, the x nets take both tracks over their trim pairs with risers of
+equal length, the clock is fed under the bottom row, and a ground shield separates the input tracks
+from the cross tracks. The extracted flip point is now -2.6 to -3.4 mV at tt, -3.3 mV at ss and
+-1.6 mV at ff (a slicer offset deck outside the benches, on the layout of this change). The rest
+comes mainly from the input tracks, where inp couples 0.35 fF to x2 because the two x nets cross the
+axis one above the other.
