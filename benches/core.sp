@@ -117,7 +117,8 @@ let vhalf = 0.5*$high
 * clock edge at 300 ps, its own clock low and the other one high, and tests
 * one delay of one search. The even and odd runs are mirror images, and no run
 * carries the history of another search. A delay counts as early when the
-* slicer already took the new level 500 ps after its edge. The window runs
+* slicer already took the new level 700 ps after its edge, which the drawn
+* latch's later output needs at ss. The window runs
 * from -80 to 240 ps after the ideal clock edge, so eleven halvings leave
 * 0.16 ps, and each end must have been seen on its own side.
 foreach edge er ef or of
@@ -161,8 +162,8 @@ foreach search 1 2 3 4
   while step lt 11
     let middle = (early_$edge + late_$edge)/2
     alter vdelay = middle
-    tran 50p 0.825n
-    meas tran decision find v($node) at=0.8n
+    tran 50p 1.025n
+    meas tran decision find v($node) at=1.0n
     let taken = decision gt vhalf
     let early = taken eq rising
     if early
