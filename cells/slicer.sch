@@ -349,7 +349,7 @@ C {lab_pin.sym} 1550 800 0 1 {name=l124 lab=aux2}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 860 0 0 {name=R30 L=24.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 890 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 1380 860 0 0 {name=l126 lab=vss}
-T {181 k to vss: slope 0.24, 18 k at the gate like aux1} 1420 900 0 0 0.2 0.2 {}
+T {181 k to vss: slope 0.24, 23 k at the gate like aux1} 1420 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 830 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1550 860 0 0 {name=l127 lab=vss}
 T {mirror of C1} 1570 840 0 0 0.2 0.2 {}
@@ -418,10 +418,10 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1260 0 0 {name=R45 L=25.8 model=res_
 C {lab_pin.sym} 1180 1260 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 1200 1290 0 0 {name=l155 lab=thr6}
 T {same ladder as the threshold ladder, driven by the complement of each bit} 100 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 1140 0 0 {name=R28 L=5.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 1140 0 0 {name=R28 L=5.66 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1110 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 1380 1140 0 0 {name=l157 lab=vss}
-T {40 k to vdd: aux1 at 0.75 vdd} 1420 1100 0 0 0.2 0.2 {}
+T {42 k to vdd: aux1 at 0.75 vdd, equal to aux2 within 1 mV at codes 0} 1420 1100 0 0 0.2 0.2 {}
 N 1400 1170 1400 1200 {lab=aux1}
 N 1400 1200 1550 1200 {lab=aux1}
 N 1550 1200 1700 1200 {lab=aux1}
@@ -430,11 +430,11 @@ C {lab_pin.sym} 1550 1200 3 1 {name=l158 lab=aux1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 1230 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1550 1260 0 0 {name=l159 lab=vss}
 T {200 fF holds the aux gate against kickback} 1420 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 1230 0 0 {name=R29 L=38 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 1230 0 0 {name=R29 L=57 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 1260 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 1680 1230 0 0 {name=l161 lab=vss}
-T {280 k to vss: trim slope 0.09, thr slope 0.24, 18 k at the gate} 1720 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1540 0 0 {name=R15 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {420 k to vss: trim slope 0.15, thr slope 0.24, 23 k at the gate like aux2} 1720 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1540 0 0 {name=R15 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1510 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} -20 1540 0 0 {name=l163 lab=vss}
 T {2R termination to vdd, cancels the one-complement step} -300 1500 0 0 0.2 0.2 {}
@@ -442,54 +442,54 @@ N 0 1570 0 1600 {lab=trim_node0}
 N 0 1600 0 1630 {lab=trim_node0}
 N 0 1600 70 1600 {lab=trim_node0}
 C {lab_pin.sym} 0 1600 0 0 {name=l164 lab=trim_node0}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1660 0 0 {name=R16 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1660 0 0 {name=R16 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 1660 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 0 1690 0 0 {name=l166 lab=trim_leg0}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1600 1 0 {name=R17 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1600 1 0 {name=R17 L=21 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1580 0 0 {name=l167 lab=vss}
 N 130 1600 200 1600 {lab=trim_node1}
 N 200 1600 270 1600 {lab=trim_node1}
 N 200 1600 200 1630 {lab=trim_node1}
 C {lab_pin.sym} 200 1600 0 0 {name=l168 lab=trim_node1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1660 0 0 {name=R18 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1660 0 0 {name=R18 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 180 1660 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 200 1690 0 0 {name=l170 lab=trim_leg1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1600 1 0 {name=R19 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1600 1 0 {name=R19 L=21 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1580 0 0 {name=l171 lab=vss}
 N 330 1600 400 1600 {lab=trim_node2}
 N 400 1600 470 1600 {lab=trim_node2}
 N 400 1600 400 1630 {lab=trim_node2}
 C {lab_pin.sym} 400 1600 0 0 {name=l172 lab=trim_node2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1660 0 0 {name=R20 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1660 0 0 {name=R20 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 380 1660 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 400 1690 0 0 {name=l174 lab=trim_leg2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 1600 1 0 {name=R21 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 1600 1 0 {name=R21 L=21 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1580 0 0 {name=l175 lab=vss}
 N 530 1600 600 1600 {lab=trim_node3}
 N 600 1600 670 1600 {lab=trim_node3}
 N 600 1600 600 1630 {lab=trim_node3}
 C {lab_pin.sym} 600 1600 0 0 {name=l176 lab=trim_node3}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1660 0 0 {name=R22 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1660 0 0 {name=R22 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 580 1660 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 600 1690 0 0 {name=l178 lab=trim_leg3}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1600 1 0 {name=R23 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1600 1 0 {name=R23 L=21 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1580 0 0 {name=l179 lab=vss}
 N 730 1600 800 1600 {lab=trim_node4}
 N 800 1600 870 1600 {lab=trim_node4}
 N 800 1600 800 1630 {lab=trim_node4}
 C {lab_pin.sym} 800 1600 0 0 {name=l180 lab=trim_node4}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1660 0 0 {name=R24 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1660 0 0 {name=R24 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1660 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 800 1690 0 0 {name=l182 lab=trim_leg4}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1600 1 0 {name=R25 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1600 1 0 {name=R25 L=21 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1580 0 0 {name=l183 lab=vss}
 N 930 1600 1000 1600 {lab=aux1}
 N 1000 1600 1400 1600 {lab=aux1}
 N 1000 1600 1000 1630 {lab=aux1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1660 0 0 {name=R26 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1660 0 0 {name=R26 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 1660 0 0 {name=l184 lab=vss}
 C {lab_pin.sym} 1000 1690 0 0 {name=l185 lab=trim5}
-T {R 258 k, 2R 516 k; bits 0 to 4 inverted, so the code is two's complement} 100 1720 0 0 0.2 0.2 {}
+T {R 155 k, 2R 310 k: 2.4 mV a code, wide enough for the CTLE, summer and slicer offsets together. Bits 0 to 4 are inverted, so the code is two's complement} 100 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M100 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l186 lab=vdd}
 C {lab_pin.sym} 20 2000 0 1 {name=l187 lab=vdd}

@@ -116,7 +116,8 @@ proc slicer_dac_strap {x0 x1 end length} {
     rect metal1 [expr {$x0 - 0.125}] $y0 [expr {$x1 + 0.125}] [expr {$y0 + 2.105}]
 }
 
-# Units in series from column first to last, both ends left at the bottom
+# Units in series from column first to last. The first end is left at the
+# bottom, and so is the last where the count of units is even.
 proc slicer_dac_series {columns first last length} {
     for {set i $first} {$i < $last} {incr i} {
         set end [expr {($i - $first) % 2 ? "bottom" : "top"}]
@@ -276,27 +277,39 @@ proc slicer_dac {} {
     slicer_dac_capacitor c1 28.5 aux1
     slicer_dac_capacitor c2 42.0 aux2
 
-    # Aux dividers, each top end returned beside its unit
+    # Aux dividers to vdd, both top ends returned down the column between them
     set top [expr {$slicer_dac_row + 4.13}]
     set x 0.5
-    foreach {name length aux} {r27 5.02 aux2 r28 5.4 aux1} {
+    set return [expr {$x + 0.175 + $slicer_dac_pitch}]
+    foreach {name length aux} {r27 5.02 aux2 r28 5.66 aux1} {
         set column [lindex [slicer_dac_units $name $x $length 1] 0]
-        set return [expr {$column + $slicer_dac_pitch}]
         slicer_dac_drop $aux $column [expr {$slicer_dac_row + 1.0}]
-        rect metal1 [expr {$column - 0.125}] [expr {$top + $length - 2.105}] [expr {$return + 0.125}] [expr {$top + $length}]
+        set ends [lsort -real [list $column $return]]
+        rect metal1 [expr {[lindex $ends 0] - 0.125}] [expr {$top + $length - 2.105}] [expr {[lindex $ends 1] + 0.125}] [expr {$top + $length}]
         slicer_dac_drop vdd $return [expr {$top + $length}]
         set x [expr {$x + 2 * $slicer_dac_pitch}]
     }
-    foreach {name length count aux} {r30 12.3 2 aux2 r29 19.0 2 aux1} {
+    set x [expr {$x - $slicer_dac_pitch}]
+
+    # Aux dividers to vss. An odd count of units brings its upper end down in
+    # the gap to its right.
+    foreach {name length count aux} {r30 12.3 2 aux2 r29 19.0 3 aux1} {
         set columns [slicer_dac_units $name $x $length $count]
         slicer_dac_series $columns 0 [expr {$count - 1}] $length
         slicer_dac_drop vss [lindex $columns 0] [expr {$slicer_dac_row + 1.0}]
-        slicer_dac_drop $aux [lindex $columns end] [expr {$slicer_dac_row + 1.0}]
+        set last [lindex $columns end]
+        if {$count % 2} {
+            set gap [expr {$last + 0.415}]
+            rect metal1 [expr {$last - 0.125}] [expr {$top + $length - 2.105}] [expr {$gap + 0.125}] [expr {$top + $length}]
+            slicer_dac_drop $aux $gap [expr {$top + $length}]
+        } else {
+            slicer_dac_drop $aux $last [expr {$slicer_dac_row + 1.0}]
+        }
         set x [expr {$x + $count * $slicer_dac_pitch}]
     }
 
     # Ladders
-    set x [slicer_dac_ladder trim [expr {$x + 0.5}] 17.5 2 vdd {trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5} aux1]
+    set x [slicer_dac_ladder trim [expr {$x + 0.5}] 10.5 2 vdd {trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5} aux1]
     set x [slicer_dac_ladder thr  [expr {$x + 1.0}] 12.9 1 vss {thr0 thr1 thr2 thr3 thr4 thr5 thr_leg6} aux2]
     set x [slicer_dac_ladder thrb [expr {$x + 1.0}] 12.9 1 vdd {thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr6} aux1]
 
