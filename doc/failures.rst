@@ -358,3 +358,16 @@ from the cross tracks. The extracted flip point is now -2.6 to -3.4 mV at tt, -3
 -1.6 mV at ff (a slicer offset deck outside the benches, on the layout of this change). The rest
 comes mainly from the input tracks, where inp couples 0.35 fF to x2 because the two x nets cross the
 axis one above the other.
+
+33. Trim range short of the combined offset
+-------------------------------------------
+
+Calibration trims the CTLE, summer and slicer offsets together, about 20 mV sigma at tt referred to
+the slicer input (offset, tt, twenty samples on the schematic). The trim ladder (R of 258 k) moved
+aux1 by 0.09 of its drive, about 1.45 mV a code, so the 6-bit trim spanned about +-46 mV and one
+sample in twenty left a slicer with no split inside the range, which CAL reports as a failure. The
+trim ladder is now at 0.6 of its old resistance (R of 155 k) and the aux1 divider was rebalanced
+(42 k to vdd, 420 k to vss), so aux1 keeps aux2's 23 k and equals it within 0.1 mV at zero codes,
+and the threshold's slope stays at 0.24. The trim spans -64.7 to +90.6 mV at tt on the extracted
+slicer, with steps of 1.75 to 3.29 mV (model, tt, in a run of that change). The range is uneven
+because the auxiliary pair's gain rises with its gate voltage.
