@@ -188,7 +188,9 @@ changes. Its findings are given in the following table in the same form.
      - The core's skew bench reads a slicer's offset as skew.
      - medium
      - Each half's instant is the mean of a rising-edge and a falling-edge sweep.
-     - ``core`` with 20 mV planted on one data slicer.
+     - ``core`` with 20 mV planted on one data slicer (``tests/test_core.py``, a patched copy of the
+       core's schematic, tt, no mismatch, commit fd6b840): 0.31 ps against 0.00 ps unpatched, within the 1 ps that the
+       test allows.
      - 3
    * - R3.9
      - A pclk sampler of clk_div aliases whenever pclk divides 200 MHz.

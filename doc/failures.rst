@@ -371,3 +371,15 @@ trim ladder is now at 0.6 of its old resistance (R of 155 k) and the aux1 divide
 and the threshold's slope stays at 0.24. The trim spans -64.7 to +90.6 mV at tt on the extracted
 slicer, with steps of 1.75 to 3.29 mV (model, tt, in a run of that change). The range is uneven
 because the auxiliary pair's gain rises with its gate voltage.
+
+34. Core skew read across two tests
+-----------------------------------
+
+The first core bench tested two flips in each run, and the second flip depended on the first test's
+delay and on how long the input had been settled (a nominal falling flip at 65.4 ps after a recent
+edge and 73.2 ps after a settled input), which gave up to 7.3 ps of skew over ten seeds at tt on the
+schematic. Each run now tests one delay from a settled operating point, and the worst of ten seeds
+read 2.03 ps (core, tt, schematic, commit fd6b840). On the extracted core at ss the slicer's later SR
+output was still near half the supply 500 ps after the clock edge, where the bench read the decision,
+so every search ended at a window's edge (core, ss, no mismatch). The decision is now read 700 ps
+after the edge.
