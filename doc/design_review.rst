@@ -51,7 +51,9 @@ test or run that covers it and the release that brings that test.
      - The loop is budgeted at ss against the later SR output, with a summer time constant of at most
        50 ps at ss and settling to 95%.
      - ``dr3`` decision-core run prints ``tap_settle_ps``, at most 575 ps at ss: 296 ps (tt), 383 ps
-       (ss), 226 ps (ff).
+       (ss), 226 ps (ff). The ``core`` bench's loop run at the trained tap code 3 took 374, 884 and
+       284 ps at tt, ss and ff (schematic, no mismatch, commit cebdd5a), which ``signoff/pending``
+       lists with its cause not yet settled.
      - 1
    * - DR4
      - Two DC-coupled clock converters give about 19 ps sigma of even/odd skew, and one divider on
@@ -66,8 +68,12 @@ test or run that covers it and the release that brings that test.
      - medium
      - Cal mode opens series switches at the CTLE gates and ties both gates to the input common mode,
        and the trim range covers the combined sigma.
-     - ``offset`` bench from the CTLE input, 20 seeds, pre-trim sigma and worst trimmed offset.
-     - 2
+     - ``offset`` bench from the CTLE input, 20 seeds, pre-trim sigma and worst trimmed offset. On the
+       schematic the worst trimmed offset was 4.00 mV with 20.1 mV sigma before trim (offset, tt,
+       commit e3ca617), and one seed left a slicer beyond the trim range, which was then widened. On
+       the extracted core the pre-trim sigma is 18.1 mV, but the bench's trim search does not converge
+       (offset, tt, CI run of commit 3be4916), which ``signoff/pending`` lists.
+     - 2 (bench 3)
    * - DR6
      - A checker that seeds itself from an all-zero stream sees a dead data path as error-free.
      - medium

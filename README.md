@@ -29,43 +29,47 @@ The decision core (both summers with their first-tap pairs, both data slicers an
 
 ## 2. Results
 
-The figures below come from transistor schematics (no layout is drawn yet), from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. Unless a row says otherwise, they come from one whole sign-off run (`.ci/run` on a clean clone of commit fd14837, 2026-12-20). The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistors, from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 3be4916, 2026-12-20). The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (1.10, 1.34 and 0.92 mV rms at tt, ss and ff), 12 mV of trimmed offset, 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | schematic | lane |
-| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 114 mVppd | 162 mVppd | 83 mVppd | schematic | lane |
-| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.89 UI | 0.90 UI | 0.91 UI | schematic | lane |
-| Model eye height and width against the lane's (at most 20%) | 4.0%, 1.2% | 7.7%, 3.6% | 4.7%, 3.0% | model, schematic | lane |
-| Supply energy per bit | 9.1 pJ/bit | 8.2 pJ/bit | 10.1 pJ/bit | schematic | lane |
-| Sampling instant of the trained code: table, lane, eye centre | 956, 958, 944 ps | 939, 941, 961 ps | 302, 299, 299 ps | schematic | lane (DR1) |
+| PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | extracted | lane |
+| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 118 mVppd | 179 mVppd | 88 mVppd | extracted | lane |
+| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.90 UI | 0.90 UI | 0.91 UI | extracted | lane |
+| Model eye height and width against the lane's (at most 20%; ff height missed, listed in `signoff/pending`) | 9.2%, 1.4% | 13.8%, 2.3% | 24.4%, 1.7% | model, extracted | lane |
+| Supply energy per bit | 9.4 pJ/bit | 8.4 pJ/bit | 10.6 pJ/bit | extracted | lane |
+| Sampling instant of the trained code: table, lane, eye centre | 904, 905, 930 ps | 941, 944, 950 ps | 904, 902, 899 ps | extracted | lane (DR1) |
 | Worst differential return loss, 50 to 800 MHz | -27.7 dB | -17.8 dB | -19.7 dB | schematic | input |
 
 The model's figures and the training are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.47 UI | 0.54 UI | 0.50 UI | model | model |
-| Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 207 us | model, logic | model |
-| PRBS31 bits checked, errors | 65864, 0 | 65992, 0 | 66216, 0 | model, logic | model |
-| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 21, 18, 1 | 2, 5, 14, 23, 1 | 4, 4, 57, 14, 1 | model, logic | model |
-| Data level and threshold range | 79, 253 mV | 110, 298 mV | 59, 224 mV | schematic blocks | model |
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.53 UI | 0.54 UI | 0.46 UI | model | model |
+| Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 206 us | model, logic | model |
+| PRBS31 bits checked, errors | 65912, 0 | 65992, 0 | 65816, 0 | model, logic | model |
+| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 18, 20, 0 | 2, 2, 14, 27, 1 | 4, 3, 24, 16, 0 | model, logic | model |
+| Data level and threshold range | 81, 247 mV | 116, 271 mV | 61, 228 mV | extracted blocks | model |
 | Interpolator step, smallest and largest, and DNL | 15.7, 21.5 ps, 0.19 | 17.1, 21.0 ps, 0.12 | 12.4, 24.9 ps, 0.37 | schematic | model |
 
-The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the schematic has no mismatch.
+The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the four slicers are one drawn cell and these runs have no mismatch.
 
-The block benches and the logic give the figures in the following table. Apart from the logic bench, these come from runs of each bench made on 2026-12-20 while its block was designed, before the blocks were joined, and not from the sign-off run, which does not run benches that no row uses.
+The block benches and the logic give the figures in the following table. Apart from the logic bench and the drawn core's rows, which come from the sign-off run, these come from runs of each bench made on 2026-12-20 while its block was designed, and not from the sign-off run, which does not run benches that no row uses.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
+| Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.89 ps (tt) | extracted | core, dcore.toml, tt |
+| Drawn core: area, extracted wiring capacitance | 35,537 um2, 1,828 fF | extracted | dcore.toml (drc, lvs, pex) |
+| Clock edge to 95% of the tap step at the trained tap code 3, and to the later SR output | 374 and 262 ps (tt), 884 and 336 ps (ss), 284 and 209 ps (ff) | schematic | core, no mismatch (commit cebdd5a) |
+| Slicer offset before trim, one sigma, twenty seeds (even data slicer; the other three) | 20.1 mV (19.9, 20.9, 18.0 mV) | schematic | offset, tt (commit e3ca617) |
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit f7dabb6), ss and ff at 20 ns a code (commit eb7df0d) |
 | Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit f7dabb6) |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
-| Error slicer threshold ends | +305 and -307 mV (tt), +243 and -245 mV (ss), +379 and -384 mV (ff) | schematic | slicer |
-| Slicer trim ends and step | +52 to -60 mV, 1.76 mV (tt) | schematic | slicer, tt |
+| Error slicer threshold ends | +247 and -259 mV (tt), +271 and -282 mV (ss), +228 and -238 mV (ff) | extracted | model |
+| Slicer trim ends | -62 to +93 mV (tt), -73 to +99 mV (ss), -61 to +90 mV (ff) | extracted | model |
 | Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
 | Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
 | Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 116 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 6.9% and 13.8% | schematic, model | lane-cold (commit fd14837) |
@@ -118,15 +122,17 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/` and the channel netlist into `build/channel/`. `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
+`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
 The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores. The whole of `.ci/run` took 12,645 CPU seconds (211 CPU minutes) and 63 minutes on eight cores, against a budget of 120 CPU minutes, which is listed in `signoff/pending`. On a two-core machine it would take about two hours.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lane | 1,902 s | 1,728 s | 2,589 s | of which the transistor deck 844, 703 and 1,377 s |
-| model | 1,045 s | 1,011 s | 1,225 s | almost all block runs, training 7 to 12 s |
-| logic | 213 s | | | once, no corner |
+| lane | 3,111 s | 2,888 s | 4,385 s | of which the transistor deck 1,273, 1,127 and 2,090 s |
+| model | 1,865 s | 1,782 s | 2,313 s | almost all block runs, training 10 to 12 s |
+| core (dcore.toml) | about 390 s a seed | | | ten seeds at tt, wall time of each run with eight at once |
+| offset | about 220 s a sample | | | twenty samples at tt, wall time of each run with eight at once |
+| logic | 212 s | | | once, no corner |
 | input | under 10 s | under 10 s | under 10 s | |
 | faults | | about 2,700 s | | ctle_load 931 s, ctle_capacitor 955 s and summer_wire_load (stops at the tap run) rerun the model at ss, lms_sign the logic bench (180 s), termination_leg the input bench |
 | skew | about 500 s a seed | | | outside CI (`make skew`), 20 ns a code |
@@ -136,14 +142,15 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 ## 5. Sign-off
 
-The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/iroscan.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`, and plants the faults of `tests/faults/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and the sign-off, and prints the pending list.
+The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
 The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the summer's output wire loads entered as 15p in place of 15f | not caught: the model bench's tap settling run stops on it, which counts as a crash, so it is a listed miss |
+| summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | CI_SWL |
+| tap_route_crossed | the odd slicer's two tap routes landed on the even summer's tap pins the wrong way round | LVS of the core (dcore.toml) |
 | ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss) |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
 | ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss |
@@ -153,5 +160,6 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row in CI: the skew bench costs about 500 CPU seconds a seed, so its thirty seeds would take about 250 CPU minutes, and they are run outside CI from `review/skew.toml`.
-- The offset bench with mismatch, the drawn decision core and its extraction, and the layout fault.
+- The trimmed-offset row: the offset bench runs on the extracted core, but its trim search, written around the schematic's trim step, does not converge on the drawn slicer's wider trim range.
+- The model's own trimmed offset: the model still takes the 12 mV limit.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
