@@ -124,7 +124,7 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
-The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores. The whole of `.ci/run` took 12,645 CPU seconds (211 CPU minutes) and 63 minutes on eight cores, against a budget of 120 CPU minutes, which is listed in `signoff/pending`. On a two-core machine it would take about two hours.
+The CPU time of each bench in the sign-off run of section 2 is given in the following table. Those runs shared the machine's eight cores. The whole of `.ci/run` took 30,377 CPU seconds (506 CPU minutes) and two hours on eight cores, against a budget of 120 CPU minutes, which is listed in `signoff/pending`. On a two-core machine it would take more than four hours.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ The CPU time of each bench in the sign-off run of section 2 is given in the foll
 | offset | about 220 s a sample | | | twenty samples at tt, wall time of each run with eight at once |
 | logic | 212 s | | | once, no corner |
 | input | under 10 s | under 10 s | under 10 s | |
-| faults | | about 2,700 s | | ctle_load 931 s, ctle_capacitor 955 s and summer_wire_load (stops at the tap run) rerun the model at ss, lms_sign the logic bench (180 s), termination_leg the input bench |
+| faults | | about 6,400 s | | ctle_load 1,574 s, ctle_capacitor 1,506 s and summer_wire_load 1,505 s rerun the model at ss, lms_sign the logic bench (248 s), termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml, 21 s) |
 | skew | about 500 s a seed | | | outside CI (`make skew`), 20 ns a code |
 | dr2_walk | 672 s | 567 s | 555 s | outside CI (`make dr2-walk`, commit ad96444) |
 
@@ -144,16 +144,18 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
+The CI run of commit 3be4916 ended SIGNOFF PASS for `signoff/dcore.toml` and SIGNOFF FAIL for `signoff/iroscan.toml`, so `.ci/run` failed. Two items failed that the pending list did not hold: the model's eye height at ff came out 24.4% from the lane's against 20%, and the summer_wire_load fault, until then a listed miss, was caught, so its pending row had to go. The pending list was brought up to date after that run (the height row added, the fault's row removed), and CI was not run again.
+
 The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | CI_SWL |
+| summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | model_eye_width (model, ss): -0.15 UI |
 | tap_route_crossed | the odd slicer's two tap routes landed on the even summer's tap pins the wrong way round | LVS of the core (dcore.toml) |
 | ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss) |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
-| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.17 UI, so it is a listed miss |
+| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.154 UI, above the 0.15 UI row, so it is a listed miss |
 
 ## 6. Not yet built
 
