@@ -355,7 +355,7 @@ clock's crossing also ran beside inn's track. Both ladder outputs now come over 
 their gates at mirrored points, the x nets take both tracks over their trim pairs with risers of
 equal length, the clock is fed under the bottom row, and a ground shield separates the input tracks
 from the cross tracks. The extracted flip point is now -2.6 to -3.4 mV at tt, -3.3 mV at ss and
--1.6 mV at ff (a slicer offset deck outside the benches, on the layout of this change). The rest
+-1.6 mV at ff (a slicer offset deck outside the benches, on the layout of commit f0797b1). The rest
 comes mainly from the input tracks, where inp couples 0.35 fF to x2 because the two x nets cross the
 axis one above the other.
 

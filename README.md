@@ -25,7 +25,7 @@ The model (`model/`) takes its parameters from block runs at the corner of the r
 
 Every leaf block is an xschem schematic in `cells/`, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
 
-The decision core (both summers with their first-tap pairs, both data slicers and the tap routes between them) is drawn in Magic by one Tcl script, `layout/dcore.tcl`, which places the kit's generated devices and wires them. The summer and the slicer are each drawn once and placed twice, the odd half as the mirror image of the even half about the core's vertical axis. In each half the summer sits above its slicer, and the tap routes cross in the gap between the halves on metal3 and metal4 with equal lengths on each layer. The two clock entries come up from below the core at mirrored places. The data pair of each summer is common-centroid, its two tails are one interleaved array of unit fingers, and the slicer's input pair is drawn ABBA, all with dummies at the ends. The slicer's trim and threshold ladders are arrays of equal resistor units with dummies. The core measures 35,537 um2 (0.036 mm2), with 1,828 fF of extracted wiring capacitance, of which 218 fF is inside each summer and 586 fF inside each slicer. Its rendering is `doc/figures/dcore_layout.png`. The lane, model and offset benches simulate the summer and the slicer from their own extracted layouts, and the core's wiring between them, taken from the core's extraction, is in `spice/dcore_routes.spice`.
+The decision core (both summers with their first-tap pairs, both data slicers and the tap routes between them) is drawn in Magic by one Tcl script, `layout/dcore.tcl`, which places the kit's generated devices and wires them. The summer and the slicer are each drawn once and placed twice, the odd half as the mirror image of the even half about the core's vertical axis. In each half the summer sits above its slicer, and the tap routes cross in the gap between the halves on metal3 and metal4 with equal lengths on each layer. The two clock entries come up from below the core at mirrored places. The data pair of each summer is common-centroid, its two tails are one interleaved array of unit fingers, and the slicer's input pair is drawn ABBA, all with dummies at the ends. The slicer's trim and threshold ladders are arrays of equal resistor units with dummies. The core measures 35,537 um2 (0.036 mm2), with 1,828 fF of extracted wiring capacitance, of which 218 fF is inside each summer and 586 fF inside each slicer (drc, lvs and pex of `signoff/dcore.toml`, on commit 3be4916). Its rendering is `doc/figures/dcore_layout.png`. The lane, model and offset benches simulate the summer and the slicer from their own extracted layouts, and the core's wiring between them, taken from the core's extraction, is in `spice/dcore_routes.spice`.
 
 ## 2. Results
 
