@@ -1,0 +1,121 @@
+.. ============================================================================
+.. design.rst   blocks, clocking, logic, model and layout of the receiver
+.. ============================================================================
+
+Design of the receiver slice
+============================
+
+1. Blocks
+---------
+
+The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 MHz) and same-level switching. In each summer the data pair and the first-tap pair are two source-coupled pairs on one transistor level, each with its own tail of identical unit devices, dotted into one pair of loads. The even summer's tap is driven by the odd data slicer's SR latch and the reverse. The even and odd halves are mirror images in devices and wiring, and their clocks come from two identical CML-to-CMOS converters on the interpolator output with swapped inputs, so neither half samples, resolves or feeds back first.
+
+::
+
+    rxp/rxn                     even half                                  d_e[3:0] e_e[3:0]
+    --[rx_term]--[ctle]--+--[summer_e]--+--[slicer de]--[SR]--+--[deser4 x2]--+
+                         |      ^  tap  +--[slicer ee]--[SR]  |               |
+                         |      +---------- odd decision -----+               +--> rx_ctrl --> word[15:0]
+                         |      v  tap                        |               |    registers, sequencer,
+                         +--[summer_o]--+--[slicer do]--[SR]--+--[deser4 x2]--+    PRBS, LMS, 8:16
+                                odd half+--[slicer eo]--[SR]                       pclk: APB port, watchdog
+    ck I/Q --[ckbuf]--[pi]--[c2c_e, c2c_o]--[clkbuf]--> slicer and deserialiser clocks, div4 --> clk_div
+
+The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The threshold drives the pair's two gates in opposite directions from two complementary R-2R ladders, so the range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Each converter is AC-coupled into an inverter chain whose gates are biased from the converter's own output, so a trip-point error in any stage is pulled back by the bias loop. The deserialisers and the divider are kit standard cells. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
+
+The logic rx_ctrl (``rtl/``) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in ``doc/logic.rst``.
+
+The model (``model/``) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane.
+
+Every leaf block is an xschem schematic in ``cells/``, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in ``spice/``: the decision core (``dcore``), the clock path (``clocking``) and the lane (``iroscan``). The channel is a model of the project's own (``model/channel.py``), written as an RLGC ladder with a lossless line for the delay.
+
+The decision core (both summers with their first-tap pairs, both data slicers and the tap routes between them) is drawn in Magic by one Tcl script, ``layout/dcore.tcl``, which places the kit's generated devices and wires them. The summer and the slicer are each drawn once and placed twice, the odd half as the mirror image of the even half about the core's vertical axis. In each half the summer sits above its slicer, and the tap routes cross in the gap between the halves on metal3 and metal4 with equal lengths on each layer. The two clock entries come up from below the core at mirrored places. The data pair of each summer is common-centroid, its two tails are one interleaved array of unit fingers, and the slicer's input pair is drawn ABBA, all with dummies at the ends. The slicer's trim and threshold ladders are arrays of equal resistor units with dummies. The core measures 35,537 um2 (0.036 mm2), with 1,828 fF of extracted wiring capacitance, of which 218 fF is inside each summer and 586 fF inside each slicer (drc, lvs and pex of ``signoff/dcore.toml``, on commit 3be4916). Its rendering is ``doc/figures/dcore_layout.png``. The lane, model and offset benches simulate the summer and the slicer from their own extracted layouts, and the core's wiring between them, taken from the core's extraction, is in ``spice/dcore_routes.spice``.
+
+2. Ports
+--------
+
+The top subcircuit ``iroscan`` in ``spice/lane.spice`` has the ports in the following table. Code inputs are static CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rxp, rxn
+     - in
+     - pads, 100 ohm differential termination
+   * - ckip, ckin, ckqp, ckqn
+     - in
+     - 800 MHz quadrature bench clocks, 500 mVppd, 1.2 V common mode, Q a quarter period after I
+   * - iref
+     - in
+     - 20 uA reference current from the host
+   * - ctle0 to ctle2
+     - in
+     - CTLE peaking code, 0 the least
+   * - tap0 to tap4
+     - in
+     - first-tap weight, shared by both halves
+   * - pi_unit0 to pi_unit15, pi_sign0, pi_sign1
+     - in
+     - interpolator lines: a unit line high steers that unit to I, sign0 negates I, sign1 negates Q
+   * - trim_de, trim_do, trim_ee, trim_eo (bits 0 to 5)
+     - in
+     - slicer offset trims, two's complement, a positive code raising the threshold
+   * - thr0 to thr6
+     - in
+     - error slicer threshold, two's complement, shared by both halves
+   * - cal
+     - in
+     - calibration mode: the CTLE gates are opened and tied to the input common mode
+   * - d_e0 to d_e3, d_o0 to d_o3
+     - out
+     - even and odd data words, bit 0 the earliest, the odd bit k following the even bit k
+   * - e_e0 to e_e3, e_o0 to e_o3
+     - out
+     - even and odd error slicer words
+   * - clk_div
+     - out
+     - 200 MHz word clock
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+The interpolator code map puts code c = 16q + k (quadrant q, step k) on the lines so that one unit line changes a step and a sign changes only while its pair holds no unit (``model/picode.py``).
+
+The logic ``rx_ctrl`` has the ports in the following table. Its register map is given in ``doc/logic.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - pclk, presetn
+     - in
+     - host clock (up to 100 MHz) and reset, asserted asynchronously
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB-style register port
+   * - prdata[31:0], pready
+     - out
+     - register read data, ready with no wait state
+   * - ready, fail
+     - out
+     - trained and checked, and failed with a cause held in STATUS
+   * - clk_div
+     - in
+     - 200 MHz word clock from the lane
+   * - d_e, d_o, e_e, e_o [3:0]
+     - in
+     - deserialiser words, read as the stream e0 o0 e1 o1 e2 o2 e3 o3
+   * - ctle, tap, pi_unit, pi_sign, trim_de, trim_do, trim_ee, trim_eo, thr, cal
+     - out
+     - the lane's code inputs
+   * - word[15:0], word_valid
+     - out
+     - received words at 100 MHz, bit 0 the earliest
+   * - state[2:0]
+     - out
+     - sequencer state
