@@ -8,6 +8,12 @@ offset slicer trim search from the decisions at zero input, and offsets before a
 
 .param first_edge=50p
 
+* 1 Gohm from every node to ground spares each run's operating point the gmin
+* stepping that a singular matrix in the extracted ladders otherwise starts,
+* which halves the cost of a run. It moves a trim ladder's output by about
+* 1e-5 of its range.
+.option rshunt=1e9
+
 * ------------------------------------------------------------------------------
 * Supply, reference and bias
 * ------------------------------------------------------------------------------
@@ -115,7 +121,6 @@ cdes_eo  e_o     0  10f
 set num_threads=1
 option noinit
 option klu
-option rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Settings
@@ -128,38 +133,37 @@ let raw_runs     = 3
 let read_span    = 0.008
 let read_runs    = 6
 let search_runs  = 8
-let read_delay   = 0.5e-9
+let read_delay   = 0.7e-9
 let lead_time    = 20e-12
-let stop         = 0.7e-9
+let stop         = 0.95e-9
 set stop         = "$&stop"
 
 * ------------------------------------------------------------------------------
 * State of each slicer
 * ------------------------------------------------------------------------------
 
-* low and high bracket the split: their decisions at zero input differ. At code
-* 0 the flip's size is read in raw, and at each of low and high in near and
-* far, each a bracket from below and above with the decision at zero input.
+* low and high bracket the split, since their decisions at zero input differ.
+* The size of the flip at code 0 (raw), at low and at high is bracketed from
+* below and above, and a bracket is closed once a decision has crossed it.
 foreach name de ee do eo
-  let code_$name       = 0
-  let probe_$name      = 0
-  let decision_$name   = 0
-  let low_$name        = -32
-  let high_$name       = 31
-  let at_low_$name     = 0
-  let at_high_$name    = 0
-  let at_zero_$name    = 0
-  let raw_below_$name  = 0
-  let raw_above_$name  = raw_span
-  let raw_shut_$name   = 0
-  let low_below_$name  = 0
-  let low_above_$name  = read_span
-  let low_shut_$name   = 0
-  let high_below_$name = 0
-  let high_above_$name = read_span
-  let high_shut_$name  = 0
-  let reads_low_$name  = 1
-  let size_$name       = 0
+  let code_$name         = 0
+  let probe_$name        = 0
+  let decision_$name     = 0
+  let low_$name          = -32
+  let high_$name         = 31
+  let at_low_$name       = 0
+  let at_high_$name      = 0
+  let at_zero_$name      = 0
+  let raw_below_$name    = 0
+  let raw_above_$name    = raw_span
+  let raw_closed_$name   = 0
+  let low_below_$name    = 0
+  let low_above_$name    = read_span
+  let low_closed_$name   = 0
+  let high_below_$name   = 0
+  let high_above_$name   = read_span
+  let high_closed_$name  = 0
+  let reads_low_$name    = 1
 end
 foreach half e o
   let ohms_$half   = 1500
@@ -319,7 +323,7 @@ while run < runs
         if size < raw_above_$name
           let raw_above_$name = size
         end
-        let raw_shut_$name = 1
+        let raw_closed_$name = 1
       end
     end
     if run >= search_runs + raw_runs
@@ -332,7 +336,7 @@ while run < runs
           if size < low_above_$name
             let low_above_$name = size
           end
-          let low_shut_$name = 1
+          let low_closed_$name = 1
         end
       else
         if decision = at_high_$name
@@ -343,7 +347,7 @@ while run < runs
           if size < high_above_$name
             let high_above_$name = size
           end
-          let high_shut_$name = 1
+          let high_closed_$name = 1
         end
       end
     end
@@ -365,11 +369,11 @@ let reading_mv = 0
 let unsplit    = 0
 foreach name de ee do eo
   let raw_$name = 1000
-  if raw_shut_$name = 1
+  if raw_closed_$name = 1
     let raw_$name = 500 * (1 - 2 * at_zero_$name) * (raw_below_$name + raw_above_$name)
   end
-  let near_low  = 0.5 * (low_below_$name + low_above_$name) + 1 - low_shut_$name
-  let near_high = 0.5 * (high_below_$name + high_above_$name) + 1 - high_shut_$name
+  let near_low  = 0.5 * (low_below_$name + low_above_$name) + 1 - low_closed_$name
+  let near_high = 0.5 * (high_below_$name + high_above_$name) + 1 - high_closed_$name
   let found = low_$name
   let sign = 1 - 2 * at_low_$name
   let nearest = near_low
@@ -383,7 +387,7 @@ foreach name de ee do eo
   let code_$name = found
   let trimmed_$name = 1000 * sign * nearest
   let step_$name = 1000
-  if low_shut_$name = 1 & high_shut_$name = 1
+  if low_closed_$name = 1 & high_closed_$name = 1
     let step_$name = 500 * (low_below_$name + low_above_$name + high_below_$name + high_above_$name)
   end
   if at_low_$name = at_high_$name
@@ -408,7 +412,7 @@ let rest_shift_mv = 1000 * rest_shift
 
 * raw_mv is one slicer's own, so its spread over the samples is one slicer's
 * sigma, and it is left out where that flip was not read
-if raw_shut_de = 1
+if raw_closed_de = 1
   let raw_mv = raw_de
   print raw_mv
 end

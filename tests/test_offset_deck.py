@@ -144,7 +144,7 @@ def test_planted_offsets_trimmed_to_the_nearest_code(tmp_path, above, below, res
         assert figure(log, f"raw_{name}") == pytest.approx(raw, abs=RAW_READING)
     assert figure(log, "raw_mv") == figure(log, "raw_de")
     worst = max(abs(figure(log, f"trimmed_{name}")) for name in raws)
-    assert figure(log, "trimmed_mv") == pytest.approx(worst, rel=1e-6)
+    assert figure(log, "trimmed_mv") == pytest.approx(worst, rel=1e-5)
     assert figure(log, "unsplit") == 0
     assert figure(log, "rest_shift_mv") < 0.01
 
@@ -169,7 +169,7 @@ def test_worst_slicer_in_either_place(tmp_path, worse):
     log = run_deck(tmp_path, slicers=planted(raws, step / 1e3))
     assert figure(log, f"code_{worse}") == 7
     assert figure(log, f"trimmed_{worse}") == pytest.approx(residuals[worse], abs=figure(log, "reading_mv"))
-    assert figure(log, "trimmed_mv") == pytest.approx(abs(figure(log, f"trimmed_{worse}")), rel=1e-6)
+    assert figure(log, "trimmed_mv") == pytest.approx(abs(figure(log, f"trimmed_{worse}")), rel=1e-5)
     assert figure(log, "trimmed_mv") == pytest.approx(1.7, abs=figure(log, "reading_mv"))
     assert max(abs(figure(log, f"trimmed_{name}")) for name in NAMES if name != worse) < 1.0
 
