@@ -561,6 +561,7 @@ def model_stages(files, folder, progress, lane=False):
     report("data_level_mv", agreement.data_level(parameters, model_codes) * 1e3)
     report("threshold_range_mv", agreement.threshold_range(parameters) * 1e3)
     report("noise_uv", found["noise"] * 1e6)
+    report("trimmed_offset_mv", estimate.offset_mv)
     for name in ("trim", "threshold"):
         report(f"{name}_min_mv", found["slicers"][name].min() * 1e3)
         report(f"{name}_max_mv", found["slicers"][name].max() * 1e3)

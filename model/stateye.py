@@ -19,7 +19,6 @@ RJ_RMS          = 2.8e-12      # both ends combined, 2 ps rms each
 RJ_SIGMAS       = 14.06        # peak to peak at 1e-12
 DJ_UI           = 0.05
 SKEW_LIMIT      = 12e-12
-TRIMMED_OFFSET  = 12e-3        # worst slicer offset after trim
 PI_CODES        = 64
 RESOLUTION      = 20e-6        # V, ISI grid
 SCAN_STEP       = 2e-12
@@ -208,7 +207,23 @@ def opening(eye_slice, level, target=TARGET_BER, tolerance=1e-6):
     return edge(level + reach) - edge(level - reach)
 
 
-def half_eye(parameters, codes, half, offset=TRIMMED_OFFSET, target=TARGET_BER, step=SCAN_STEP):
+def trimmed_offset(parameters):
+    """Offset of either sign that a slicer keeps after trim: half the largest step of any slicer's trim table.
+
+    The link parameters come from nominal block runs, so the trained codes leave only the nominal residual,
+    and the decision level already holds it. With mismatch the calibration can stop anywhere within half a
+    step of the split, so half the largest step at the corner is added to it in both directions.
+    """
+    table = np.roll(np.asarray(parameters.trim, dtype=float), 32, axis=1)
+    if table.shape != (4, 64) or not np.all(np.isfinite(table)):
+        raise MeasureError("the trim tables must be four rows of 64 finite values")
+    steps = np.abs(np.diff(table, axis=1))
+    if steps.max() <= 0:
+        raise MeasureError("a trim table without a step can't trim")
+    return 0.5 * float(steps.max())
+
+
+def half_eye(parameters, codes, half, offset, target=TARGET_BER, step=SCAN_STEP):
     ui = parameters.ui
     place = frame(parameters, codes, half)
     level = decision_level(parameters, codes, DATA_SLICERS[half])
@@ -265,10 +280,12 @@ class Estimate:
         return [assumed] + [f"  {name:<40s} {value:9.4f} {unit}" for name, value, unit in rows]
 
 
-def estimate(parameters: LinkParameters, codes: Codes, offset=TRIMMED_OFFSET, target=TARGET_BER):
+def estimate(parameters: LinkParameters, codes: Codes, offset=None, target=TARGET_BER):
     """Statistical eye of both halves and the width left after the timing terms, for the worse half."""
     codes.check()
     parameters.check()
+    if offset is None:
+        offset = trimmed_offset(parameters)
     ui = parameters.ui
     jitter = max(parameters.jitter, RJ_RMS)
     half_step = 2 * ui / PI_CODES / 2
@@ -335,7 +352,8 @@ def main():
     parser = argparse.ArgumentParser(description="Statistical eye of a corner's link parameters at 1e-12.")
     parser.add_argument("link", type=Path, help="link.npz written by the model bench")
     parser.add_argument("codes", type=Path, help="codes.json written by the model bench")
-    parser.add_argument("--offset", type=float, default=TRIMMED_OFFSET, help="trimmed slicer offset, V")
+    parser.add_argument("--offset", type=float, default=None,
+                        help="trimmed slicer offset, V (default: half the largest trim step)")
     parser.add_argument("--plot", type=Path, help="bathtub figure to write")
     parser.add_argument("--title", default=None)
     arguments = parser.parse_args()

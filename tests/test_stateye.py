@@ -16,6 +16,8 @@ UI = 625e-12
 STEP = 2 * UI / 64
 PEAK = 5e-9
 HEIGHT = 0.1
+TRIM_STEP = 24e-3      # V a code, so that a trim leaves 12 mV of either sign
+SIGNED = np.where(np.arange(64) < 32, np.arange(64), np.arange(64) - 64)
 
 
 def triangle(time, peak, height):
@@ -33,7 +35,7 @@ def link(pulse=None, noise=1.5e-3, tap_weight=0.0, settled=1.0, inl=None, skew_o
     tap_step = np.array([0.0, 0.0, settled, 1.0])
     return LinkParameters(corner="test", ui=UI, pulse_time=time, pulses=np.tile(pulse, (8, 1)),
                           tap_weights=np.full(32, tap_weight), tap_time=tap_time, tap_step=tap_step,
-                          instants=instants, offsets=np.zeros(4), trim=np.zeros((4, 64)),
+                          instants=instants, offsets=np.zeros(4), trim=np.tile(TRIM_STEP * SIGNED, (4, 1)),
                           threshold=np.zeros(128), noise=noise, jitter=2.8e-12, skew=0.0)
 
 
@@ -213,3 +215,55 @@ def test_a_pulse_record_that_misses_the_instant_fails():
     parameters = dataclasses.replace(parameters, pulse_time=np.linspace(0, 0.1e-12, parameters.pulse_time.size))
     with pytest.raises(MeasureError):
         stateye.estimate(parameters, stateye.Codes(ctle=0, tap=0, pi=0))
+
+
+# ------------------------------------------------------------------------------
+# Trimmed offset from the trim tables
+# ------------------------------------------------------------------------------
+
+def uneven_trim(below, above):
+    """Trim tables in V by port: below a code for negative codes, above a code for the rest."""
+    return np.tile(np.where(SIGNED < 0, below * SIGNED, above * SIGNED), (4, 1))
+
+
+@pytest.mark.parametrize("below, above", [(3.3e-3, 2.0e-3), (2.0e-3, 3.3e-3)])
+def test_trimmed_offset_is_half_the_largest_step(below, above):
+    parameters = link()
+    parameters.trim = uneven_trim(below, above)
+    assert stateye.trimmed_offset(parameters) == pytest.approx(1.65e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("slicer", [0, 3])
+def test_trimmed_offset_takes_the_slicer_with_the_largest_step(slicer):
+    parameters = link()
+    parameters.trim = uneven_trim(2.0e-3, 2.0e-3)
+    parameters.trim[slicer] = np.where(SIGNED < 0, 2.0e-3 * SIGNED, 2.0e-3 * SIGNED + 3e-3 * (SIGNED >= 7))
+    assert stateye.trimmed_offset(parameters) == pytest.approx(2.5e-3, rel=1e-9)
+
+
+def test_trimmed_offset_counts_the_step_across_code_zero():
+    parameters = link()
+    parameters.trim = uneven_trim(2.0e-3, 2.0e-3)
+    parameters.trim[1] += np.where(SIGNED < 0, -4e-3, 0.0)
+    assert stateye.trimmed_offset(parameters) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_estimate_takes_the_trimmed_offset_by_default():
+    parameters = link(noise=1.5e-3)
+    parameters.trim = uneven_trim(3.3e-3, 2.0e-3)
+    result = stateye.estimate(parameters, stateye.Codes(ctle=0, tap=0, pi=0))
+    assert result.offset_mv == pytest.approx(1.65)
+    assert result.contour_width_ui == pytest.approx(closed_width(1.5e-3, 1.65e-3), abs=5e-4)
+
+
+@pytest.mark.parametrize("broken", ["flat", "nan", "short"])
+def test_trimmed_offset_refuses_a_broken_table(broken):
+    parameters = link()
+    if broken == "flat":
+        parameters.trim = np.zeros((4, 64))
+    elif broken == "nan":
+        parameters.trim[2, 40] = np.nan
+    else:
+        parameters.trim = parameters.trim[:, :32]
+    with pytest.raises(MeasureError):
+        stateye.trimmed_offset(parameters)
