@@ -8,10 +8,10 @@ offset slicer trim search from the decisions at zero input, and offsets before a
 
 .param first_edge=50p
 
-* 1 Gohm from every node to ground spares each run's operating point the gmin
-* stepping that a singular matrix in the extracted ladders otherwise starts,
-* which halves the cost of a run. It moves a trim ladder's output by about
-* 1e-5 of its range.
+* The operating point never converges by plain Newton iterations here, so
+* each run goes straight to gmin stepping (noopiter below), which 1 Gohm from
+* every node to ground shortens. The shunts move a trim ladder's output by
+* about 1e-5 of its range.
 .option rshunt=1e9
 
 * ------------------------------------------------------------------------------
@@ -121,6 +121,7 @@ cdes_eo  e_o     0  10f
 set num_threads=1
 option noinit
 option klu
+option noopiter
 
 * ------------------------------------------------------------------------------
 * Settings
