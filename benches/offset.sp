@@ -123,12 +123,19 @@ option noinit
 option klu
 option noopiter
 
+* Every run keeps its plot, and with every node saved the lookups in them
+* came to cost more than a second a run by the last one.
+save v(vdd) v(clk_e) v(clk_o) v(sum_ep) v(sum_en) v(sum_op) v(sum_on)
+save v(d_e) v(e_e) v(d_o) v(e_o)
+
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
 
-* Inputs are differential at the slicer inputs, from the summer's own output
-* at zero input. A flip point is the input above which a slicer decides one.
+* Inputs are differential at the slicer inputs: the summer outputs just
+* before the edge, less their level at zero input, as the offset rows have
+* always been read, so the CTLE's and summer's offsets count in each slicer's.
+* A flip point is the input above which a slicer decides one.
 let raw_span     = 0.096
 let raw_runs     = 3
 let read_span    = 0.008
