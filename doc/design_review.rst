@@ -71,8 +71,8 @@ test or run that covers it and the release that brings that test.
      - ``offset`` bench from the CTLE input, 20 seeds, pre-trim sigma and worst trimmed offset. On the
        schematic the worst trimmed offset was 4.00 mV with 20.1 mV sigma before trim (offset, tt,
        commit e3ca617), and one seed left a slicer beyond the trim range, which was then widened. On
-       the extracted core the pre-trim sigma is 18.1 mV, but the bench's trim search does not converge
-       (offset, tt, CI run of commit 3be4916), which ``signoff/pending`` lists.
+       the extracted core every slicer of twenty seeds found its split, and the worst trimmed offset
+       was 1.51 mV with 12.7 mV sigma before trim (offset, tt, commit 590a45d).
      - 2 (bench 3)
    * - DR6
      - A checker that seeds itself from an all-zero stream sees a dead data path as error-free.

@@ -21,7 +21,7 @@ The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm 
 
 The logic rx_ctrl (`rtl/`) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in `doc/logic.rst`.
 
-The model (`model/`) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane.
+The model (`model/`) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane. Its decision levels hold the residual offsets that the trained trim codes leave on the nominal slicers, and the eye takes half the largest step of the corner's trim tables on top of them, of either sign, as the offset that a trim of mismatched slicers can leave.
 
 Every leaf block is an xschem schematic in `cells/`, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in `spice/`: the decision core (`dcore`), the clock path (`clocking`) and the lane (`iroscan`). The channel is a model of the project's own (`model/channel.py`), written as an RLGC ladder with a lossless line for the delay.
 
@@ -65,6 +65,7 @@ The block benches and the logic give the figures in the following table. Apart f
 | Drawn core: area, extracted wiring capacitance | 35,537 um2, 1,828 fF | extracted | dcore.toml (drc, lvs, pex) |
 | Clock edge to 95% of the tap step at the trained tap code 3, and to the later SR output | 374 and 262 ps (tt), 884 and 336 ps (ss), 284 and 209 ps (ff) | schematic | core, no mismatch (commit cebdd5a) |
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; the other three) | 20.1 mV (19.9, 20.9, 18.0 mV) | schematic | offset, tt (commit e3ca617) |
+| Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV); before trim, one sigma of the even data slicer, read to 12 mV brackets | 1.51 mV; 12.7 mV | extracted | offset, tt (commit 590a45d) |
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit f7dabb6), ss and ff at 20 ns a code (commit eb7df0d) |
 | Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit f7dabb6) |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
@@ -131,7 +132,7 @@ The CPU time of each bench in the sign-off run of section 2 is given in the foll
 | lane | 3,111 s | 2,888 s | 4,385 s | of which the transistor deck 1,273, 1,127 and 2,090 s |
 | model | 1,865 s | 1,782 s | 2,313 s | almost all block runs, training 10 to 12 s |
 | core (dcore.toml) | about 390 s a seed | | | ten seeds at tt, wall time of each run with eight at once |
-| offset | about 220 s a sample | | | twenty samples at tt, wall time of each run with eight at once |
+| offset | about 108 s a seed | | | twenty seeds at tt, two at once (commit 590a45d); 220 s a sample before the search from decisions |
 | logic | 212 s | | | once, no corner |
 | input | under 10 s | under 10 s | under 10 s | |
 | faults | | about 6,400 s | | ctle_load 1,574 s, ctle_capacitor 1,506 s and summer_wire_load 1,505 s rerun the model at ss, lms_sign the logic bench (248 s), termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml, 21 s) |
@@ -162,6 +163,4 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row in CI: the skew bench costs about 500 CPU seconds a seed, so its thirty seeds would take about 250 CPU minutes, and they are run outside CI from `review/skew.toml`.
-- The trimmed-offset row: the offset bench runs on the extracted core, but its trim search, written around the schematic's trim step, does not converge on the drawn slicer's wider trim range.
-- The model's own trimmed offset: the model still takes the 12 mV limit.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
