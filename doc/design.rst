@@ -25,7 +25,7 @@ The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm 
 
 The logic rx_ctrl (``rtl/``) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in ``doc/logic.rst``.
 
-The model (``model/``) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane.
+The model (``model/``) takes its parameters from block runs at the corner of the run: the pulse response at the summer output for every CTLE code, the tap weights and the tap's settling, the sampling instant of each slicer for every interpolator code, the slicers' offsets, trim and threshold tables, and the input-referred noise. It gives the slicers' decisions to the logic's bench, the statistical eye at an estimated 1e-12 with the timing terms, and the eye of the same bits at the same instants as the transistor lane. Its decision levels hold the residual offsets that the trained trim codes leave on the nominal slicers, and the eye takes half the largest step of the corner's trim tables on top of them, of either sign, as the offset that a trim of mismatched slicers can leave.
 
 Every leaf block is an xschem schematic in ``cells/``, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in ``spice/``: the decision core (``dcore``), the clock path (``clocking``) and the lane (``iroscan``). The channel is a model of the project's own (``model/channel.py``), written as an RLGC ladder with a lossless line for the delay.
 
