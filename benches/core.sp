@@ -204,79 +204,116 @@ print skew_signed_ps
 print skew_ps
 
 * ------------------------------------------------------------------------------
-* First-tap loop time, tap code 3
+* First-tap loop time, tap codes 0, 2, 8 and 31
 * ------------------------------------------------------------------------------
 
-* The trained tap code at tt on the model. Untrimmed mismatch offsets reach
-* the 11 mV that the odd slicer sees, so the loop runs only without mismatch.
+* Untrimmed mismatch offsets are as large as the 20 mV that the odd slicer
+* sees, so the loop runs only without mismatch. For each code a trial run with
+* a cursor well above the full tap gives the tap and the summer gain, and the
+* loop run then cancels the tap at the odd slicer and leaves it 20 mV. The
+* even summer output must stay within 5% of the tap step, or 1 mV, of its
+* value 1200 ps after the odd slicer's edge. The even slicer's next edge,
+* 625 ps after it, kicks the summer, so only that stretch is searched, and an
+* odd decision that has not flipped by then fails the code.
 if mismatch = 0
   alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
   alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
   alter @vclk_e[dc] = $high
   alter @vclk_o[dc] = $high
   alter vswing = 0
-  alter vtap0 = $high
-  alter vtap1 = $high
+  save xdut.x_sum_e.tap_s
+  let loop_ps = 0
+  let loop_cq_ps = 0
   let tap_mv = 0
   let gain = 0
   let h1_set = 0
+  let amp_set = 0
+  let bad = 0
 
-  * trial run with a wide cursor: tap and summer gain from the first odd flip
-  alter vamp = 0.05
-  alter vh1 = 0.01
-  tran 50p 3.2n
-  let dsum = v(sum_ep) - v(sum_en)
-  let te = -1
-  meas tran te when v(clk_o)=$&vhalf rise=1 td=1.9n
-  let tlate = te + 900p
-  meas tran v0 find dsum at=$&te
-  meas tran v1 find dsum at=$&tlate
-  let tap_mv = 1000*(v0 - v1)/2
-  let gain = (v0 + v1)/(2*(0.05 + 0.01))
-  let h1_set = 0.001*tap_mv/gain
-  print gain tap_mv
-  destroy all
+  foreach code 0 2 8 31
+    let bits = $code
+    foreach bit 0 1 2 3 4
+      let level = (bits % 2)*$high
+      alter vtap$bit = $&level
+      let bits = floor(bits/2)
+    end
 
-  * loop run, the odd slicer sees 20 mV times the gain after the tap
-  alter vamp = 0.02
-  alter vh1 = h1_set
-  tran 50p 5.7n
-  let dsum = v(sum_ep) - v(sum_en)
-  let loop_ps = 0
-  let loop_cq_ps = 0
-
-  * a failed meas keeps its old value, so each is primed with a marker first
-  foreach tstart 1.9n 4.4n
+    * trial run
+    alter vamp = 0.3
+    alter vh1 = 0.01
+    tran 50p 3.2n
+    let dsum = v(sum_ep) - v(sum_en)
     let te = -1
-    meas tran te when v(clk_o)=$&vhalf rise=1 td=$tstart
+    meas tran te when v(clk_o)=$&vhalf rise=1 td=1.9n
     let tlate = te + 900p
-    let v0 = 0
-    let v1 = 0
     meas tran v0 find dsum at=$&te
     meas tran v1 find dsum at=$&tlate
-    let target = v0 + 0.95*(v1 - v0)
-    let tset = -1
-    let tq = -1
-    let tqb = -1
-    meas tran tset when dsum=$&target cross=1 td=$&te
-    meas tran tq when v(d_o)=$&vhalf cross=1 td=$&te
-    meas tran tqb when v(d_ob)=$&vhalf cross=1 td=$&te
-    let settle = 1e12*(tset - te)
-    let late = tq
-    if tqb gt tq
-      let late = tqb
+    let tap_mv = 1000*(v0 - v1)/2
+    let gain = (v0 + v1)/(2*(0.3 + 0.01))
+    let h1_set = 0.001*tap_mv/gain
+    let amp_set = 0.02/gain
+    let bad = te lt 0 | gain lt 0.1 | ($code gt 0 & tap_mv lt 1)
+    destroy all
+
+    * loop run
+    alter vamp = amp_set
+    alter vh1 = h1_set
+    tran 50p 6n
+    let dsum = v(sum_ep) - v(sum_en)
+    let settle_ps = 0
+    let cq_ps = 0
+    let tap_s_min = $high
+    foreach tstart 1.9n 4.4n
+      let te = -1
+      let tq = -1
+      let tqb = -1
+      let vfinal = 0
+      meas tran te when v(clk_o)=$&vhalf rise=1 td=$tstart
+      let tnext = te + 625p
+      let tend = te + 1200p
+      meas tran v0 find dsum at=$&te
+      meas tran vfinal find dsum at=$&tend
+      meas tran tq when v(d_o)=$&vhalf cross=1 td=$&te
+      meas tran tqb when v(d_ob)=$&vhalf cross=1 td=$&te
+      meas tran low min v(xdut.x_sum_e.tap_s) from=$&te to=$&tnext
+
+      * last sample outside the band, then its crossing into it
+      let band = max(0.05*abs(vfinal - v0), 0.001)
+      let error = abs(dsum - vfinal)
+      let index = vector(length(time))
+      let outside = (error gt band) & (time ge te) & (time le tnext)
+      let last = vecmax(outside*index)
+      let tset = max(te, time[last])
+      if last gt 0
+        let e0 = error[last]
+        let e1 = error[last + 1]
+        let t0 = time[last]
+        let t1 = time[last + 1]
+        let tset = t1
+        if e1 lt band
+          let tset = t0 + (t1 - t0)*(e0 - band)/(e0 - e1)
+        end
+      end
+      let settle = 1e12*(tset - te)
+
+      let late = max(tq, tqb)
+      let cq = 1e12*(late - te)
+      if bad | te lt 0 | tq lt 0 | tqb lt 0 | late gt tnext | tend gt time[length(time) - 1]
+        let settle = 1e6
+        let cq = 1e6
+      end
+      let settle_ps = max(settle_ps, settle)
+      let cq_ps = max(cq_ps, cq)
+      let tap_s_min = min(tap_s_min, low)
     end
-    let cq = 1e12*(late - te)
-    if te lt 0 | tset lt 0 | tq lt 0 | tqb lt 0 | tap_mv lt 1 | abs(v1 - v0) lt 0.001*tap_mv
-      let settle = 1e6
-      let cq = 1e6
-    end
-    if settle gt loop_ps
-      let loop_ps = settle
-    end
-    if cq gt loop_cq_ps
-      let loop_cq_ps = cq
-    end
+    let loop_ps = max(loop_ps, settle_ps)
+    let loop_cq_ps = max(loop_cq_ps, cq_ps)
+    echo code $code: tap $&tap_mv mV, gain $&gain
+    let settle_c{$code}_ps = settle_ps
+    let cq_c{$code}_ps = cq_ps
+    let tap_s_c{$code}_v = tap_s_min
+    print settle_c{$code}_ps cq_c{$code}_ps tap_s_c{$code}_v
+    destroy all
   end
 
   print loop_ps

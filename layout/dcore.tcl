@@ -494,9 +494,8 @@ proc slicer {} {
         0  2   xm1a   xm1b   {-1}
         1  2   xm1c   xm1d   {-1}
         2  2   dum1l  dum1r  {-1 1}
-        4  2   xm55   xm57   {-1}
-        5  3   xm63a  xm67a  {1}
-        6  3   xm63b  xm67b  {1}
+        5  1   xm63a  xm67a  {1}
+        6  1   xm63b  xm67b  {1}
         7  3   xm62a  xm66a  {}
         8  3   xm62b  xm66b  {}
         9  2   xm69a  xm68a  {1}
@@ -523,20 +522,19 @@ proc slicer {} {
     # Cross-coupled nfets, and the latch's first pull-downs beside them
     slicer_nfet xm4  -[slicer_col 0] $top3 4
     slicer_nfet xm5   [slicer_col 0] $top3 4
-    slicer_nfet xm51 -[slicer_col 3] $top3 1.5
-    slicer_nfet xm53  [slicer_col 3] $top3 1.5
+    slicer_nfet xm51 -[slicer_col 3] $top3 1
+    slicer_nfet xm53  [slicer_col 3] $top3 1
 
     # Precharge, cross-coupled and latch pull-up pfets
     set row4 {
         0 2 xm6   xm7
         1 2 xm8   xm9
         2 2 xm10  xm11
-        3 3 xm50  xm52
-        4 4 xm54  xm56
-        5 2 xm60a xm64a
-        6 2 xm60b xm64b
-        7 2 xm60c xm64c
-        8 2 xm60d xm64d
+        3 1.5 xm50  xm52
+        5 1 xm60a xm64a
+        6 1 xm60b xm64b
+        7 1 xm60c xm64c
+        8 1 xm60d xm64d
         9 1 xm61  xm65
     }
     foreach {k w left right} $row4 {
@@ -634,7 +632,8 @@ proc slicer {} {
             set x [slicer_x [lindex $c $k]]
             rect metal1 [expr {$x - 0.13}] $row3_g [expr {$x + 0.13}] $row4_g
         }
-        slicer_track $lvl_o [lindex $c 3] [expr {-[lindex $c 0]}] [list [slicer_ch $s 1] [lindex $c 3] [expr {-[lindex $c 0]}]]
+        slicer_track $lvl_o [slicer_ch $s 5] [expr {-[lindex $c 0]}] \
+            [list [slicer_ch $s 5] [slicer_ch $s 1] [lindex $c 3] [expr {-[lindex $c 0]}]]
 
         # Internal node: input drains, cross-coupled source, reset pfet
         slicer_track $row3_b [lindex $outer 0] [slicer_ch $s 2] [list [lindex $outer 0] [slicer_ch $s 2]]
@@ -648,16 +647,9 @@ proc slicer {} {
         slicer_track $row4_a [lindex $inner 3] [slicer_ch $s 4] [list [lindex $inner 3] [slicer_ch $s 4]]
         slicer_track $row3_b [lindex $outer 3] [slicer_ch $s 7] [list [lindex $outer 3] [slicer_ch $s 7]]
 
-        # Second inverter, b to s
-        slicer_pad [lindex $c 4] $row1_g
-        slicer_track $row1_g [lindex $c 4] [slicer_ch $s 4] [list [lindex $c 4] [slicer_ch $s 4]]
-        slicer_pad [lindex $c 4] $row4_g
-        slicer_track $row4_g [lindex $c 4] [slicer_ch $s 4] [list [lindex $c 4] [slicer_ch $s 4]]
-        slicer_track $row1_b [lindex $inner 4] [slicer_ch $s 5] [list [lindex $inner 4] [slicer_ch $s 5]]
-        slicer_m1 [slicer_ch $s 5] $row1_b $row4_a
-        slicer_track $row4_a [lindex $inner 4] [slicer_ch $s 5] [list [lindex $inner 4] [slicer_ch $s 5]]
+        # Set pfets and lower stack nfets from o
+        slicer_m1 [slicer_ch $s 5] $row1_g $row4_g
 
-        # Output stage gates from s
         foreach k {5 6} { slicer_pad [lindex $c $k] $row1_g }
         slicer_track $row1_g [slicer_ch $s 5] [lindex $c 6] [list [slicer_ch $s 5] [lindex $c 5] [lindex $c 6]]
         foreach k {5 6 7 8} { slicer_pad [lindex $c $k] $row4_g }
@@ -1011,6 +1003,20 @@ proc summer {} {
         pin $name metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
     }
 
+    # Ground line between the tap inputs and the drain lines, tied to both
+    # dummies. Without it tapp and tapn couple to sumn and hardly to sump, and
+    # their edges kick the output.
+    set yShield [expr {$yPair + 1.1}]
+    summer_line [expr {$xc - 2.4}] [expr {$xSumn + 0.4}] $yShield
+    foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
+        summer_via $x $yShield
+    }
+    set yCover [expr {$yData - 3.045}]
+    summer_line [expr {$xc - 2.4}] [expr {$xSumn + 0.4}] $yCover
+    foreach x [list [expr {$xc - 2.0}] [expr {$xc + 2.0}]] {
+        summer_via $x $yCover h
+    }
+
     # ------------------------------------------------------------------
     # Degeneration resistor, turned to lie between the trunks
     # ------------------------------------------------------------------
@@ -1158,6 +1164,7 @@ proc summer {} {
         set xEnd 6.15
 
         # Unit slots
+        set xDrain $xTapS
         for {set k 0} {$k < 6} {incr k} {
             set x [expr {$xUnit + 1.35 * $k}]
             set nets [lindex $units $k]
@@ -1174,6 +1181,7 @@ proc summer {} {
                 set xs [summer_strip $x 0.5 $side]
                 if {$net eq "tap_s"} {
                     summer_via $xs [expr {$y + 0.31}]
+                    set xDrain [expr {min($xDrain, $xs)}]
                 } elseif {$net eq "vss"} {
                     summer_via $xs [expr {$y - 0.31}]
                 } elseif {$side == 1} {
@@ -1183,7 +1191,7 @@ proc summer {} {
         }
         summer_line 3.69 [expr {$xEnd + 0.23}] $yGate
 
-        summer_line [expr {$xUnit - 0.6}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}]
+        summer_line [expr {$xDrain - 0.16}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}]
         summer_line [expr {$xUnit - 0.6}] [expr {$xVssA + 0.16}] [expr {$y - 0.31}]
         summer_via $xTapS [expr {$y + 0.31}]
         summer_via $xVssA [expr {$y - 0.31}]
@@ -1209,7 +1217,8 @@ proc summer {} {
         $xSdp  [expr {$yLowTail - 0.2}]    [expr {$yData - 0.4}] \
         $xSump 1.9                         [expr {$yOut + 0.2}] \
         $xSumn 1.9                         [expr {$yOut + 0.2}]] {
-        summer_rect metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        set half [expr {$x == $xTapS ? 0.13 : 0.2}]
+        summer_rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
     }
     foreach {name x} [list sump $xSump sumn $xSumn] {
         summer_via $x 2.1
