@@ -213,8 +213,8 @@ print skew_ps
 * loop run then cancels the tap at the odd slicer and leaves it 20 mV. The
 * even summer output must stay within 5% of the tap step, or 1 mV, of its
 * value 1200 ps after the odd slicer's edge. The even slicer's next edge,
-* 625 ps after it, kicks the summer, so only that stretch is searched, and an
-* odd decision that has not flipped by then fails the code.
+* 625 ps after it, kicks the summer, so only the first 600 ps are searched, and
+* an odd decision that has not flipped by then fails the code.
 if mismatch = 0
   alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
   alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
@@ -269,7 +269,7 @@ if mismatch = 0
       let tqb = -1
       let vfinal = 0
       meas tran te when v(clk_o)=$&vhalf rise=1 td=$tstart
-      let tnext = te + 625p
+      let tnext = te + 600p
       let tend = te + 1200p
       meas tran v0 find dsum at=$&te
       meas tran vfinal find dsum at=$&tend

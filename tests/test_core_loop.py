@@ -12,7 +12,7 @@ from conftest import ROOT
 from test_benches import figure, run_ngspice
 
 TE_PS   = 1000
-NEXT_PS = 625
+NEXT_PS = 600
 TAU_PS  = 40
 START   = 300
 
