@@ -964,22 +964,41 @@ proc summer {} {
     pin inn metal2 [expr {$xInn - 0.2}] [expr {$height - 0.4}] [expr {$xInn + 0.2}] $height
 
     # ------------------------------------------------------------------
-    # Tap pair: dummy, XM5, XM6, dummy
+    # Tap pair: dummy, XM7, XM5, XM6, XM8, dummy
     # ------------------------------------------------------------------
 
     set yTapp [expr {$yPair + 1.73}]
     set yTapn [expr {$yPair + 2.33}]
-    summer_ptap [expr {$xc - 2.3}] [expr {$xc + 2.3}] [expr {$yPair - 2.045}]
-    foreach k {0 1 2 3} {
-        set x [expr {$xc + $k - 1.5}]
+    summer_ptap [expr {$xc - 3.3}] [expr {$xc + 3.3}] [expr {$yPair - 2.045}]
+    foreach k {0 2 3 5} {
+        set x [expr {$xc + $k - 2.5}]
         summer_fet XP$k nfet $x $yPair 2 0.15
     }
-    foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
+    foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}]] {
         summer_dummy $x $yPair 2 0.15 [expr {$yPair - 2.045}]
         summer_via $x $yPair
     }
     set xM5 [expr {$xc - 0.5}]
     set xM6 [expr {$xc + 0.5}]
+
+    # Neutralising devices, both strips on the output under the drain line.
+    # They sit 0.25 um high, so the strip vias clear the ground line at yPair
+    # and the gate pads above.
+    set yHalf [expr {$yPair + 0.25}]
+    set xM7 [expr {$xc - 1.5}]
+    set xM8 [expr {$xc + 1.5}]
+    summer_fet XP1 nfet $xM7 $yHalf 1.0 0.15
+    summer_fet XP4 nfet $xM8 $yHalf 1.0 0.15
+    foreach x [list $xM7 $xM8] {
+        foreach side {-1 1} {
+            summer_via [summer_strip $x 0.15 $side] [expr {$yPair + 0.5}]
+        }
+    }
+    summer_pad $xM7 [expr {$yHalf + 0.66}] [expr {$yTapn + 0.16}]
+    summer_pad $xM8 [expr {$yHalf + 0.66}] [expr {$yTapp + 0.16}]
+    summer_via $xM7 $yTapn
+    summer_via $xM8 $yTapp
+
     summer_via [summer_strip $xM5 0.15 -1] [expr {$yPair + 0.5}]
     summer_via [summer_strip $xM6 0.15 1] [expr {$yPair + 0.5}]
     summer_via [summer_strip $xM5 0.15 1] [expr {$yPair - 0.5}]
@@ -1007,8 +1026,8 @@ proc summer {} {
     # dummies. Without it tapp and tapn couple to sumn and hardly to sump, and
     # their edges kick the output.
     set yShield [expr {$yPair + 1.1}]
-    summer_line [expr {$xc - 2.4}] [expr {$xSumn + 0.4}] $yShield
-    foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
+    summer_line [expr {$xc - 2.9}] [expr {$xSumn + 0.4}] $yShield
+    foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}]] {
         summer_via $x $yShield
     }
     set yCover [expr {$yData - 3.045}]
