@@ -805,6 +805,14 @@ proc summer_line {x0 x1 y} {
     summer_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
 }
 
+# Via2 at x y2, joined on metal2 to a via1 at x y1. Magic takes the 0.28 um
+# contact area and cuts the 0.2 um via from it; a smaller one writes no cut.
+proc summer_via2 {x y1 y2} {
+    summer_rect metal2 [expr {$x - 0.185}] [expr {min($y1, $y2) - 0.14}] [expr {$x + 0.185}] [expr {max($y1, $y2) + 0.14}]
+    summer_rect via2   [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}]
+    summer_rect metal3 [expr {$x - 0.165}] [expr {$y2 - 0.165}] [expr {$x + 0.165}] [expr {$y2 + 0.165}]
+}
+
 # Vertical metal1 wire, 0.23 um wide
 proc summer_stub {x y0 y1} {
     summer_rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
@@ -1009,9 +1017,12 @@ proc summer {} {
     summer_via $xM6 $yTapn
     summer_line [expr {$xSump - 0.16}] [expr {$xM5 - 0.06}] [expr {$yPair + 0.5}]
     summer_line [expr {$xM6 + 0.06}] [expr {$xSumn + 0.16}] [expr {$yPair + 0.5}]
-    summer_line [expr {$xTapS - 0.16}] [expr {$xM6 - 0.06}] [expr {$yPair - 0.5}]
+    foreach x [list [summer_strip $xM5 0.15 1] [summer_strip $xM6 0.15 -1]] {
+        summer_via2 $x [expr {$yPair - 0.5}] [expr {$yPair - 0.9}]
+    }
+    summer_rect metal3 [expr {$xTapS - 0.15}] [expr {$yPair - 1.065}] [expr {$xM6 + 0.115}] [expr {$yPair - 0.735}]
     summer_line [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yPair
-    foreach {trunk dy} [list $xSump 0.5 $xSumn 0.5 $xTapS -0.5 $xVssA 0 $xVssR 0] {
+    foreach {trunk dy} [list $xSump 0.5 $xSumn 0.5 $xVssA 0 $xVssR 0] {
         summer_via $trunk [expr {$yPair + $dy}]
     }
 
@@ -1097,11 +1108,11 @@ proc summer {} {
 
     # Unit slots (dummy, or source/drain nets of one unit) for each bit
     set slots {
-        {D {tap_s s0a} {s0a s0b} {s0b s0c} {s0c vss} D}
-        {D D {tap_s s1} {s1 vss} D D}
-        {D D {tap_s vss} D D D}
-        {D D {tap_s vss} {vss tap_s} D D}
-        {D {tap_s vss} {vss tap_s} {tap_s vss} {vss tap_s} D}
+        {D {vss s0c} {s0c s0b} {s0b s0a} {s0a tap_s} D}
+        {D D D {vss s1} {s1 tap_s} D}
+        {D D D D {vss tap_s} D}
+        {D D D {vss tap_s} {tap_s vss} D}
+        {D {vss tap_s} {tap_s vss} {vss tap_s} {tap_s vss} D}
     }
     set xM21 1.2
     set xM20 2.5
@@ -1200,6 +1211,7 @@ proc summer {} {
                 set xs [summer_strip $x 0.5 $side]
                 if {$net eq "tap_s"} {
                     summer_via $xs [expr {$y + 0.31}]
+                    summer_via2 $xs [expr {$y + 0.31}] [expr {$y + 0.71}]
                     set xDrain [expr {min($xDrain, $xs)}]
                 } elseif {$net eq "vss"} {
                     summer_via $xs [expr {$y - 0.31}]
@@ -1210,9 +1222,8 @@ proc summer {} {
         }
         summer_line 3.69 [expr {$xEnd + 0.23}] $yGate
 
-        summer_line [expr {$xDrain - 0.16}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}]
+        summer_rect metal3 [expr {$xDrain - 0.165}] [expr {$y + 0.545}] [expr {$xTapS + 0.15}] [expr {$y + 0.875}]
         summer_line [expr {$xUnit - 0.6}] [expr {$xVssA + 0.16}] [expr {$y - 0.31}]
-        summer_via $xTapS [expr {$y + 0.31}]
         summer_via $xVssA [expr {$y - 0.31}]
         incr bit
     }
@@ -1230,7 +1241,6 @@ proc summer {} {
     foreach {x y0 y1} [list \
         $xVssA $rail                       [expr {[lindex $yBit 0] - 0.11}] \
         $xVssR $rail                       [expr {$yData + 0.2}] \
-        $xTapS [expr {[lindex $yBit end] + 0.1}] [expr {[lindex $yBit 0] + 0.51}] \
         $xVbn  [expr {$yLowTail + 1.075}]  [expr {[lindex $yBit 0] + 2.43}] \
         $xSdn  [expr {$yLowTail + 0.4}]    [expr {$yData + 0.8}] \
         $xSdp  [expr {$yLowTail - 0.2}]    [expr {$yData - 0.4}] \
@@ -1239,6 +1249,7 @@ proc summer {} {
         set half [expr {$x == $xTapS ? 0.13 : 0.2}]
         summer_rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
     }
+    summer_rect metal3 [expr {$xTapS - 0.15}] [expr {[lindex $yBit end] + 0.545}] [expr {$xTapS + 0.15}] [expr {[lindex $yBit 0] + 0.875}]
     foreach {name x} [list sump $xSump sumn $xSumn] {
         summer_via $x 2.1
         summer_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.26
