@@ -145,6 +145,79 @@ foreach case 1 2 3 4 5 6 7 8
   set result$case = "$&found"
 end
 
+* trim walk: the aux gate difference at every trim code, at the operating
+* point with the clock low
+alterparam thrcode = 0
+let walk = vector(64)
+let index = 0
+while index < 64
+  let code = index - 32
+  alterparam trimcode = $&code
+  reset
+  op
+  let walk[index] = v(xdut.aux2) - v(xdut.aux1)
+  let index = index + 1
+end
+
+* the walk's smallest and largest steps, then the two end steps, where the
+* pair's gain moves most
+let steps = walk[1,63] - walk[0,62]
+let smallest = 0
+let largest = 0
+let index = 0
+while index < 63
+  if steps[index] < steps[smallest]
+    let smallest = index
+  end
+  if steps[index] > steps[largest]
+    let largest = index
+  end
+  let index = index + 1
+end
+let codes = vector(8)
+let codes[0] = -32
+let codes[1] = -31
+let codes[2] = smallest - 32
+let codes[3] = smallest - 31
+let codes[4] = largest - 32
+let codes[5] = largest - 31
+let codes[6] = 30
+let codes[7] = 31
+
+* each code of a pair is searched over 60 mV about the flip point that the
+* walk and the trim ends predict, then over 4 mV (0.1 mV a cycle), upward
+let gain = ($result3 - $result4)/(walk[63] - walk[0])
+alterparam mode = 0
+foreach slot 9 10 11 12 13 14 15 16
+  let code = codes[$slot - 9]
+  alterparam trimcode = $&code
+  let centre = $result1 + (walk[code + 32] - walk[32])*gain
+  let span = 0.03
+  foreach pass 1 2
+    let low = centre - span
+    let high = centre + span
+    set lowv = "$&low"
+    set highv = "$&high"
+    alterparam vlo = $lowv
+    alterparam vhi = $highv
+    reset
+    tran 10p 53n
+    let vhalf = 0.5*v(vdd)[0]
+    let tflip = -1
+    let tck = -1
+    meas tran tck when v(clk)=$&vhalf rise=1
+    meas tran tflip when v(q)=$&vhalf rise=1 td=2.4n
+    let found = 1000
+    if tflip > 0 & tck > 0
+      let edge = tck + 1.25n*floor((tflip - tck - 100p)/1.25n)
+      let found = $lowv + ($highv - $lowv)*(edge - 2.5n)/(40*1.25n)
+    end
+    let centre = found - 0.0005
+    let span = 0.002
+  end
+  set result$slot = "$&found"
+end
+
 * a search that found no flip leaves 1000 V and fails every limit
 let offset_mv = 500*($result1 + $result2)
 let hysteresis_mv = 1000*($result1 - $result2)
@@ -155,6 +228,20 @@ let thr_max_mv = 1000*($result5 - $result1)
 let thr_min_mv = 1000*($result6 - $result1)
 let thr_step_mv = (thr_max_mv - thr_min_mv)/127
 let thr_mid_up_mv = 1000*($result7 - $result1)
+
+* trim steps of the four searched pairs; a pair that is never set keeps 1e6 mV
+* of either sign, so that one of the two figures fails
+let pairs = vector(4)
+let pairs[0] = -1e6
+let pairs[1] = 1e6
+let pairs[2] = -1e6
+let pairs[3] = 1e6
+let pairs[0] = 1000*($result10 - $result9)
+let pairs[1] = 1000*($result12 - $result11)
+let pairs[2] = 1000*($result14 - $result13)
+let pairs[3] = 1000*($result16 - $result15)
+let trim_step_min_mv = vecmin(pairs)
+let trim_step_max_mv = vecmax(pairs)
 let thr_mid_down_mv = 1000*($result8 - $result1)
 
 * mean step over each quarter of the code range; a quarter that is flat or runs
@@ -171,6 +258,8 @@ end
 print offset_mv
 print hysteresis_mv
 print trim_step_mv
+print trim_step_min_mv
+print trim_step_max_mv
 print trim_max_mv
 print trim_min_mv
 print thr_step_mv

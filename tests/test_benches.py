@@ -67,15 +67,19 @@ def test_return_loss_without_a_load_fails(tmp_path):
 # Threshold ends and steps of the slicer bench
 # ------------------------------------------------------------------------------
 
-def slicer_summary(thresholds, zero=0.004):
+def slicer_summary(thresholds, zero=0.004, pairs=None):
     """The slicer bench's closing arithmetic fed with known search results, in volts of input.
 
     thresholds maps the codes 63, -64, 32 and -32 to their flip points; trim cases are set 40 mV apart.
+    pairs holds the flip points of the four searched trim pairs, lower code first.
     """
     text = (ROOT / "benches" / "slicer.sp").read_text()
     arithmetic = text[text.index("* a search that found no flip"):text.index(".endc")]
+    if pairs is None:
+        pairs = [(zero + 0.01 * n, zero + 0.01 * n + 0.0025) for n in range(4)]
     results = [zero, zero - 0.001, zero + 0.04, zero - 0.04,
                thresholds[63], thresholds[-64], thresholds[32], thresholds[-32]]
+    results += [value for pair in pairs for value in pair]
     preset = "\n".join(f'set result{case} = "{value}"' for case, value in enumerate(results, start=1))
     return f"slicer summary\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n{preset}\n{arithmetic}.endc\n.end\n"
 
@@ -123,3 +127,47 @@ def test_a_search_without_a_flip_fails_the_ratio(tmp_path):
     thresholds[-32] = 1000
     log = run_ngspice(slicer_summary(thresholds), tmp_path)
     assert figure(log, "thr_step_ratio") == 1000
+
+
+# ------------------------------------------------------------------------------
+# Smallest and largest trim step of the slicer bench
+# ------------------------------------------------------------------------------
+
+def test_even_trim_steps(tmp_path):
+    log = run_ngspice(slicer_summary(even(0.004)), tmp_path)
+    assert figure(log, "trim_step_min_mv") == pytest.approx(2.5, abs=1e-6)
+    assert figure(log, "trim_step_max_mv") == pytest.approx(2.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("wide, narrow", [(0, 3), (3, 0), (1, 2), (2, 1)])
+def test_trim_steps_take_the_extremes_in_any_order(tmp_path, wide, narrow):
+    pairs = [(0.01 * n, 0.01 * n + 0.0025) for n in range(4)]
+    pairs[wide] = (0.1, 0.1 + 0.006)
+    pairs[narrow] = (0.2, 0.2 + 0.001)
+    log = run_ngspice(slicer_summary(even(0.004), pairs=pairs), tmp_path)
+    assert figure(log, "trim_step_max_mv") == pytest.approx(6.0, abs=1e-6)
+    assert figure(log, "trim_step_min_mv") == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_trim_step_backwards_is_negative(tmp_path):
+    pairs = [(0.01 * n, 0.01 * n + 0.0025) for n in range(4)]
+    pairs[2] = (0.05, 0.05 - 0.002)
+    log = run_ngspice(slicer_summary(even(0.004), pairs=pairs), tmp_path)
+    assert figure(log, "trim_step_min_mv") == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_a_trim_pair_without_a_flip_fails(tmp_path):
+    pairs = [(0.01 * n, 0.01 * n + 0.0025) for n in range(4)]
+    pairs[1] = (0.01, 1000)
+    log = run_ngspice(slicer_summary(even(0.004), pairs=pairs), tmp_path)
+    assert figure(log, "trim_step_max_mv") > 1e5
+
+
+@pytest.mark.parametrize("slot", [9, 16])
+def test_a_missing_trim_search_fails(tmp_path, slot):
+    deck = slicer_summary(even(0.004)).replace(f"set result{slot} = ", "set unused = ")
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    low, high = figure(done.stdout, "trim_step_min_mv"), figure(done.stdout, "trim_step_max_mv")
+    assert low < 0 or high > 1e5
