@@ -147,7 +147,9 @@ end
 
 * trim walk: the aux gate difference at every trim code, at the operating
 * point with the clock low
+* vectors that must outlive each run's plot are kept in the const plot
 alterparam thrcode = 0
+setplot const
 let walk = vector(64)
 let index = 0
 while index < 64
@@ -161,6 +163,7 @@ end
 
 * the walk's smallest and largest steps, then the two end steps, where the
 * pair's gain moves most
+setplot const
 let steps = walk[1,63] - walk[0,62]
 let smallest = 0
 let largest = 0
@@ -187,15 +190,18 @@ let codes[7] = 31
 * each code of a pair is searched over 60 mV about the flip point that the
 * walk and the trim ends predict, then over 4 mV (0.1 mV a cycle), upward
 let gain = ($result3 - $result4)/(walk[63] - walk[0])
+set gainv = "$&gain"
 alterparam mode = 0
 foreach slot 9 10 11 12 13 14 15 16
   let code = codes[$slot - 9]
-  alterparam trimcode = $&code
-  let centre = $result1 + (walk[code + 32] - walk[32])*gain
-  let span = 0.03
+  set codev = "$&code"
+  alterparam trimcode = $codev
+  let centre = $result1 + (walk[$codev + 32] - walk[32])*$gainv
+  set centre = "$&centre"
+  set span = 0.03
   foreach pass 1 2
-    let low = centre - span
-    let high = centre + span
+    let low = $centre - $span
+    let high = $centre + $span
     set lowv = "$&low"
     set highv = "$&high"
     alterparam vlo = $lowv
@@ -212,8 +218,9 @@ foreach slot 9 10 11 12 13 14 15 16
       let edge = tck + 1.25n*floor((tflip - tck - 100p)/1.25n)
       let found = $lowv + ($highv - $lowv)*(edge - 2.5n)/(40*1.25n)
     end
-    let centre = found - 0.0005
-    let span = 0.002
+    let next = found - 0.0005
+    set centre = "$&next"
+    set span = 0.002
   end
   set result$slot = "$&found"
 end
