@@ -383,3 +383,94 @@ read 2.03 ps (core, tt, schematic, commit fd6b840). On the extracted core at ss 
 output was still near half the supply 500 ps after the clock edge, where the bench read the decision,
 so every search ended at a window's edge (core, ss, no mismatch). The decision is now read 700 ps
 after the edge.
+
+35. Offset search moved by an assumed step
+------------------------------------------
+
+The offset bench moved each trim by its reading divided by 1.5 mV a code, the schematic's step, while
+the drawn slicer steps 1.75 to 3.3 mV a code, so the moves overshot and twelve of twenty samples ended
+outside the narrowed window (offset, tt, CI run of commit 3be4916). The bench now searches each trim
+code as the logic's calibration does, from the slicer's decisions at zero input: both range ends
+first, so that a slicer with no split fails, then six halvings, then the flips at the two codes either
+side of the split, of which the one nearer zero is the residual. It works for any step and for either
+trim polarity, and the worst of twenty samples read 1.51 mV (offset, tt, commit 590a45d).
+
+36. First decision after an operating point
+-------------------------------------------
+
+From the balanced operating point the SR latches of the offset bench sat at about 0.73 V, and the
+first decision showed only 0.35 ns or more after the edge, so a read at 300 ps saw zeros at both range
+ends and found no split. A nodeset did not hold a latch whose clock was high. Each latch output is now
+held at zero by an initial condition for the operating point, and the decision is read 700 ps after
+the measured edge. Under the sign-off command every operating point also needed gmin stepping, about
+7 CPU s a run, while a copy run without its ngspice settings converged at once, so such copies are not
+a guide to cost. The runs now go straight to gmin stepping with 1 Gohm shunts to ground, which takes a
+run to 4 to 6 CPU s.
+
+37. Control vectors named like nodes
+------------------------------------
+
+A control vector of the offset bench named like a node (code_de) was replaced by that node's voltage
+after each transient, so the search never moved. Every vector of a search now has a name that no node
+carries. Keeping every node saved also made each lookup in the control section grow from 0.3 to 2.3 s
+a run, about 25 s a seed, so only the nodes that the search reads are saved.
+
+38. Set pfets on the slicer's outputs
+-------------------------------------
+
+To advance the rising tap gate, the SR latch's set pfets and stack nfets were first moved onto the
+StrongARM's outputs at their old widths (W=8 and W=6). That added about 15 fF to o1 and o2, and at ss
+the later SR output went from 448 to 488 ps at 20 mV although a whole buffer stage had gone (core,
+loop run, ss, extracted, scratch). The set pfets are now W=4, the stack nfets W=2 and the remaining
+buffer W=1.5/1, which brought the later SR output to 420 ps at codes 0 and 2 (core, ss, commit
+1052f3c).
+
+39. Tap lines over the summer output
+------------------------------------
+
+Inside the drawn summer the tap input lines ran over the line that joins the M6 drain to sumn, with
+0.46 and 0.34 fF to sumn against almost nothing to sump, so each pair of tap edges kicked the output by
+about 10 mV. Two grounded metal2 lines between the tap inputs and the drain lines brought the coupling
+to 0.06 and 0.12 fF (summer, extracted, commit 1511fe1).
+
+40. Loop run's trial cursor under the full tap
+----------------------------------------------
+
+The loop run's trial set a 50 mV cursor, while at tap codes 8 and 31 the tap at the summer output (18
+and 66 mV) exceeded the cursor's 30 mV there, so the decisions followed the taps, and the trial read a
+tap of 0.86 mV at code 31. The trial cursor is now 0.3 V. The later-output measure also took the first
+crossing after the edge with no bound, and printed 1,736 ps for a flip one bit late, so a decision
+must now flip within 600 ps of its edge or the code fails.
+
+41. Skew read with the other half's latch at its balanced point
+---------------------------------------------------------------
+
+A nodeset on the SR outputs of the core bench did not hold the latch whose clock was high, so the
+operating point left it balanced (d_e at 0.54 V, tt, extracted, seed 1) and it resolved by accident
+during a run. The tested half's tap pair then took a random state. A reworked search that set the
+other half's decision from the data read a worst of 9.28 ps over ten seeds at tt where the old search
+read 2.89 ps, and one seed moved from 9.01 to 3.50 ps when the tap pair was left unswitched in both
+searches (core, tt, extracted, scratch runs on a branch that was not merged). The tap pair's state at
+code 0 therefore moves the sampling instant by several ps under mismatch, through its gates' kick on
+the summer output. The reworked search was not taken, and the core bench keeps its searches of one
+delay a run until the kick is cancelled.
+
+42. Second cut of the slicer's converters, not drawn
+----------------------------------------------------
+
+A resistive network that holds an aux gate at 1.35 V with 23 k at the gate draws at least
+Vg(1.8 - Vg)/(1.8 Z), 14.7 uA a gate, and the first cut already sat on that floor (29.2 uA a slicer
+at codes 0 with the SR latch set by a nodeset; an operating point with the clock low leaves the latch
+at q = qb = 0.84 V, which adds 32.7 uA that no running lane draws). A ladder of 56 k units fed to each
+gate through a series string drew 57 uA, because the ladder's output node carries current from vdd to
+vss that never reaches the gate. The second cut splits each code's sign bit into its own resistor to
+the gate and drives both aux gates in opposite directions through a ladder of the lower bits, so at
+codes 0 every other leg sits on one rail and the network is a plain divider (29.1 uA). Its 158 equal
+units of res_high_po (39 k, 38.5 um) gave trim steps within 10 to 15% of their mean at tt, ss and ff,
+trim ends beyond +-85 mV and threshold ends beyond +-240 mV (slicer, schematic, scratch runs of the
+bench's trim walk). Two faults were met on the way: ngspice ignores mult and m on res_high_po, so
+parallel units must be separate instances, and leg inverters of 0.42 um skewed the step at the sign
+transition to 0.21 of the mean, so the inverters are scaled 1, 2, 4 and 8 by bit weight. The array
+needs about 6,300 um2 a slicer against about 1,340 um2 of res_xhigh_po units today, which would take
+the core to about 0.057 mm2 in today's floorplan, and its ladders draw up to 75 uA at mixed codes
+against 46 uA today, so it was not drawn, and the first cut stays in the lane.
