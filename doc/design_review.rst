@@ -223,6 +223,32 @@ changes. Its findings are given in the following table in the same form.
        step). The cause found was the
        converters' delay following the interpolator's amplitude, and the clock buffer was changed.
      - 2
+   * - R4.1
+     - The SR latch clears its falling output before the other rises, so both tap gates of the other
+       half's summer are low for about 60 ps, tap_s collapses, and the tap overshoots after a changed
+       bit and lags after a small one at ss.
+     - high
+     - The latch sets q and qb straight from the StrongARM's outputs, a stage ahead of the assists that
+       clear the other output, so the rising gate leads. The tap lines are shielded inside the summer,
+       tap_s is slimmer, and a W=1 device from each tap input to the opposite output cancels the gates'
+       feedthrough. No bleed holds tap_s.
+     - ``core`` loop run on the extracted core at ss, 20 mV in, tap codes 0, 2, 8 and 31, under a goal of
+       575 ps. It is not met: 626, 626 and 632 ps at codes 0, 2 and 8 with the later SR output at 425,
+       425 and 464 ps, and no flip at code 31 (core, ss, no mismatch, commit c3ee9ec). Listed in
+       ``signoff/pending``.
+     - 3
+   * - R4.3
+     - The offset bench moved each trim by an assumed 1.5 mV a code while the drawn slicer steps 1.75 to
+       3.3 mV, so twelve of twenty samples ended outside the narrowed window.
+     - medium
+     - The bench searches each trim code from the slicer's decisions at zero input, as the logic's
+       calibration does, and reads the residual at the found code. Even trim steps need the converters'
+       second cut, which is designed on the schematic but not drawn.
+     - ``offset``, twenty seeds on the extracted core: every slicer found its split, worst residual
+       1.51 mV (offset, tt, commit 590a45d). The slicer bench prints the smallest and largest trim step
+       (2.10 and 3.86 mV on the schematic of the first cut, scratch run of the bench). The second cut is
+       listed in ``signoff/pending``.
+     - 3
 
 3. Status
 ---------

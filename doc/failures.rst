@@ -474,3 +474,26 @@ transition to 0.21 of the mean, so the inverters are scaled 1, 2, 4 and 8 by bit
 needs about 6,300 um2 a slicer against about 1,340 um2 of res_xhigh_po units today, which would take
 the core to about 0.057 mm2 in today's floorplan, and its ladders draw up to 75 uA at mixed codes
 against 46 uA today, so it was not drawn, and the first cut stays in the lane.
+
+43. Cancelled kick that did not move the loop time
+--------------------------------------------------
+
+A W=1 device from each tap input to the opposite summer output took the differential kick of the tap
+edges at code 0 from about 10 mV to 0.4 mV at ss, yet codes 0 to 8 still read 621 to 632 ps against
+575 ps (core, ss, commit c3ee9ec), and removing every femtofarad of tap_s wiring from the netlist left
+code 8 at 627 ps. The error left near 600 ps lies outside the summer: the even slicer's next clock
+edge moves the even summer by 1.4 to 2.4 mV before 600 ps, the loop run's reference value at 1200 ps
+falls inside the next odd clock edge, and the SR latch's rising output takes about 290 ps from 10 to
+90% at ss against 95 ps for the falling one, so at codes 8 and 31 the tap step is still moving at
+600 ps. Less tap_s capacitance made the dip at code 31 deeper (0.458 to 0.423 V), because its depth is
+set by the level where the tap gates cross. Only a smaller tap pair (W=1) made code 31 flip (scratch
+runs on a branch that did not land).
+
+44. Integer widths and via2 in the layout script
+------------------------------------------------
+
+The summer's device helper halves the width to place gate pads, and Tcl's integer division gave 0
+for w=1, so the pads were drawn across the channel and DRC failed on metal1 area and holes while LVS
+still passed. Widths are passed as reals (1.0). A via2 drawn at its 0.2 um cut connected in Magic's
+own extraction but carried no cut in the GDS, so LVS saw tap_s in pieces. Magic needs the 0.28 um
+contact area and cuts the via from it.
