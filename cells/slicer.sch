@@ -7,7 +7,7 @@ E {}
 T {slicer.sch   StrongARM slicer with SR latch and trims} -1000 -500 0 0 0.4 0.4 {}
 T {trim and threshold drive the two gates of one auxiliary pair from R-2R ladders; the threshold moves both gates in opposite directions} -1000 -420 0 0 0.25 0.25 {}
 T {StrongARM} -200 -200 0 0 0.3 0.3 {}
-T {assist buffers} 1000 -200 0 0 0.3 0.3 {}
+T {buffers} 1000 -200 0 0 0.3 0.3 {}
 T {SR latch} 1500 -280 0 0 0.3 0.3 {}
 T {threshold ladder to aux2} -100 640 0 0 0.3 0.3 {}
 T {complementary threshold ladder to aux1} -100 1040 0 0 0.3 0.3 {}
@@ -137,10 +137,10 @@ C {lab_pin.sym} 300 430 0 1 {name=l38 lab=vss}
 N 200 400 260 400 {lab=clk}
 C {lab_pin.sym} 200 400 0 0 {name=l39 lab=clk}
 T {clocked tail, sets the integration rate} 320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M50 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M50 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1120 -100 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M51 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 0 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1120 30 0 1 {name=l43 lab=vss}
 N 1080 -100 1080 -50 {lab=o1}
@@ -150,12 +150,27 @@ C {lab_pin.sym} 1020 -50 0 0 {name=l44 lab=o1}
 N 1120 -70 1120 -50 {lab=b1}
 N 1120 -50 1120 -30 {lab=b1}
 N 1120 -50 1180 -50 {lab=b1}
+N 1180 -50 1220 -50 {lab=b1}
 C {lab_pin.sym} 1180 -50 3 0 {name=l45 lab=b1}
-T {buffer, small: drives only the other side's assist, and loads o1} 960 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M52 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {buffer: o1 sees the same load in either latch state} 960 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M54 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1320 -100 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M55 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 0 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1320 30 0 1 {name=l49 lab=vss}
+N 1280 -100 1280 -50 {lab=b1}
+N 1280 -50 1280 0 {lab=b1}
+N 1220 -50 1280 -50 {lab=b1}
+N 1320 -70 1320 -50 {lab=s1}
+N 1320 -50 1320 -30 {lab=s1}
+N 1320 -50 1380 -50 {lab=s1}
+C {lab_pin.sym} 1380 -50 0 1 {name=l50 lab=s1}
+T {second buffer, restores the active-low set; n side pulls s1 down fast} 1160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M52 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1120 300 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M53 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 400 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1120 430 0 1 {name=l54 lab=vss}
 N 1080 300 1080 350 {lab=o2}
@@ -165,14 +180,29 @@ C {lab_pin.sym} 1020 350 0 0 {name=l55 lab=o2}
 N 1120 330 1120 350 {lab=b2}
 N 1120 350 1120 370 {lab=b2}
 N 1120 350 1180 350 {lab=b2}
+N 1180 350 1220 350 {lab=b2}
 C {lab_pin.sym} 1180 350 3 0 {name=l56 lab=b2}
 T {mirror of M50, M51} 960 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=M60 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M56 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1320 300 0 1 {name=l58 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M57 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 400 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1320 430 0 1 {name=l60 lab=vss}
+N 1280 300 1280 350 {lab=b2}
+N 1280 350 1280 400 {lab=b2}
+N 1220 350 1280 350 {lab=b2}
+N 1320 330 1320 350 {lab=s2}
+N 1320 350 1320 370 {lab=s2}
+N 1320 350 1380 350 {lab=s2}
+C {lab_pin.sym} 1380 350 0 1 {name=l61 lab=s2}
+T {mirror of M54, M55} 1160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=M60 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -180 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1620 -150 0 1 {name=l63 lab=vdd}
-N 1520 -150 1580 -150 {lab=o1}
-C {lab_pin.sym} 1520 -150 0 0 {name=l64 lab=o1}
-T {W=4: sets q straight from o1, so q rises before the assist clears qb and the tap pair makes before it breaks; more width slows o1} 1400 -260 0 0 0.2 0.2 {}
+N 1520 -150 1580 -150 {lab=s1}
+C {lab_pin.sym} 1520 -150 0 0 {name=l64 lab=s1}
+T {sets q: drives the tap gate and its wire} 1400 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -150 0 1 {name=M61 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -180 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1720 -150 0 0 {name=l66 lab=vdd}
@@ -193,23 +223,23 @@ C {lab_pin.sym} 1520 0 0 0 {name=l70 lab=qb}
 T {upper n of the stack, latch feedback} 1400 -20 0 0 0.2 0.2 {}
 N 1620 30 1620 70 {lab=sr1}
 C {lab_pin.sym} 1620 30 0 1 {name=l71 lab=sr1}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M63 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M63 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 100 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 1620 130 0 1 {name=l73 lab=vss}
-N 1520 100 1580 100 {lab=o1}
-C {lab_pin.sym} 1520 100 0 0 {name=l74 lab=o1}
-T {W=2: lower n of the stack, released by o1 together with the set; small, it loads o1} 1420 140 0 0 0.2 0.2 {}
+N 1520 100 1580 100 {lab=s1}
+C {lab_pin.sym} 1520 100 0 0 {name=l74 lab=s1}
+T {lower n of the stack} 1420 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M69 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 0 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1820 30 0 1 {name=l76 lab=vss}
 N 1740 0 1780 0 {lab=b2}
 C {lab_pin.sym} 1740 0 0 0 {name=l77 lab=b2}
-T {assist: clears q one stage after qb starts to rise} 1760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M64 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {assist: clears q one stage before qb rises} 1760 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M64 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 1620 250 0 1 {name=l79 lab=vdd}
-N 1520 250 1580 250 {lab=o2}
-C {lab_pin.sym} 1520 250 0 0 {name=l80 lab=o2}
+N 1520 250 1580 250 {lab=s2}
+C {lab_pin.sym} 1520 250 0 0 {name=l80 lab=s2}
 T {mirror of M60} 1420 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 250 0 1 {name=M65 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 220 0 0 {name=l81 lab=vdd}
@@ -231,18 +261,18 @@ C {lab_pin.sym} 1520 400 0 0 {name=l86 lab=q}
 T {mirror of M62} 1420 380 0 0 0.2 0.2 {}
 N 1620 430 1620 470 {lab=sr2}
 C {lab_pin.sym} 1620 430 0 1 {name=l87 lab=sr2}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M67 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M67 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 500 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 1620 530 0 1 {name=l89 lab=vss}
-N 1520 500 1580 500 {lab=o2}
-C {lab_pin.sym} 1520 500 0 0 {name=l90 lab=o2}
+N 1520 500 1580 500 {lab=s2}
+C {lab_pin.sym} 1520 500 0 0 {name=l90 lab=s2}
 T {mirror of M63} 1420 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M68 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 400 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 430 0 1 {name=l92 lab=vss}
 N 1740 400 1780 400 {lab=b1}
 C {lab_pin.sym} 1740 400 0 0 {name=l93 lab=b1}
-T {assist: clears qb one stage after q starts to rise} 1760 450 0 0 0.2 0.2 {}
+T {assist: clears qb one stage before q rises} 1760 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 740 0 0 {name=R1 L=25.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 710 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} -20 740 0 0 {name=l95 lab=vss}

@@ -345,15 +345,3 @@ C {lab_pin.sym} 3820 370 0 1 {name=l124 lab=vss}
 N 3740 340 3780 340 {lab=tapb4}
 C {lab_pin.sym} 3740 340 0 0 {name=l125 lab=tapb4}
 T {as bit 0} 3700 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -720 -300 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -700 -330 0 1 {name=l126 lab=sump}
-C {lab_pin.sym} -700 -270 0 1 {name=l127 lab=sump}
-C {lab_pin.sym} -700 -300 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} -740 -300 0 0 {name=l129 lab=tapn}
-T {W=1, both strips on sump: its two overlaps match the drain overlap of M5, so tap edges reach the loads in common mode only; no current flows in it} -900 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 1 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=l130 lab=sumn}
-C {lab_pin.sym} 900 -270 0 0 {name=l131 lab=sumn}
-C {lab_pin.sym} 900 -300 0 0 {name=l132 lab=vss}
-C {lab_pin.sym} 940 -300 0 1 {name=l133 lab=tapp}
-T {mirror of M7} 940 -250 0 0 0.2 0.2 {}

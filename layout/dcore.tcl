@@ -494,8 +494,9 @@ proc slicer {} {
         0  2   xm1a   xm1b   {-1}
         1  2   xm1c   xm1d   {-1}
         2  2   dum1l  dum1r  {-1 1}
-        5  1   xm63a  xm67a  {1}
-        6  1   xm63b  xm67b  {1}
+        4  2   xm55   xm57   {-1}
+        5  3   xm63a  xm67a  {1}
+        6  3   xm63b  xm67b  {1}
         7  3   xm62a  xm66a  {}
         8  3   xm62b  xm66b  {}
         9  2   xm69a  xm68a  {1}
@@ -522,19 +523,20 @@ proc slicer {} {
     # Cross-coupled nfets, and the latch's first pull-downs beside them
     slicer_nfet xm4  -[slicer_col 0] $top3 4
     slicer_nfet xm5   [slicer_col 0] $top3 4
-    slicer_nfet xm51 -[slicer_col 3] $top3 1
-    slicer_nfet xm53  [slicer_col 3] $top3 1
+    slicer_nfet xm51 -[slicer_col 3] $top3 1.5
+    slicer_nfet xm53  [slicer_col 3] $top3 1.5
 
     # Precharge, cross-coupled and latch pull-up pfets
     set row4 {
         0 2 xm6   xm7
         1 2 xm8   xm9
         2 2 xm10  xm11
-        3 1.5 xm50  xm52
-        5 1 xm60a xm64a
-        6 1 xm60b xm64b
-        7 1 xm60c xm64c
-        8 1 xm60d xm64d
+        3 3 xm50  xm52
+        4 4 xm54  xm56
+        5 2 xm60a xm64a
+        6 2 xm60b xm64b
+        7 2 xm60c xm64c
+        8 2 xm60d xm64d
         9 1 xm61  xm65
     }
     foreach {k w left right} $row4 {
@@ -632,8 +634,7 @@ proc slicer {} {
             set x [slicer_x [lindex $c $k]]
             rect metal1 [expr {$x - 0.13}] $row3_g [expr {$x + 0.13}] $row4_g
         }
-        slicer_track $lvl_o [slicer_ch $s 5] [expr {-[lindex $c 0]}] \
-            [list [slicer_ch $s 5] [slicer_ch $s 1] [lindex $c 3] [expr {-[lindex $c 0]}]]
+        slicer_track $lvl_o [lindex $c 3] [expr {-[lindex $c 0]}] [list [slicer_ch $s 1] [lindex $c 3] [expr {-[lindex $c 0]}]]
 
         # Internal node: input drains, cross-coupled source, reset pfet
         slicer_track $row3_b [lindex $outer 0] [slicer_ch $s 2] [list [lindex $outer 0] [slicer_ch $s 2]]
@@ -647,9 +648,16 @@ proc slicer {} {
         slicer_track $row4_a [lindex $inner 3] [slicer_ch $s 4] [list [lindex $inner 3] [slicer_ch $s 4]]
         slicer_track $row3_b [lindex $outer 3] [slicer_ch $s 7] [list [lindex $outer 3] [slicer_ch $s 7]]
 
-        # Set pfets and lower stack nfets from o
-        slicer_m1 [slicer_ch $s 5] $row1_g $row4_g
+        # Second inverter, b to s
+        slicer_pad [lindex $c 4] $row1_g
+        slicer_track $row1_g [lindex $c 4] [slicer_ch $s 4] [list [lindex $c 4] [slicer_ch $s 4]]
+        slicer_pad [lindex $c 4] $row4_g
+        slicer_track $row4_g [lindex $c 4] [slicer_ch $s 4] [list [lindex $c 4] [slicer_ch $s 4]]
+        slicer_track $row1_b [lindex $inner 4] [slicer_ch $s 5] [list [lindex $inner 4] [slicer_ch $s 5]]
+        slicer_m1 [slicer_ch $s 5] $row1_b $row4_a
+        slicer_track $row4_a [lindex $inner 4] [slicer_ch $s 5] [list [lindex $inner 4] [slicer_ch $s 5]]
 
+        # Output stage gates from s
         foreach k {5 6} { slicer_pad [lindex $c $k] $row1_g }
         slicer_track $row1_g [slicer_ch $s 5] [lindex $c 6] [list [slicer_ch $s 5] [lindex $c 5] [lindex $c 6]]
         foreach k {5 6 7 8} { slicer_pad [lindex $c $k] $row4_g }
@@ -803,14 +811,6 @@ proc summer_via {x y {along v}} {
 # Horizontal metal2 line, 0.26 um high
 proc summer_line {x0 x1 y} {
     summer_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-}
-
-# Via2 at x y2, joined on metal2 to a via1 at x y1. Magic takes the 0.28 um
-# contact area and cuts the 0.2 um via from it; a smaller one writes no cut.
-proc summer_via2 {x y1 y2} {
-    summer_rect metal2 [expr {$x - 0.185}] [expr {min($y1, $y2) - 0.14}] [expr {$x + 0.185}] [expr {max($y1, $y2) + 0.14}]
-    summer_rect via2   [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}]
-    summer_rect metal3 [expr {$x - 0.165}] [expr {$y2 - 0.165}] [expr {$x + 0.165}] [expr {$y2 + 0.165}]
 }
 
 # Vertical metal1 wire, 0.23 um wide
@@ -972,41 +972,22 @@ proc summer {} {
     pin inn metal2 [expr {$xInn - 0.2}] [expr {$height - 0.4}] [expr {$xInn + 0.2}] $height
 
     # ------------------------------------------------------------------
-    # Tap pair: dummy, XM7, XM5, XM6, XM8, dummy
+    # Tap pair: dummy, XM5, XM6, dummy
     # ------------------------------------------------------------------
 
     set yTapp [expr {$yPair + 1.73}]
     set yTapn [expr {$yPair + 2.33}]
-    summer_ptap [expr {$xc - 3.3}] [expr {$xc + 3.3}] [expr {$yPair - 2.045}]
-    foreach k {0 2 3 5} {
-        set x [expr {$xc + $k - 2.5}]
+    summer_ptap [expr {$xc - 2.3}] [expr {$xc + 2.3}] [expr {$yPair - 2.045}]
+    foreach k {0 1 2 3} {
+        set x [expr {$xc + $k - 1.5}]
         summer_fet XP$k nfet $x $yPair 2 0.15
     }
-    foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}]] {
+    foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
         summer_dummy $x $yPair 2 0.15 [expr {$yPair - 2.045}]
         summer_via $x $yPair
     }
     set xM5 [expr {$xc - 0.5}]
     set xM6 [expr {$xc + 0.5}]
-
-    # Neutralising devices, both strips on the output under the drain line.
-    # They sit 0.25 um high, so the strip vias clear the ground line at yPair
-    # and the gate pads above.
-    set yHalf [expr {$yPair + 0.25}]
-    set xM7 [expr {$xc - 1.5}]
-    set xM8 [expr {$xc + 1.5}]
-    summer_fet XP1 nfet $xM7 $yHalf 1.0 0.15
-    summer_fet XP4 nfet $xM8 $yHalf 1.0 0.15
-    foreach x [list $xM7 $xM8] {
-        foreach side {-1 1} {
-            summer_via [summer_strip $x 0.15 $side] [expr {$yPair + 0.5}]
-        }
-    }
-    summer_pad $xM7 [expr {$yHalf + 0.66}] [expr {$yTapn + 0.16}]
-    summer_pad $xM8 [expr {$yHalf + 0.66}] [expr {$yTapp + 0.16}]
-    summer_via $xM7 $yTapn
-    summer_via $xM8 $yTapp
-
     summer_via [summer_strip $xM5 0.15 -1] [expr {$yPair + 0.5}]
     summer_via [summer_strip $xM6 0.15 1] [expr {$yPair + 0.5}]
     summer_via [summer_strip $xM5 0.15 1] [expr {$yPair - 0.5}]
@@ -1017,12 +998,9 @@ proc summer {} {
     summer_via $xM6 $yTapn
     summer_line [expr {$xSump - 0.16}] [expr {$xM5 - 0.06}] [expr {$yPair + 0.5}]
     summer_line [expr {$xM6 + 0.06}] [expr {$xSumn + 0.16}] [expr {$yPair + 0.5}]
-    foreach x [list [summer_strip $xM5 0.15 1] [summer_strip $xM6 0.15 -1]] {
-        summer_via2 $x [expr {$yPair - 0.5}] [expr {$yPair - 0.9}]
-    }
-    summer_rect metal3 [expr {$xTapS - 0.15}] [expr {$yPair - 1.065}] [expr {$xM6 + 0.115}] [expr {$yPair - 0.735}]
+    summer_line [expr {$xTapS - 0.16}] [expr {$xM6 - 0.06}] [expr {$yPair - 0.5}]
     summer_line [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yPair
-    foreach {trunk dy} [list $xSump 0.5 $xSumn 0.5 $xVssA 0 $xVssR 0] {
+    foreach {trunk dy} [list $xSump 0.5 $xSumn 0.5 $xTapS -0.5 $xVssA 0 $xVssR 0] {
         summer_via $trunk [expr {$yPair + $dy}]
     }
 
@@ -1031,20 +1009,6 @@ proc summer {} {
         summer_line [expr {$xc - 2.2}] $width $y
         summer_rect metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
         pin $name metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-    }
-
-    # Ground line between the tap inputs and the drain lines, tied to both
-    # dummies. Without it tapp and tapn couple to sumn and hardly to sump, and
-    # their edges kick the output.
-    set yShield [expr {$yPair + 1.1}]
-    summer_line [expr {$xc - 2.9}] [expr {$xSumn + 0.4}] $yShield
-    foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}]] {
-        summer_via $x $yShield
-    }
-    set yCover [expr {$yData - 3.045}]
-    summer_line [expr {$xc - 2.4}] [expr {$xSumn + 0.4}] $yCover
-    foreach x [list [expr {$xc - 2.0}] [expr {$xc + 2.0}]] {
-        summer_via $x $yCover h
     }
 
     # ------------------------------------------------------------------
@@ -1108,11 +1072,11 @@ proc summer {} {
 
     # Unit slots (dummy, or source/drain nets of one unit) for each bit
     set slots {
-        {D {vss s0c} {s0c s0b} {s0b s0a} {s0a tap_s} D}
-        {D D D {vss s1} {s1 tap_s} D}
-        {D D D D {vss tap_s} D}
-        {D D D {vss tap_s} {tap_s vss} D}
-        {D {vss tap_s} {tap_s vss} {vss tap_s} {tap_s vss} D}
+        {D {tap_s s0a} {s0a s0b} {s0b s0c} {s0c vss} D}
+        {D D {tap_s s1} {s1 vss} D D}
+        {D D {tap_s vss} D D D}
+        {D D {tap_s vss} {vss tap_s} D D}
+        {D {tap_s vss} {vss tap_s} {tap_s vss} {vss tap_s} D}
     }
     set xM21 1.2
     set xM20 2.5
@@ -1194,7 +1158,6 @@ proc summer {} {
         set xEnd 6.15
 
         # Unit slots
-        set xDrain $xTapS
         for {set k 0} {$k < 6} {incr k} {
             set x [expr {$xUnit + 1.35 * $k}]
             set nets [lindex $units $k]
@@ -1211,8 +1174,6 @@ proc summer {} {
                 set xs [summer_strip $x 0.5 $side]
                 if {$net eq "tap_s"} {
                     summer_via $xs [expr {$y + 0.31}]
-                    summer_via2 $xs [expr {$y + 0.31}] [expr {$y + 0.71}]
-                    set xDrain [expr {min($xDrain, $xs)}]
                 } elseif {$net eq "vss"} {
                     summer_via $xs [expr {$y - 0.31}]
                 } elseif {$side == 1} {
@@ -1222,8 +1183,9 @@ proc summer {} {
         }
         summer_line 3.69 [expr {$xEnd + 0.23}] $yGate
 
-        summer_rect metal3 [expr {$xDrain - 0.165}] [expr {$y + 0.545}] [expr {$xTapS + 0.15}] [expr {$y + 0.875}]
+        summer_line [expr {$xUnit - 0.6}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}]
         summer_line [expr {$xUnit - 0.6}] [expr {$xVssA + 0.16}] [expr {$y - 0.31}]
+        summer_via $xTapS [expr {$y + 0.31}]
         summer_via $xVssA [expr {$y - 0.31}]
         incr bit
     }
@@ -1241,15 +1203,14 @@ proc summer {} {
     foreach {x y0 y1} [list \
         $xVssA $rail                       [expr {[lindex $yBit 0] - 0.11}] \
         $xVssR $rail                       [expr {$yData + 0.2}] \
+        $xTapS [expr {[lindex $yBit end] + 0.1}] [expr {[lindex $yBit 0] + 0.51}] \
         $xVbn  [expr {$yLowTail + 1.075}]  [expr {[lindex $yBit 0] + 2.43}] \
         $xSdn  [expr {$yLowTail + 0.4}]    [expr {$yData + 0.8}] \
         $xSdp  [expr {$yLowTail - 0.2}]    [expr {$yData - 0.4}] \
         $xSump 1.9                         [expr {$yOut + 0.2}] \
         $xSumn 1.9                         [expr {$yOut + 0.2}]] {
-        set half [expr {$x == $xTapS ? 0.13 : 0.2}]
-        summer_rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        summer_rect metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
     }
-    summer_rect metal3 [expr {$xTapS - 0.15}] [expr {[lindex $yBit end] + 0.545}] [expr {$xTapS + 0.15}] [expr {[lindex $yBit 0] + 0.875}]
     foreach {name x} [list sump $xSump sumn $xSumn] {
         summer_via $x 2.1
         summer_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.26

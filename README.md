@@ -115,4 +115,7 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row in CI: the skew bench costs about 500 CPU seconds a seed, so its thirty seeds would take about 250 CPU minutes, and they are run outside CI from `review/skew.toml`.
+- The slicer's second-cut trim and threshold converters, with even trim steps and no res_xhigh_po: designed on the schematic, but not drawn, because their resistor array would take the core past 0.05 mm2 in today's floorplan.
+- The first-tap loop within 575 ps at ss: the make-before-break latch and the cancelled tap kick are in, and the loop run reads 626 to 632 ps at tap codes 0 to 8, with no flip at code 31.
+- The trim search with the tap gates toggling against them held (R5.4) in the core bench.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
