@@ -228,14 +228,12 @@ changes. Its findings are given in the following table in the same form.
        half's summer are low for about 60 ps, tap_s collapses, and the tap overshoots after a changed
        bit and lags after a small one at ss.
      - high
-     - The latch sets q and qb straight from the StrongARM's outputs, a stage ahead of the assists that
-       clear the other output, so the rising gate leads. The tap lines are shielded inside the summer,
-       tap_s is slimmer, and a W=1 device from each tap input to the opposite output cancels the gates'
-       feedthrough. No bleed holds tap_s.
+     - Not fixed yet. Setting q and qb straight from the StrongARM's outputs, shielded tap lines, a
+       slimmer tap_s, devices that cancel the tap gates' feedthrough and a smaller tap pair were tried,
+       and none met the loop, while the latch set from o added hysteresis to the slicer, so none of them
+       is in the circuits. No bleed holds tap_s.
      - ``core`` loop run on the extracted core at ss, 20 mV in, tap codes 0, 2, 8 and 31, under a goal of
-       575 ps. It is not met: 626, 626 and 632 ps at codes 0, 2 and 8 with the later SR output at 425,
-       425 and 464 ps, and no flip at code 31 (core, ss, no mismatch, commit c3ee9ec). Listed in
-       ``signoff/pending``.
+       575 ps. It is not met, and the three attempts are listed in ``signoff/pending``.
      - 3
    * - R4.3
      - The offset bench moved each trim by an assumed 1.5 mV a code while the drawn slicer steps 1.75 to

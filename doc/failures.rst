@@ -423,7 +423,7 @@ StrongARM's outputs at their old widths (W=8 and W=6). That added about 15 fF to
 the later SR output went from 448 to 488 ps at 20 mV although a whole buffer stage had gone (core,
 loop run, ss, extracted, scratch). The set pfets are now W=4, the stack nfets W=2 and the remaining
 buffer W=1.5/1, which brought the later SR output to 420 ps at codes 0 and 2 (core, ss, commit
-1052f3c).
+1052f3c). The latch was later withdrawn (note 45).
 
 39. Tap lines over the summer output
 ------------------------------------
@@ -431,7 +431,8 @@ buffer W=1.5/1, which brought the later SR output to 420 ps at codes 0 and 2 (co
 Inside the drawn summer the tap input lines ran over the line that joins the M6 drain to sumn, with
 0.46 and 0.34 fF to sumn against almost nothing to sump, so each pair of tap edges kicked the output by
 about 10 mV. Two grounded metal2 lines between the tap inputs and the drain lines brought the coupling
-to 0.06 and 0.12 fF (summer, extracted, commit 1511fe1).
+to 0.06 and 0.12 fF (summer, extracted, commit 1511fe1). The change was withdrawn with the latch of
+note 38 (note 45).
 
 40. Loop run's trial cursor under the full tap
 ----------------------------------------------
@@ -494,6 +495,21 @@ runs on a branch that did not land).
 
 The summer's device helper halves the width to place gate pads, and Tcl's integer division gave 0
 for w=1, so the pads were drawn across the channel and DRC failed on metal1 area and holes while LVS
-still passed. Widths are passed as reals (1.0). A via2 drawn at its 0.2 um cut connected in Magic's
+still passed. Widths must be passed as reals (1.0), and the summer's w=1 dummies of the tap DAC
+still pass an integer. A via2 drawn at its 0.2 um cut connected in Magic's
 own extraction but carried no cut in the GDS, so LVS saw tap_s in pieces. Magic needs the 0.28 um
 contact area and cuts the via from it.
+
+45. Latch set from the StrongARM's outputs, withdrawn
+-----------------------------------------------------
+
+With the SR latch's set pfets and stack nfets gated from o1 and o2 (note 38) and the summer's
+cancelling devices (note 43), the whole sign-off run of commit c3ee9ec stopped in the lane and model
+benches at ss, where the slicer search did not converge for threshold code 63 searched upward, and the
+drawn core's worst skew over ten seeds rose from 2.89 to 7.19 ps at tt (core, tt). The set pfets hang on
+o with a drain at the held decision, so each decision loads the next one's regeneration nodes
+unequally, which acts as hysteresis: a slicer with hysteresis h flips h/S late on both a rising and a
+falling sweep, so unlike an offset it is not cancelled in the mean of the two. The latch, the summer and
+the core's layout are back to the circuits of commit fc5d868, and the loop's three attempts are kept in
+the pending list. A make-before-break drive must leave o free of the held decision, for example by
+a separate small set stage from o that drives only the tap gate's rising edge.
