@@ -49,7 +49,7 @@ The block benches and the logic give the figures in the following table. Apart f
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
-| Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.89 ps (tt) | extracted | core, dcore.toml, tt |
+| Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.89 ps (tt) | extracted | core, dcore.toml, tt (sign-off run of dcore.toml on a clean clone of commit 8b594b0, SIGNOFF OPEN on the loop goal alone) |
 | Drawn core: area, extracted wiring capacitance | 35,537 um2, 1,828 fF | extracted | dcore.toml (drc, lvs, pex) |
 | First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (at most 575 ps); later SR output | 632, 623, 602 ps and no flip at code 31; 448, 448, 488 ps | extracted | core, ss, no mismatch (commit decb49b) |
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; the other three) | 20.1 mV (19.9, 20.9, 18.0 mV) | schematic | offset, tt (commit e3ca617) |
