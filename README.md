@@ -35,7 +35,7 @@ The model's figures and the training are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.53 UI | 0.60 UI | 0.46 UI | model | model (ss on commit decb49b with the model's own trimmed offset of 1.8 mV; tt and ff with 12 mV) |
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.61 UI | 0.60 UI | 0.46 UI | model | model (tt on commit 8b594b0 and ss on commit decb49b with the model's own trimmed offset, 1.7 and 1.8 mV; ff from commit 3be4916 with 12 mV) |
 | Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 206 us | model, logic | model |
 | PRBS31 bits checked, errors | 65912, 0 | 65992, 0 | 65816, 0 | model, logic | model |
 | Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 18, 20, 0 | 2, 2, 14, 27, 1 | 4, 3, 24, 16, 0 | model, logic | model |
