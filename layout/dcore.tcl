@@ -39,28 +39,49 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # ------------------------------------------------------------------------------
-# Slicer trim and threshold ladders
+# Slicer trim and threshold converters
 # ------------------------------------------------------------------------------
 
 # Metal1 runs vertically and metal2 horizontally throughout, so wires of the
-# two directions cross freely. The ladders sit in one row of xhigh_po units
-# above a routing channel of metal2 tracks. The leg inverters, the bottom
-# pins and the two MIM capacitors sit below the channel. A unit of length L
-# stands L + 4.16 um tall, with 2.105 um metal1 heads 0.03 um in from its ends.
+# two directions cross freely. The leg inverters sit along the bottom under
+# a channel of metal2 tracks, and the four R-2R ladders stand in one row of
+# res_high_po units above it. The series strings to the aux gates (sign
+# legs, gate resistors and dividers) stand in a second row above the
+# slicer's vdd rail, with a channel of their own that metal3 risers feed. A
+# unit of length L stands L + 4.16 um tall, with 2.105 um metal1 heads
+# 0.03 um in from its ends.
 
-set slicer_dac_pitch   0.83
-set slicer_dac_channel 7.8
-set slicer_dac_track   0.5
-set slicer_dac_row     20.0
+set slicer_dac_pitch  0.83
+set slicer_dac_unit   38.5
+set slicer_dac_track  0.5
+set slicer_dac_slot   2.0
 
-# Track order, lowest first. The threshold nets lie below the trim nets and
-# the divider nets on top, so that no drop from the ladders comes down past
-# the height of a riser from the inverters beneath it.
-set slicer_dac_tracks {
-    thr0 thr1 thr2 thr3 thr4 thr5 thr6
-    thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr_leg6
-    trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5
-    aux2 aux1 vdd vss
+# Nets that the inverters and the ladders both reach. An inverter rises only
+# to a net's L track and a ladder drops only to its H track, so no riser
+# meets a drop; a jumper at the right joins the two.
+set slicer_dac_legs {
+    thr0 thr1 thr2 thr3 thr4 thr5 thrb0 thrb1 thrb2 thrb3 thrb4 thrb5
+    trim0 trim1 trim2 trim3 trim4 trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4
+}
+
+# Nets carried up to the strings: the sign legs from L tracks, the ladder
+# outputs and the supplies and aux gates from H tracks
+set slicer_dac_risers {
+    L:thr6 L:thr_leg6 L:trim5 L:trim_leg5
+    H:thr_node5 H:cmp_node5 H:trim_node4 H:trim2_node4
+    H:vdd H:vss H:aux1 H:aux2
+}
+
+# Track order of each channel, lowest first
+set slicer_dac_channels [dict create lower {} upper {}]
+foreach net [concat $slicer_dac_legs {thr6 thr_leg6 trim5 trim_leg5}] {
+    dict lappend slicer_dac_channels lower L:$net
+}
+foreach net [concat $slicer_dac_legs {thr_node5 cmp_node5 trim_node4 trim2_node4 aux1 aux2 vdd vss}] {
+    dict lappend slicer_dac_channels lower H:$net
+}
+foreach riser $slicer_dac_risers {
+    dict lappend slicer_dac_channels upper U:[string range $riser 2 end]
 }
 
 # Metal1 to metal2 via with its pads, centred at x y
@@ -68,6 +89,13 @@ proc slicer_dac_via {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Metal2 to metal3 via with its pads, centred at x y
+proc slicer_dac_via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Substrate or well tap on metal1, centred at x y
@@ -79,25 +107,28 @@ proc slicer_dac_tap {diffusion contact x y} {
     rect metal1     [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# Height of a net's channel track
-proc slicer_dac_track_y {net} {
-    global slicer_dac_tracks slicer_dac_channel slicer_dac_track
-    return [expr {$slicer_dac_channel + $slicer_dac_track * [lsearch -exact $slicer_dac_tracks $net]}]
+# Height of a track, named CHANNEL-LETTER:NET
+proc slicer_dac_track_y {track} {
+    global slicer_dac_channels slicer_dac_base slicer_dac_track
+    set channel [expr {[string index $track 0] eq "U" ? "upper" : "lower"}]
+    set index [lsearch -exact [dict get $slicer_dac_channels $channel] $track]
+    if {$index < 0} { error "slicer_dac: no track $track" }
+    return [expr {[dict get $slicer_dac_base $channel] + $slicer_dac_track * $index}]
 }
 
-# Metal1 drop from y to a net's channel track
-proc slicer_dac_drop {net x y} {
+# Metal1 drop from y to a track
+proc slicer_dac_drop {track x y} {
     global slicer_dac_ends
-    set track [slicer_dac_track_y $net]
-    rect metal1 [expr {$x - 0.125}] [expr {min($y, $track)}] [expr {$x + 0.125}] [expr {max($y, $track)}]
-    slicer_dac_via $x $track
-    dict lappend slicer_dac_ends $net $x
+    set level [slicer_dac_track_y $track]
+    rect metal1 [expr {$x - 0.125}] [expr {min($y, $level)}] [expr {$x + 0.125}] [expr {max($y, $level)}]
+    slicer_dac_via $x $level
+    dict lappend slicer_dac_ends $track $x
 }
 
-# Row of xhigh_po units from x, returns the column centres
-proc slicer_dac_units {name x length count} {
-    global slicer_dac_pitch slicer_dac_row
-    place $name sky130_fd_pr__res_xhigh_po_0p35 $x $slicer_dac_row [list l $length nx $count guard 0]
+# Row of res_high_po units from x, returns the column centres
+proc slicer_dac_units {name x count} {
+    global slicer_dac_pitch slicer_dac_row slicer_dac_unit
+    place $name sky130_fd_pr__res_high_po_0p35 $x $slicer_dac_row [list l $slicer_dac_unit nx $count guard 0]
     set columns {}
     for {set i 0} {$i < $count} {incr i} {
         lappend columns [expr {$x + 0.175 + $slicer_dac_pitch * $i}]
@@ -106,90 +137,127 @@ proc slicer_dac_units {name x length count} {
 }
 
 # Metal1 strap between two unit ends, at the bottom or the top of the row
-proc slicer_dac_strap {x0 x1 end length} {
-    global slicer_dac_row
+proc slicer_dac_strap {x0 x1 end} {
+    global slicer_dac_row slicer_dac_unit
     if {$end eq "bottom"} {
         set y0 [expr {$slicer_dac_row + 0.03}]
     } else {
-        set y0 [expr {$slicer_dac_row + $length + 4.16 - 2.135}]
+        set y0 [expr {$slicer_dac_row + $slicer_dac_unit + 4.16 - 2.135}]
     }
     rect metal1 [expr {$x0 - 0.125}] $y0 [expr {$x1 + 0.125}] [expr {$y0 + 2.105}]
 }
 
 # Units in series from column first to last. The first end is left at the
 # bottom, and so is the last where the count of units is even.
-proc slicer_dac_series {columns first last length} {
+proc slicer_dac_series {columns first last} {
     for {set i $first} {$i < $last} {incr i} {
         set end [expr {($i - $first) % 2 ? "bottom" : "top"}]
-        slicer_dac_strap [lindex $columns $i] [lindex $columns [expr {$i + 1}]] $end $length
+        slicer_dac_strap [lindex $columns $i] [lindex $columns [expr {$i + 1}]] $end
     }
 }
 
 # Dummy unit shorted end to end and strapped to its neighbour
-proc slicer_dac_dummy {columns dummy neighbour length} {
-    global slicer_dac_row
+proc slicer_dac_dummy {columns dummy neighbour} {
+    global slicer_dac_row slicer_dac_unit
     set x [lindex $columns $dummy]
-    rect metal1 [expr {$x - 0.125}] [expr {$slicer_dac_row + 0.03}] [expr {$x + 0.125}] [expr {$slicer_dac_row + $length + 4.13}]
+    rect metal1 [expr {$x - 0.125}] [expr {$slicer_dac_row + 0.03}] [expr {$x + 0.125}] [expr {$slicer_dac_row + $slicer_dac_unit + 4.13}]
     set pair [lsort -real [list $x [lindex $columns $neighbour]]]
-    slicer_dac_strap [lindex $pair 0] [lindex $pair 1] bottom $length
+    slicer_dac_strap [lindex $pair 0] [lindex $pair 1] bottom
 }
 
-# R-2R ladder with a dummy unit at each end. A step is drawn as `units` units,
-# a leg and the end resistor from rail as twice that. A single-unit step has
-# its upper end brought down in the gap to its right.
-proc slicer_dac_ladder {name x length units rail legs aux} {
-    global slicer_dac_row
-    set span  [expr {3 * $units}]
-    set count [expr {2 + 4 * $units + $span * ([llength $legs] - 1)}]
-    set columns [slicer_dac_units $name $x $length $count]
+# Upper end of a unit brought down to the right of its column, clear of the
+# via on its lower end's drop, then dropped
+proc slicer_dac_gap_drop {track column} {
+    global slicer_dac_row slicer_dac_unit
+    set top [expr {$slicer_dac_row + $slicer_dac_unit + 4.13}]
+    set gap [expr {$column + 0.515}]
+    rect metal1 [expr {$column - 0.125}] [expr {$top - 2.105}] [expr {$gap + 0.125}] $top
+    slicer_dac_drop $track $gap $top
+}
+
+# R-2R ladder of single units with a dummy at each end: a step is one unit,
+# a leg and the end resistor from the rail two. A step has its upper end
+# brought down in the gap to its right.
+proc slicer_dac_ladder {name x rail legs output} {
+    global slicer_dac_row slicer_dac_unit
+    set count [expr {6 + 3 * ([llength $legs] - 1)}]
+    set columns [slicer_dac_units $name $x $count]
     set base [expr {$slicer_dac_row + 1.08}]
     set head [expr {$slicer_dac_row + 1.0}]
-    set top  [expr {$slicer_dac_row + $length + 4.13}]
+    set top  [expr {$slicer_dac_row + $slicer_dac_unit + 4.13}]
 
-    slicer_dac_dummy $columns 0 1 $length
-    slicer_dac_dummy $columns [expr {$count - 1}] [expr {$count - 2}] $length
-    slicer_dac_series $columns 1 [expr {2 * $units}] $length
+    slicer_dac_dummy $columns 0 1
+    slicer_dac_dummy $columns [expr {$count - 1}] [expr {$count - 2}]
+    slicer_dac_series $columns 1 2
     slicer_dac_drop $rail [lindex $columns 1] $head
 
-    set left [expr {2 * $units + 1}]
+    set left 3
     foreach leg $legs {
         set previous [expr {$left - 1}]
-        if {$left > 2 * $units + 1} {
-            set step [expr {$left - $units}]
-            slicer_dac_series $columns $step $previous $length
-
-            # Node jumper over the previous leg
-            set from [lindex $columns [expr {$step - 2 * $units}]]
-            set to   [lindex $columns $step]
-            slicer_dac_via $from $base
-            slicer_dac_via $to $base
-            rect metal2 $from [expr {$base - 0.16}] $to [expr {$base + 0.16}]
-        }
         set near [lindex $columns $previous]
         set far  [lindex $columns $left]
-        if {$units == 1 && $left > 3} {
+        if {$left > 3} {
+            # Node jumper over the previous leg
+            set from [lindex $columns [expr {$previous - 2}]]
+            slicer_dac_via $from $base
+            slicer_dac_via $near $base
+            rect metal2 $from [expr {$base - 0.16}] $near [expr {$base + 0.16}]
+
             set gap [expr {$near + 0.415}]
             rect metal1 [expr {$near - 0.125}] [expr {$top - 2.105}] [expr {$gap + 0.07}] $top
             rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$gap + 0.07}] $top
             rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$far + 0.125}] [expr {$slicer_dac_row + 2.135}]
         } else {
-            slicer_dac_strap $near $far bottom $length
+            slicer_dac_strap $near $far bottom
         }
-        set right [expr {$left + 2 * $units - 1}]
-        slicer_dac_series $columns $left $right $length
+        set right [expr {$left + 1}]
+        slicer_dac_series $columns $left $right
         slicer_dac_drop $leg [lindex $columns $right] $head
-        incr left $span
+        incr left 3
     }
-    slicer_dac_drop $aux [lindex $columns [expr {$left - $span}]] $head
+    slicer_dac_drop $output [lindex $columns [expr {$left - 3}]] $head
     return [expr {[lindex $columns end] + 0.175}]
 }
 
-# Leg inverter over bottom pin x, input at the pin and output on metal1
+# Series strings in one row, each {from to units} and each its own array,
+# with a dummy unit at each end. A string's first end is at the bottom, and
+# so is its last where the count of units is even; an odd one brings its
+# last end down in the gap to its right, and the next string stands clear
+# of that drop's via.
+proc slicer_dac_strings {x strings} {
+    global slicer_dac_row slicer_dac_pitch
+    set head [expr {$slicer_dac_row + 1.0}]
+    set left [slicer_dac_units sd0 $x 1]
+    set x [expr {$x + $slicer_dac_pitch}]
+    set index 0
+    foreach string $strings {
+        lassign $string from to units
+        set columns [slicer_dac_units s$index $x $units]
+        if {$index == 0} { slicer_dac_dummy [concat $left $columns] 0 1 }
+        set last [expr {$units - 1}]
+        slicer_dac_series $columns 0 $last
+        slicer_dac_drop $from [lindex $columns 0] $head
+        set x [expr {$x + $slicer_dac_pitch * $units}]
+        if {$units % 2} {
+            slicer_dac_gap_drop $to [lindex $columns $last]
+            set x [expr {$x + 0.35}]
+        } else {
+            slicer_dac_drop $to [lindex $columns $last] $head
+        }
+        incr index
+    }
+    set right [slicer_dac_units sd1 $x 1]
+    slicer_dac_dummy [concat $columns $right] [llength $columns] $last
+    return [expr {$x + $slicer_dac_pitch}]
+}
+
+# Leg inverter at x, its gate from the pin below or from its input track,
+# its output up to its own track
 proc slicer_dac_inverter {index x input output} {
     place n$index sky130_fd_pr__nfet_01v8 [expr {$x - 0.365}] 2.1  {w 0.42 l 0.15 nf 1 guard 0}
     place p$index sky130_fd_pr__pfet_01v8 [expr {$x - 0.545}] 4.39 {w 0.42 l 0.15 nf 1 guard 0}
 
-    # Gate from the pin
+    # Gate, from the pin below where there is one
     slicer_dac_via $x 2.2
     rect metal1 [expr {$x - 0.145}] 3.12 [expr {$x + 0.145}] 4.685
 
@@ -209,127 +277,143 @@ proc slicer_dac_inverter {index x input output} {
     rect metal1 [expr {$x + 0.105}] 2.54 [expr {$x + 0.75}] 2.96
     rect metal1 [expr {$x + 0.105}] 4.89 [expr {$x + 0.75}] 5.31
     rect metal1 [expr {$x + 0.49}]  2.54 [expr {$x + 0.75}] 5.31
-    slicer_dac_drop $output [expr {$x + 0.62}] 5.31
+    slicer_dac_drop L:$output [expr {$x + 0.62}] 5.31
 
-    # Gate up to the channel where the pin also drives a ladder leg
-    if {$input ne ""} {
-        slicer_dac_drop $input $x 5.6
-    }
+    # Gate up to its input track
+    slicer_dac_drop L:$input $x 5.6
 }
 
-# MIM capacitor from aux to vss under the channel, each plate taken up to
-# its own track. The top plate's metal3 island keeps the 1.34 um that an
+# MIM capacitor from aux to vss over the ladder row, each plate taken down
+# to its own track. The top plate's metal3 island keeps the 1.34 um that an
 # unrelated metal3 needs from the capacitor.
-proc slicer_dac_capacitor {name x aux} {
+proc slicer_dac_capacitor {name x y aux} {
     global slicer_dac_ends
-    place $name sky130_fd_pr__cap_mim_m3_1 $x 0.5 {w 10 l 10}
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y {w 10 l 10}
 
     # Top plate
-    set y [slicer_dac_track_y $aux]
-    rect metal4 [expr {$x + 4.0}]  10.0 [expr {$x + 5.0}]  [expr {$y + 0.3}]
-    rect metal3 [expr {$x + 4.0}]  [expr {$y - 0.3}]  [expr {$x + 5.0}]  [expr {$y + 0.3}]
-    rect via3   [expr {$x + 4.34}] [expr {$y - 0.16}] [expr {$x + 4.66}] [expr {$y + 0.16}]
-    rect via2   [expr {$x + 4.36}] [expr {$y - 0.14}] [expr {$x + 4.64}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x + 4.3}]  [expr {$y - 0.16}] [expr {$x + 4.7}]  [expr {$y + 0.16}]
-    dict lappend slicer_dac_ends $aux [expr {$x + 4.5}]
+    set level [slicer_dac_track_y H:$aux]
+    rect metal4 [expr {$x + 4.0}]  [expr {$level - 0.3}] [expr {$x + 5.0}]  [expr {$y + 1.0}]
+    rect metal3 [expr {$x + 4.0}]  [expr {$level - 0.3}] [expr {$x + 5.0}]  [expr {$level + 0.3}]
+    rect via3   [expr {$x + 4.34}] [expr {$level - 0.16}] [expr {$x + 4.66}] [expr {$level + 0.16}]
+    rect via2   [expr {$x + 4.36}] [expr {$level - 0.14}] [expr {$x + 4.64}] [expr {$level + 0.14}]
+    rect metal2 [expr {$x + 4.3}]  [expr {$level - 0.16}] [expr {$x + 4.7}]  [expr {$level + 0.16}]
+    dict lappend slicer_dac_ends H:$aux [expr {$x + 4.5}]
 
     # Bottom plate
-    set y [slicer_dac_track_y vss]
-    rect metal3 [expr {$x + 10.4}]  10.0 [expr {$x + 10.9}]  [expr {$y + 0.3}]
-    rect via2   [expr {$x + 10.51}] [expr {$y - 0.14}] [expr {$x + 10.79}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x + 10.45}] [expr {$y - 0.16}] [expr {$x + 10.85}] [expr {$y + 0.16}]
-    dict lappend slicer_dac_ends vss [expr {$x + 10.65}]
+    set level [slicer_dac_track_y H:vss]
+    rect metal3 [expr {$x + 10.4}]  [expr {$level - 0.3}] [expr {$x + 10.9}]  [expr {$y + 0.5}]
+    rect via2   [expr {$x + 10.51}] [expr {$level - 0.14}] [expr {$x + 10.79}] [expr {$level + 0.14}]
+    rect metal2 [expr {$x + 10.45}] [expr {$level - 0.16}] [expr {$x + 10.85}] [expr {$level + 0.16}]
+    dict lappend slicer_dac_ends H:vss [expr {$x + 10.65}]
+}
+
+# Metal3 riser from a lower track to the same net's upper track
+proc slicer_dac_riser {track x} {
+    global slicer_dac_ends
+    set upper U:[string range $track 2 end]
+    set y0 [slicer_dac_track_y $track]
+    set y1 [slicer_dac_track_y $upper]
+    slicer_dac_via2 $x $y0
+    slicer_dac_via2 $x $y1
+    rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    dict lappend slicer_dac_ends $track $x
+    dict lappend slicer_dac_ends $upper $x
 }
 
 proc slicer_dac {} {
-    global slicer_dac_ends slicer_dac_tracks slicer_dac_row slicer_dac_pitch
+    global slicer_dac_ends slicer_dac_base slicer_dac_row slicer_dac_legs slicer_dac_risers
+    global slicer_dac_slot slicer_dac_unit slicer_dac_lower slicer_dac_track slicer_dac_pitch
     load slicer_dac
     set slicer_dac_ends [dict create]
 
-    # Bottom pins and leg inverters
-    set names {trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 thr6}
-    set outputs {
-        trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 {}
-        thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr_leg6
-    }
-    foreach name $names output $outputs index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
-        set x [expr {1.25 + 2.0 * $index}]
+    # Heights: the lower channel and the ladders, the slicer's rail, then
+    # the strings' channel and row
+    set lower [llength [dict get $::slicer_dac_channels lower]]
+    set upper [llength [dict get $::slicer_dac_channels upper]]
+    set ladder_row [expr {7.8 + $slicer_dac_track * $lower + 0.2}]
+    set slicer_dac_lower [expr {$ladder_row + $slicer_dac_unit + 4.7}]
+    set string_base [expr {$slicer_dac_lower + 2.5}]
+    set string_row [expr {$string_base + $slicer_dac_track * $upper + 0.2}]
+    set slicer_dac_base [dict create lower 7.8 upper $string_base]
+
+    # Bottom pins, each under its first inverter. The larger legs take more
+    # inverters in parallel further along the row (1, 2, 4 or 8 in all).
+    set names   {trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 thr6}
+    set outputs {trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim_leg5 thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr_leg6}
+    set counts  {1 1 1 2 4 8 1 1 1 1 2 4 8}
+    set slot 0
+    foreach name $names output $outputs {
+        set x [expr {1.25 + $slicer_dac_slot * $slot}]
         rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 2.36
         pin $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
-        if {$output eq ""} {
-            slicer_dac_via $x 2.2
-            slicer_dac_drop $name $x 2.2
-        } elseif {[string match thr* $name]} {
-            slicer_dac_inverter $index $x $name $output
-        } else {
-            slicer_dac_inverter $index $x "" $output
+        slicer_dac_inverter $slot $x $name $output
+        incr slot
+    }
+    foreach name $names output $outputs count $counts {
+        for {set i 1} {$i < $count} {incr i} {
+            slicer_dac_inverter $slot [expr {1.25 + $slicer_dac_slot * $slot}] $name $output
+            incr slot
         }
     }
+    set x [expr {1.25 + $slicer_dac_slot * ($slot - 1) + 0.75}]
 
     # Inverter rails and wells
-    rect nwell  0.2 4.0 26.3 7.3
-    rect metal2 0   6.2 27.3 6.6
-    slicer_dac_drop vss 26.6 1.0
-    slicer_dac_via 27.1 6.4
-    slicer_dac_drop vdd 27.1 6.4
+    rect nwell 0.2 4.0 [expr {$x + 0.3}] 7.3
+    slicer_dac_drop H:vss [expr {$x + 0.6}] 1.0
 
-    # Filter capacitors
-    slicer_dac_capacitor c1 28.5 aux1
-    slicer_dac_capacitor c2 42.0 aux2
-
-    # Aux dividers to vdd, both top ends returned down the column between them
-    set top [expr {$slicer_dac_row + 4.13}]
-    set x 0.5
-    set return [expr {$x + 0.175 + $slicer_dac_pitch}]
-    foreach {name length aux} {r27 5.02 aux2 r28 5.66 aux1} {
-        set column [lindex [slicer_dac_units $name $x $length 1] 0]
-        slicer_dac_drop $aux $column [expr {$slicer_dac_row + 1.0}]
-        set ends [lsort -real [list $column $return]]
-        rect metal1 [expr {[lindex $ends 0] - 0.125}] [expr {$top + $length - 2.105}] [expr {[lindex $ends 1] + 0.125}] [expr {$top + $length}]
-        slicer_dac_drop vdd $return [expr {$top + $length}]
-        set x [expr {$x + 2 * $slicer_dac_pitch}]
+    # Risers to the strings, then the jumpers between L and H tracks
+    set x [expr {$x + 1.4}]
+    foreach track $slicer_dac_risers {
+        slicer_dac_riser $track $x
+        set x [expr {$x + 0.8}]
     }
-    set x [expr {$x - $slicer_dac_pitch}]
-
-    # Aux dividers to vss. An odd count of units brings its upper end down in
-    # the gap to its right.
-    foreach {name length count aux} {r30 12.3 2 aux2 r29 19.0 3 aux1} {
-        set columns [slicer_dac_units $name $x $length $count]
-        slicer_dac_series $columns 0 [expr {$count - 1}] $length
-        slicer_dac_drop vss [lindex $columns 0] [expr {$slicer_dac_row + 1.0}]
-        set last [lindex $columns end]
-        if {$count % 2} {
-            set gap [expr {$last + 0.415}]
-            rect metal1 [expr {$last - 0.125}] [expr {$top + $length - 2.105}] [expr {$gap + 0.125}] [expr {$top + $length}]
-            slicer_dac_drop $aux $gap [expr {$top + $length}]
-        } else {
-            slicer_dac_drop $aux $last [expr {$slicer_dac_row + 1.0}]
-        }
-        set x [expr {$x + $count * $slicer_dac_pitch}]
+    foreach net $slicer_dac_legs {
+        set y0 [slicer_dac_track_y L:$net]
+        set y1 [slicer_dac_track_y H:$net]
+        rect metal1 [expr {$x - 0.125}] $y0 [expr {$x + 0.125}] $y1
+        slicer_dac_via $x $y0
+        slicer_dac_via $x $y1
+        dict lappend slicer_dac_ends L:$net $x
+        dict lappend slicer_dac_ends H:$net $x
+        set x [expr {$x + 0.5}]
     }
+    set width [expr {$x + 3.8}]
 
-    # Ladders
-    set x [slicer_dac_ladder trim [expr {$x + 0.5}] 10.5 2 vdd {trim_leg0 trim_leg1 trim_leg2 trim_leg3 trim_leg4 trim5} aux1]
-    set x [slicer_dac_ladder thr  [expr {$x + 1.0}] 12.9 1 vss {thr0 thr1 thr2 thr3 thr4 thr5 thr_leg6} aux2]
-    set x [slicer_dac_ladder thrb [expr {$x + 1.0}] 12.9 1 vdd {thrb0 thrb1 thrb2 thrb3 thrb4 thrb5 thr6} aux1]
+    # Ladders, with the filter capacitors over them
+    set slicer_dac_row $ladder_row
+    set x [slicer_dac_ladder thr  0.5 H:vss {H:thr0 H:thr1 H:thr2 H:thr3 H:thr4 H:thr5} H:thr_node5]
+    set x [slicer_dac_ladder thrb [expr {$x + 1.0}] H:vdd {H:thrb0 H:thrb1 H:thrb2 H:thrb3 H:thrb4 H:thrb5} H:cmp_node5]
+    set x [slicer_dac_ladder trim [expr {$x + 1.0}] H:vdd {H:trim_leg0 H:trim_leg1 H:trim_leg2 H:trim_leg3 H:trim_leg4} H:trim_node4]
+    set x [slicer_dac_ladder trim2 [expr {$x + 1.0}] H:vss {H:trim0 H:trim1 H:trim2 H:trim3 H:trim4} H:trim2_node4]
+    slicer_dac_capacitor c1 8.0  [expr {$slicer_dac_row + 6.0}] aux1
+    slicer_dac_capacitor c2 38.0 [expr {$slicer_dac_row + 6.0}] aux2
+
+    # Strings above the slicer's vdd rail, aux2's mirrored by aux1's
+    set slicer_dac_row $string_row
+    slicer_dac_strings 0.5 {
+        {U:trim_leg5 U:aux2 14} {U:trim2_node4 U:aux2 13} {U:thr_leg6 U:aux2 5}
+        {U:thr_node5 U:aux2 4} {U:vdd U:aux2 1} {U:aux2 U:vss 7}
+        {U:vss U:aux1 7} {U:vdd U:aux1 1} {U:cmp_node5 U:aux1 4}
+        {U:thr6 U:aux1 5} {U:trim_node4 U:aux1 13} {U:trim5 U:aux1 14}
+    }
 
     # Metal1 rail along the bottom edge, so that the slicer's own vss rail
-    # can run over it
-    set width [expr {$x + 4.8}]
+    # can run over it, and the inverters' vdd rail on metal2 into its pin
     rect metal1 0 0 $width 1.6
+    rect metal2 0 6.2 [expr {$width - 2.5}] 6.6
 
     # Right-hand pins, each with a riser to its track
     foreach {name y0 y1 offset} {aux1 2.0 2.5 3.7 aux2 4.0 4.5 3.1 vdd 6.0 7.0 2.5 vss 8.0 9.0 1.9} {
         set x [expr {$width - $offset}]
         rect metal2 [expr {$x - 0.16}] $y0 $width $y1
         slicer_dac_via $x [expr {($y0 + $y1) / 2}]
-        slicer_dac_drop $name $x [expr {($y0 + $y1) / 2}]
+        slicer_dac_drop H:$name $x [expr {($y0 + $y1) / 2}]
         pin $name metal2 [expr {$width - 1.0}] $y0 $width $y1
     }
 
     # Channel tracks
-    dict for {net ends} $slicer_dac_ends {
-        set y [slicer_dac_track_y $net]
+    dict for {track ends} $slicer_dac_ends {
+        set y [slicer_dac_track_y $track]
         set ends [lsort -real $ends]
         rect metal2 [expr {[lindex $ends 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $ends end] + 0.16}] [expr {$y + 0.16}]
     }
@@ -476,7 +560,8 @@ proc slicer {} {
     set dac_box [box values]
     set unit [cif scale out]
     set dac_w [format %.3f [expr {max(26.0, ([lindex $dac_box 2] - [lindex $dac_box 0]) * $unit)}]]
-    set dac_h [format %.3f [expr {max(10.0, ([lindex $dac_box 3] - [lindex $dac_box 1]) * $unit)}]]
+    # The strings above the converters' lower part stand over the vdd rail
+    set dac_h [format %.3f $::slicer_dac_lower]
     # Its right edge ends 2.7 um short of the latch, room for four wires
     set slicer_axis [expr {$dac_w + 18.8}]
     set edge 17.6
@@ -1301,8 +1386,11 @@ proc dcore {} {
     # Rows: slicers below, summers above, each half's inner edge on the gap
     lassign [dcore_bbox slicer] sx0 sy0 sx1 sy1
     lassign [dcore_bbox summer] ux0 uy0 ux1 uy1
+    # The converters' strings stand beside the summer, above the slicer's
+    # vdd rail, so the summer row starts from that rail
     set slicer_y $core(bottom)
-    set summer_y [expr {$slicer_y + $sy1 - $sy0 + $core(band)}]
+    set slicer_top [expr {$slicer_y - $sy0 + [lindex $::pins(slicer,vdd) 3]}]
+    set summer_y [expr {$slicer_top + $core(band)}]
     set ::place(slicer) [list [expr {-$edge - $sx1}] [expr {$slicer_y - $sy0}]]
     set ::place(summer) [list [expr {-$edge - $ux1}] [expr {$summer_y - $uy0}]]
     set summer_top [expr {$summer_y + $uy1 - $uy0}]
@@ -1328,7 +1416,7 @@ proc dcore {} {
         set half [lindex {e o} $side]
 
         # Summer outputs down to the slicer inputs, two tracks in the band
-        set track [expr {$slicer_y + $sy1 - $sy0}]
+        set track $slicer_top
         foreach {out in step port} [list sump inp 9.0 sum_${half}p sumn inn 5.0 sum_${half}n] {
             lassign [dcore_pin summer $out] xo yo
             lassign [dcore_pin slicer $in] xi yi
@@ -1400,9 +1488,19 @@ proc dcore {} {
             load dcore
             set x [set ${rail}_x]
             set inner [expr {-$edge - ($bx1 - $bx0)}]
-            dcore_rect $side metal1 [expr {$x - 0.5}] $y0 [expr {$inner + 0.5}] $y1
             dcore_rect 0 metal1 [expr {-$edge - 0.5}] $y0 [expr {$edge + 0.5}] $y1
-            dcore_rect $side via1 [expr {$x - 0.3}] [expr {$y0 + 0.1}] [expr {$x + 0.3}] [expr {$y1 - 0.1}]
+            if {$cell eq "slicer"} {
+                dcore_rect $side metal1 [expr {$x - 0.5}] $y0 [expr {$inner + 0.5}] $y1
+                dcore_rect $side via1 [expr {$x - 0.3}] [expr {$y0 + 0.1}] [expr {$x + 0.3}] [expr {$y1 - 0.1}]
+                continue
+            }
+
+            # The summer's rails cross the slicer's strings on metal3
+            dcore_rect $side metal3 [expr {$x - 0.5}] $y0 [expr {$inner + 0.9}] $y1
+            dcore_rect $side via2 [expr {$x - 0.3}] [expr {$y0 + 0.1}] [expr {$x + 0.3}] [expr {$y1 - 0.1}]
+            dcore_rect $side metal2 [expr {$inner + 0.1}] $y0 [expr {$inner + 0.9}] $y1
+            dcore_rect $side via1 [expr {$inner + 0.2}] [expr {$y0 + 0.1}] [expr {$inner + 0.8}] [expr {$y1 - 0.1}]
+            dcore_rect $side via2 [expr {$inner + 0.2}] [expr {$y0 + 0.1}] [expr {$inner + 0.8}] [expr {$y1 - 0.1}]
         }
         dcore_rect $side metal2 [expr {$vss_x - 0.5}] [expr {$tie_y - 0.75}] [expr {$vss_x + 0.5}] $summer_top
         dcore_rect $side metal2 [expr {$vdd_x - 0.5}] [lindex [dcore_pinbox slicer vdd] 1] [expr {$vdd_x + 0.5}] $summer_top
