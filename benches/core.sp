@@ -7,8 +7,10 @@ core even/odd sampling-instant skew and first-tap loop time of the decision core
 
 .param ui=625p cm=1.27 tfirst=300p
 .param swing=0.15 ramp=300p
+.param trim_check=0
 .csparam supply={vdd}
 .csparam mismatch={MC_MM_SWITCH}
+.csparam check={trim_check}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and bias
@@ -88,8 +90,27 @@ csource_n inn 0 20f
 * Decision core, error slicers and deserialiser loads
 * ------------------------------------------------------------------------------
 
-xdut inp inn clk_e clk_o tap0 tap1 tap2 tap3 tap4 0 0 0 0 0 0 0 0 0 0 0 0
+vtrim_de0 trim_de0 0 0
+vtrim_de1 trim_de1 0 0
+vtrim_de2 trim_de2 0 0
+vtrim_de3 trim_de3 0 0
+vtrim_de4 trim_de4 0 0
+vtrim_de5 trim_de5 0 0
+vtrim_do0 trim_do0 0 0
+vtrim_do1 trim_do1 0 0
+vtrim_do2 trim_do2 0 0
+vtrim_do3 trim_do3 0 0
+vtrim_do4 trim_do4 0 0
+vtrim_do5 trim_do5 0 0
+
+xdut inp inn clk_e clk_o tap0 tap1 tap2 tap3 tap4
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5
 + sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore
+
+* Forcing currents into the summer outputs, used by the trim check alone to
+* set the other half's decisions
+iforce_e sum_en sum_ep 0 PULSE(0 0 0 20p 20p 1230p 2500p)
+iforce_o sum_on sum_op 0 PULSE(0 0 0 20p 20p 1230p 2500p)
 
 xerr_e sum_ep sum_en clk_e e_e e_eb 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
 xerr_o sum_op sum_on clk_o e_o e_ob 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 slicer
@@ -121,6 +142,7 @@ let vhalf = 0.5*$high
 * latch's later output needs at ss. The window runs
 * from -80 to 240 ps after the ideal clock edge, so eleven halvings leave
 * 0.16 ps, and each end must have been seen on its own side.
+if check = 0
 foreach edge er ef or of
   let early_$edge = -80
   let late_$edge = 240
@@ -202,6 +224,110 @@ print flip_er_ps flip_ef_ps flip_or_ps flip_of_ps
 print instant_e_ps instant_o_ps
 print skew_signed_ps
 print skew_ps
+end
+
+* ------------------------------------------------------------------------------
+* Trim search with the tap gates held and toggling
+* ------------------------------------------------------------------------------
+
+* Runs only with trim_check=1 (make core-trim), tap code 0, no mismatch
+* needed. Each data slicer's trim code is found at zero input by six halvings
+* from its decisions, as the calibration does, once with the other half
+* deciding one at every edge and once one and zero in turn, forced by 30 uA
+* into the other summer's outputs. The toggling decisions switch the searched
+* half's tap pair every period, which at tap code 0 moves nothing unless
+* tap_s bleeds or the gates' kick shifts the summer. A run reads the searched
+* slicer's SR output 600 ps after its second and third edges, which follow
+* opposite decisions of the other half.
+if check = 1
+  alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
+  alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
+  alter @vclk_e[dc] = $high
+  alter @vclk_o[dc] = $high
+  alter vswing = 0
+  let trim_moved = 0
+
+  let trim_de_held = 0
+  let trim_de_toggling = 0
+  let trim_do_held = 0
+  let trim_do_toggling = 0
+
+  * slicers 1 and 2: de and do; modes 1 and 2: held and toggling
+  foreach slicer 1 2
+    if $slicer = 1
+      set name = de
+      set half = e
+      set other = o
+      set finish = 3.45n
+      set reads = ( 2.15n 3.4n )
+      set turn = 1.3n
+    else
+      set name = do
+      set half = o
+      set other = e
+      set finish = 4.05n
+      set reads = ( 2.775n 4.025n )
+      set turn = 0.7n
+    end
+
+    foreach mode 1 2
+      if $mode = 1
+        alter @iforce_$other[pulse] = [ 30u 30u 0 20p 20p 1230p 2500p ]
+      else
+        alter @iforce_$other[pulse] = [ 30u -30u $turn 20p 20p 1230p 2500p ]
+      end
+      let low = -32
+      let high_code = 32
+      let step = 0
+      while step lt 6
+        let code = floor((low + high_code)/2)
+        let port = code
+        if code lt 0
+          let port = code + 64
+        end
+        foreach bit 0 1 2 3 4 5
+          let volts = $high*(floor(port/2^$bit) - 2*floor(port/2^($bit + 1)))
+          alter vtrim_$name$bit = volts
+        end
+        tran 50p $finish
+
+        * a slicer that decides one sits below its threshold, so the code rises
+        let ones = 0
+        foreach at $reads
+          meas tran decision find v(d_$half) at=$at
+          if decision gt vhalf
+            let ones = ones + 1
+          end
+        end
+        if ones ge 1
+          let low = code
+        else
+          let high_code = code
+        end
+        destroy all
+        let step = step + 1
+      end
+      let found_$mode = low
+    end
+
+    foreach bit 0 1 2 3 4 5
+      alter vtrim_$name$bit = 0
+    end
+    alter @iforce_$other[pulse] = [ 0 0 0 20p 20p 1230p 2500p ]
+    if $slicer = 1
+      let trim_de_held = found_1
+      let trim_de_toggling = found_2
+    else
+      let trim_do_held = found_1
+      let trim_do_toggling = found_2
+    end
+    if found_1 ne found_2
+      let trim_moved = trim_moved + 1
+    end
+  end
+  print trim_de_held trim_de_toggling trim_do_held trim_do_toggling
+  print trim_moved
+end
 
 * ------------------------------------------------------------------------------
 * First-tap loop time, tap codes 0, 2, 8 and 31
@@ -215,7 +341,7 @@ print skew_ps
 * value 1200 ps after the odd slicer's edge. The even slicer's next edge,
 * 625 ps after it, kicks the summer, so only the first 600 ps are searched, and
 * an odd decision that has not flipped by then fails the code.
-if mismatch = 0
+if mismatch = 0 & check = 0
   alter @vclk_e[pulse] = [ $high 0 275p 50p 50p 575p 1250p ]
   alter @vclk_o[pulse] = [ $high 0 900p 50p 50p 575p 1250p ]
   alter @vclk_e[dc] = $high
@@ -319,7 +445,7 @@ if mismatch = 0
   print loop_ps
   print loop_cq_ps
 else
-  echo core: loop run left out with mismatch
+  echo core: loop run left out with mismatch or in the trim check
 end
 .endc
 .end
