@@ -15,10 +15,53 @@ cd build/mag
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-# Paint one rectangle, corners in um
+# Rectangle by corners in um, rounded to 1 nm so that float error never
+# reaches Magic as an off-grid corner
 proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]
     paint $layer
+}
+
+# Wires centred on a line, each end carried on past its point by extend
+proc hwire {layer x0 x1 y width {extend 0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $extend}] [expr {$y - $half}] [expr {max($x0, $x1) + $extend}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 width {extend 0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $extend}] [expr {$x + $half}] [expr {max($y0, $y1) + $extend}]
+}
+
+# Rectangle centred at x y, of half sizes {dx dy} or one half size
+proc pad {layer x y half} {
+    lassign $half dx dy
+    if {$dy eq ""} { set dy $dx }
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# Via stack from metal FROM up to metal TO, centred at x y. Pads lists the
+# half sizes of the metal pads from the lowest up, each {dx dy} or one
+# number for a square, and cuts those of the cuts; the last entry of a list
+# serves every level above it. The default suits metal1 running vertically
+# and metal2 horizontally.
+proc via {x y {from 1} {to 2} {pads {{0.13 0.16} {0.16 0.13}}} {cuts 0.13}} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set index [expr {$level - $from}]
+        pad metal$level $x $y [lindex $pads [expr {min($index, [llength $pads] - 1)}]]
+        if {$level < $to} {
+            pad via$level $x $y [lindex $cuts [expr {min($index, [llength $cuts] - 1)}]]
+        }
+    }
+}
+
+# Substrate or well tap on metal1, centred at x y
+proc tap {diffusion contact x y} {
+    pad $diffusion $x $y 0.205
+    pad $contact   $x $y 0.085
+    pad locali     $x $y {0.085 0.165}
+    pad viali      $x $y 0.085
+    pad metal1     $x $y 0.145
 }
 
 # One kit device from its generator, its origin placed at x y (um)
@@ -84,29 +127,6 @@ foreach riser $slicer_dac_risers {
     dict lappend slicer_dac_channels upper U:[string range $riser 2 end]
 }
 
-# Metal1 to metal2 via with its pads, centred at x y
-proc slicer_dac_via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Metal2 to metal3 via with its pads, centred at x y
-proc slicer_dac_via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Substrate or well tap on metal1, centred at x y
-proc slicer_dac_tap {diffusion contact x y} {
-    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    rect $contact   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali     [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect viali      [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1     [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-
 # Height of a track, named CHANNEL-LETTER:NET
 proc slicer_dac_track_y {track} {
     global slicer_dac_channels slicer_dac_base slicer_dac_track
@@ -120,8 +140,8 @@ proc slicer_dac_track_y {track} {
 proc slicer_dac_drop {track x y} {
     global slicer_dac_ends
     set level [slicer_dac_track_y $track]
-    rect metal1 [expr {$x - 0.125}] [expr {min($y, $level)}] [expr {$x + 0.125}] [expr {max($y, $level)}]
-    slicer_dac_via $x $level
+    vwire metal1 $x $y $level 0.25
+    via $x $level 1 2 0.16
     dict lappend slicer_dac_ends $track $x
 }
 
@@ -160,7 +180,7 @@ proc slicer_dac_series {columns first last} {
 proc slicer_dac_dummy {columns dummy neighbour} {
     global slicer_dac_row slicer_dac_unit
     set x [lindex $columns $dummy]
-    rect metal1 [expr {$x - 0.125}] [expr {$slicer_dac_row + 0.03}] [expr {$x + 0.125}] [expr {$slicer_dac_row + $slicer_dac_unit + 4.13}]
+    vwire metal1 $x [expr {$slicer_dac_row + 0.03}] [expr {$slicer_dac_row + $slicer_dac_unit + 4.13}] 0.25
     set pair [lsort -real [list $x [lindex $columns $neighbour]]]
     slicer_dac_strap [lindex $pair 0] [lindex $pair 1] bottom
 }
@@ -199,13 +219,13 @@ proc slicer_dac_ladder {name x rail legs output} {
         if {$left > 3} {
             # Node jumper over the previous leg
             set from [lindex $columns [expr {$previous - 2}]]
-            slicer_dac_via $from $base
-            slicer_dac_via $near $base
-            rect metal2 $from [expr {$base - 0.16}] $near [expr {$base + 0.16}]
+            via $from $base 1 2 0.16
+            via $near $base 1 2 0.16
+            hwire metal2 $from $near $base 0.32
 
             set gap [expr {$near + 0.415}]
             rect metal1 [expr {$near - 0.125}] [expr {$top - 2.105}] [expr {$gap + 0.07}] $top
-            rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$gap + 0.07}] $top
+            vwire metal1 $gap [expr {$slicer_dac_row + 0.03}] $top 0.14
             rect metal1 [expr {$gap - 0.07}] [expr {$slicer_dac_row + 0.03}] [expr {$far + 0.125}] [expr {$slicer_dac_row + 2.135}]
         } else {
             slicer_dac_strap $near $far bottom
@@ -258,20 +278,20 @@ proc slicer_dac_inverter {index x input output} {
     place p$index sky130_fd_pr__pfet_01v8 [expr {$x - 0.545}] 4.39 {w 0.42 l 0.15 nf 1 guard 0}
 
     # Gate, from the pin below where there is one
-    slicer_dac_via $x 2.2
-    rect metal1 [expr {$x - 0.145}] 3.12 [expr {$x + 0.145}] 4.685
+    via $x 2.2 1 2 0.16
+    vwire metal1 $x 3.12 4.685 0.29
 
     # Upper gate pad grown to the minimum metal1 area
-    rect metal1 [expr {$x - 0.145}] 5.5  [expr {$x + 0.145}] 5.9
+    vwire metal1 $x 5.5 5.9 0.29
 
     # Sources to the rails
     rect metal1 [expr {$x - 0.75}] 2.54 [expr {$x - 0.105}] 2.96
     rect metal1 [expr {$x - 0.75}] 1.0  [expr {$x - 0.49}]  2.96
-    slicer_dac_tap psd psc [expr {$x - 0.62}] 1.0
+    tap psd psc [expr {$x - 0.62}] 1.0
     rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.105}] 5.31
     rect metal1 [expr {$x - 0.75}] 4.89 [expr {$x - 0.49}]  6.6
-    slicer_dac_tap nsd nsc [expr {$x - 0.62}] 6.4
-    slicer_dac_via [expr {$x - 0.62}] 6.4
+    tap nsd nsc [expr {$x - 0.62}] 6.4
+    via [expr {$x - 0.62}] 6.4 1 2 0.16
 
     # Drains joined into the output riser
     rect metal1 [expr {$x + 0.105}] 2.54 [expr {$x + 0.75}] 2.96
@@ -292,18 +312,14 @@ proc slicer_dac_capacitor {name x y aux} {
 
     # Top plate
     set level [slicer_dac_track_y H:$aux]
-    rect metal4 [expr {$x + 4.0}]  [expr {$level - 0.3}] [expr {$x + 5.0}]  [expr {$y + 1.0}]
-    rect metal3 [expr {$x + 4.0}]  [expr {$level - 0.3}] [expr {$x + 5.0}]  [expr {$level + 0.3}]
-    rect via3   [expr {$x + 4.34}] [expr {$level - 0.16}] [expr {$x + 4.66}] [expr {$level + 0.16}]
-    rect via2   [expr {$x + 4.36}] [expr {$level - 0.14}] [expr {$x + 4.64}] [expr {$level + 0.14}]
-    rect metal2 [expr {$x + 4.3}]  [expr {$level - 0.16}] [expr {$x + 4.7}]  [expr {$level + 0.16}]
+    vwire metal4 [expr {$x + 4.5}] [expr {$level - 0.3}] [expr {$y + 1.0}] 1.0
+    via [expr {$x + 4.5}] $level 2 4 {{0.2 0.16} {0.5 0.3}} {0.14 0.16}
     dict lappend slicer_dac_ends H:$aux [expr {$x + 4.5}]
 
     # Bottom plate
     set level [slicer_dac_track_y H:vss]
-    rect metal3 [expr {$x + 10.4}]  [expr {$level - 0.3}] [expr {$x + 10.9}]  [expr {$y + 0.5}]
-    rect via2   [expr {$x + 10.51}] [expr {$level - 0.14}] [expr {$x + 10.79}] [expr {$level + 0.14}]
-    rect metal2 [expr {$x + 10.45}] [expr {$level - 0.16}] [expr {$x + 10.85}] [expr {$level + 0.16}]
+    vwire metal3 [expr {$x + 10.65}] [expr {$level - 0.3}] [expr {$y + 0.5}] 0.5
+    via [expr {$x + 10.65}] $level 2 3 {{0.2 0.16} 0.25} 0.14
     dict lappend slicer_dac_ends H:vss [expr {$x + 10.65}]
 }
 
@@ -313,9 +329,9 @@ proc slicer_dac_riser {track x} {
     set upper U:[string range $track 2 end]
     set y0 [slicer_dac_track_y $track]
     set y1 [slicer_dac_track_y $upper]
-    slicer_dac_via2 $x $y0
-    slicer_dac_via2 $x $y1
-    rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    via $x $y0 2 3 {{0.2 0.16} 0.2} 0.14
+    via $x $y1 2 3 {{0.2 0.16} 0.2} 0.14
+    vwire metal3 $x $y0 $y1 0.4
     dict lappend slicer_dac_ends $track $x
     dict lappend slicer_dac_ends $upper $x
 }
@@ -344,7 +360,7 @@ proc slicer_dac {} {
     set slot 0
     foreach name $names output $outputs {
         set x [expr {1.25 + $slicer_dac_slot * $slot}]
-        rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 2.36
+        vwire metal2 $x 0 2.36 0.5
         pin $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
         slicer_dac_inverter $slot $x $name $output
         incr slot
@@ -370,9 +386,9 @@ proc slicer_dac {} {
     foreach net $slicer_dac_legs {
         set y0 [slicer_dac_track_y L:$net]
         set y1 [slicer_dac_track_y H:$net]
-        rect metal1 [expr {$x - 0.125}] $y0 [expr {$x + 0.125}] $y1
-        slicer_dac_via $x $y0
-        slicer_dac_via $x $y1
+        vwire metal1 $x $y0 $y1 0.25
+        via $x $y0 1 2 0.16
+        via $x $y1 1 2 0.16
         dict lappend slicer_dac_ends L:$net $x
         dict lappend slicer_dac_ends H:$net $x
         set x [expr {$x + 0.5}]
@@ -406,7 +422,7 @@ proc slicer_dac {} {
     foreach {name y0 y1 offset} {aux1 2.0 2.5 3.7 aux2 4.0 4.5 3.1 vdd 6.0 7.0 2.5 vss 8.0 9.0 1.9} {
         set x [expr {$width - $offset}]
         rect metal2 [expr {$x - 0.16}] $y0 $width $y1
-        slicer_dac_via $x [expr {($y0 + $y1) / 2}]
+        via $x [expr {($y0 + $y1) / 2}] 1 2 0.16
         slicer_dac_drop H:$name $x [expr {($y0 + $y1) / 2}]
         pin $name metal2 [expr {$width - 1.0}] $y0 $width $y1
     }
@@ -415,7 +431,7 @@ proc slicer_dac {} {
     dict for {track ends} $slicer_dac_ends {
         set y [slicer_dac_track_y $track]
         set ends [lsort -real $ends]
-        rect metal2 [expr {[lindex $ends 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $ends end] + 0.16}] [expr {$y + 0.16}]
+        hwire metal2 [lindex $ends 0] [lindex $ends end] $y 0.32 0.16
     }
 }
 
@@ -445,23 +461,11 @@ proc slicer_col {k} {
     return [expr {($k + 0.5) * $slicer_pitch}]
 }
 
-# Via1 with metal1 and metal2 wires by centre line, 0.26 um wide. The via's
-# metal1 is widened sideways, because the strips it lands on are only 0.23 um.
-proc slicer_via {u y} {
-    set x [slicer_x $u]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
-proc slicer_m1 {u y0 y1} {
-    set x [slicer_x $u]
-    rect metal1 [expr {$x - 0.13}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.16}]
-}
-
-proc slicer_m2 {y u0 u1} {
-    rect metal2 [expr {[slicer_x [expr {min($u0, $u1)}]] - 0.16}] [expr {$y - 0.13}] \
-                [expr {[slicer_x [expr {max($u0, $u1)}]] + 0.16}] [expr {$y + 0.13}]
-}
+# Via1 and 0.26 um wires by centre line. The via's metal1 is widened
+# sideways, because the strips it lands on are only 0.23 um.
+proc slicer_via {u y}    { via [slicer_x $u] $y 1 2 {{0.16 0.13}} }
+proc slicer_m1 {u y0 y1} { vwire metal1 [slicer_x $u] $y0 $y1 0.26 0.16 }
+proc slicer_m2 {y u0 u1} { hwire metal2 [slicer_x $u0] [slicer_x $u1] $y 0.26 0.16 }
 
 # A metal2 wire with a via at each listed point
 proc slicer_track {y u0 u1 vias} {
@@ -470,17 +474,12 @@ proc slicer_track {y u0 u1 vias} {
 }
 
 # Gate pad widened for a via
-proc slicer_pad {u y} {
-    set x [slicer_x $u]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
+proc slicer_pad {u y} { pad metal1 [slicer_x $u] $y {0.16 0.13} }
 
 # Gate contacts sit 0.16 um from the strips, so a stub or line starts at the
 # pad's centre and never runs past it toward the device.
 proc slicer_line {u y0 y1} {
-    set x [slicer_x $u]
-    set far [expr {$y1 > $y0 ? $y1 + 0.16 : $y1 - 0.16}]
-    rect metal1 [expr {$x - 0.13}] [expr {min($y0, $far)}] [expr {$x + 0.13}] [expr {max($y0, $far)}]
+    vwire metal1 [slicer_x $u] $y0 [expr {$y1 > $y0 ? $y1 + 0.16 : $y1 - 0.16}] 0.26
 }
 
 proc slicer_stub {u y0 y1} {
@@ -508,16 +507,10 @@ proc slicer_strip {u side} {
 }
 
 # Strip carried on metal1 to a rail
-proc slicer_tie {u y0 y1} {
-    set x [slicer_x $u]
-    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
-}
+proc slicer_tie {u y0 y1} { vwire metal1 [slicer_x $u] $y0 $y1 0.23 }
 
 # Dummy nfet: both strips and the gate joined over the top of the device
-proc slicer_dummy {u top} {
-    set x [slicer_x $u]
-    rect metal1 [expr {$x - 0.335}] [expr {$top - 0.2}] [expr {$x + 0.335}] [expr {$top + 0.39}]
-}
+proc slicer_dummy {u top} { vwire metal1 [slicer_x $u] [expr {$top - 0.2}] [expr {$top + 0.39}] 0.67 }
 
 proc slicer {} {
     global slicer_axis slicer_pitch
@@ -653,8 +646,7 @@ proc slicer {} {
         rect locali [expr {$well_left + 0.47}] [expr {$tap_y + 0.15}] [expr {$width - 0.37}] [expr {$tap_y + 0.45}]
         foreach {k w left right} $row4 {
             foreach s {-1 1} {
-                set x [slicer_x [slicer_strip [expr {$s * [slicer_col $k]}] -1]]
-                rect viali [expr {$x - 0.085}] [expr {$tap_y + 0.215}] [expr {$x + 0.085}] [expr {$tap_y + 0.385}]
+                pad viali [slicer_x [slicer_strip [expr {$s * [slicer_col $k]}] -1]] [expr {$tap_y + 0.3}] 0.085
             }
         }
     }
@@ -715,10 +707,7 @@ proc slicer {} {
         slicer_track $row3_a [lindex $inner 0] [slicer_ch $s 1] [list [lindex $inner 0] [slicer_ch $s 1]]
         slicer_m1 [slicer_ch $s 1] $row3_a $row4_b
         slicer_track $row4_b [lindex $inner 0] [lindex $inner 1] [list [lindex $inner 0] [slicer_ch $s 1] [lindex $inner 1]]
-        foreach k {0 3} {
-            set x [slicer_x [lindex $c $k]]
-            rect metal1 [expr {$x - 0.13}] $row3_g [expr {$x + 0.13}] $row4_g
-        }
+        foreach k {0 3} { vwire metal1 [slicer_x [lindex $c $k]] $row3_g $row4_g 0.26 }
         slicer_track $lvl_o [lindex $c 3] [expr {-[lindex $c 0]}] [list [slicer_ch $s 1] [lindex $c 3] [expr {-[lindex $c 0]}]]
 
         # Internal node: input drains, cross-coupled source, reset pfet
@@ -790,7 +779,7 @@ proc slicer {} {
     foreach y [list $cross_clk $row1_g $row4_g] { slicer_via 0 $y }
     set clk_u [expr {$edge - 0.7}]
     slicer_m2 $cross_clk 0 $clk_u
-    rect metal2 [expr {[slicer_x $clk_u] - 0.2}] 0 [expr {[slicer_x $clk_u] + 0.2}] [expr {$cross_clk + 0.2}]
+    vwire metal2 [slicer_x $clk_u] 0 [expr {$cross_clk + 0.2}] 0.4
 
     # Input pair drains, ABBA: x1 crosses the axis on the lower track, x2 on
     # the upper. Over its own trim pair each takes both tracks, so the two
@@ -820,7 +809,7 @@ proc slicer {} {
         slicer_m1 $u $level $drop
         slicer_via $u $drop
         set x [slicer_x $u]
-        rect metal2 [expr {$x - 0.2}] [expr {$drop - 0.2}] [expr {$x + 0.2}] $height
+        vwire metal2 $x [expr {$drop - 0.2}] $height 0.4
         pin $name metal2 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height
     }
 
@@ -847,7 +836,7 @@ proc slicer {} {
                     vdd  [expr {$dac_y + 6.5}] [expr {$aux1_u - 0.5}] [expr {$height - 0.75}] \
                     vss  [expr {$dac_y + 8.5}] [expr {$aux1_u - 1.0}] 0.75]
     foreach {name y u end} $lines {
-        rect metal2 [expr {$dac_edge - 0.5}] [expr {$y - 0.13}] [expr {[slicer_x $u] + 0.16}] [expr {$y + 0.13}]
+        hwire metal2 [expr {$dac_edge - 0.5}] [expr {[slicer_x $u] + 0.16}] $y 0.26
         slicer_via $u $y
         slicer_m1 $u $y $end
         if {$name eq "aux1" || $name eq "aux2"} { slicer_via $u $end }
@@ -877,37 +866,6 @@ proc slicer {} {
 # Summer
 # ------------------------------------------------------------------------------
 
-# Rectangle with corners rounded to the 5 nm grid
-proc summer_rect {layer x0 y0 x1 y1} {
-    rect $layer [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1]
-}
-
-# Via1 centred at x y; metal1 is stretched along a vertical (v) or horizontal (h) wire
-proc summer_via {x y {along v}} {
-    if {$along eq "v"} {
-        summer_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        summer_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    summer_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    summer_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Horizontal metal2 line, 0.26 um high
-proc summer_line {x0 x1 y} {
-    summer_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-}
-
-# Vertical metal1 wire, 0.23 um wide
-proc summer_stub {x y0 y1} {
-    summer_rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
-}
-
-# Vertical metal1 over a short gate's pad, as wide as the pad
-proc summer_pad {x y0 y1} {
-    summer_rect metal1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
-}
-
 # Single-finger MOS centred at x y, gate contacted at both ends
 proc summer_fet {name model x y w l} {
     if {$model eq "pfet"} {
@@ -923,8 +881,8 @@ proc summer_fet {name model x y w l} {
     # Short gates get gate pads below the metal1 minimum area, so both are lengthened outwards
     if {$l < 0.3} {
         set edge [expr {$w / 2 + ($model eq "pfet" ? 0.205 : 0.16)}]
-        summer_rect metal1 [expr {$x - 0.145}] [expr {$y + $edge}] [expr {$x + 0.145}] [expr {$y + $edge + 0.31}]
-        summer_rect metal1 [expr {$x - 0.145}] [expr {$y - $edge - 0.31}] [expr {$x + 0.145}] [expr {$y - $edge}]
+        vwire metal1 $x [expr {$y + $edge}] [expr {$y + $edge + 0.31}] 0.29
+        vwire metal1 $x [expr {$y - $edge - 0.31}] [expr {$y - $edge}] 0.29
     }
 }
 
@@ -935,16 +893,16 @@ proc summer_strip {x l side} {
 
 # Dummy shorted over its strips and gate pads, reaching down to y0
 proc summer_dummy {x y w l y0} {
-    summer_rect metal1 [expr {$x - $l / 2 - 0.26}] $y0 [expr {$x + $l / 2 + 0.26}] [expr {$y + $w / 2 + 0.39}]
+    rect metal1 [expr {$x - $l / 2 - 0.26}] $y0 [expr {$x + $l / 2 + 0.26}] [expr {$y + $w / 2 + 0.39}]
 }
 
 # Substrate tap strip centred on y
 proc summer_ptap {x0 x1 y} {
-    summer_rect psd     $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
-    summer_rect psc     [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
-    summer_rect locali  [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
-    summer_rect mcon    [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
-    summer_rect metal1  [expr {$x0 + 0.09}] [expr {$y - 0.145}] [expr {$x1 - 0.09}] [expr {$y + 0.145}]
+    rect psd     $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    rect psc     [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
+    rect locali  [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
+    rect mcon    [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
+    rect metal1  [expr {$x0 + 0.09}] [expr {$y - 0.145}] [expr {$x1 - 0.09}] [expr {$y + 0.145}]
 }
 
 proc summer {} {
@@ -979,8 +937,8 @@ proc summer {} {
     set yVbnPin 10.6
 
     # Rails
-    summer_rect metal1 0 0 $width $rail
-    summer_rect metal1 0 $top $width $height
+    rect metal1 0 0 $width $rail
+    rect metal1 0 $top $width $height
     pin vss metal1 0 0 $width $rail
     pin vdd metal1 0 $top $width $height
 
@@ -992,16 +950,16 @@ proc summer {} {
         {l 2.6 nx 4 guard 0}
     foreach k {0 1 2 3} {
         set x [expr {$xc + ($k - 1.5) * 1.89}]
-        summer_rect metal1 [expr {$x - 0.655}] [expr {$yLoad + 1.245}] [expr {$x + 0.655}] $top
+        rect metal1 [expr {$x - 0.655}] [expr {$yLoad + 1.245}] [expr {$x + 0.655}] $top
         if {$k == 0 || $k == 3} {
-            summer_rect metal1 [expr {$x - 0.655}] [expr {$yLoad - 3.35}] [expr {$x + 0.655}] $top
+            rect metal1 [expr {$x - 0.655}] [expr {$yLoad - 3.35}] [expr {$x + 0.655}] $top
         }
     }
     set yOut [expr {$yLoad - 2.3}]
     foreach {x trunk} [list [expr {$xc - 0.945}] $xSump [expr {$xc + 0.945}] $xSumn] {
-        summer_via $x $yOut
-        summer_via $trunk $yOut
-        summer_line [expr {min($x, $trunk) - 0.16}] [expr {max($x, $trunk) + 0.16}] $yOut
+        via $x $yOut
+        via $trunk $yOut
+        hwire metal2 $x $trunk $yOut 0.26 0.16
     }
 
     # ------------------------------------------------------------------
@@ -1019,7 +977,7 @@ proc summer {} {
         summer_fet XD$k nfet $x $yData 4 0.15
         if {$kind eq "D"} {
             summer_dummy $x $yData 4 0.15 [expr {$yData - 3.045}]
-            summer_via $x $yData
+            via $x $yData
             continue
         }
         if {$kind eq "A"} {
@@ -1032,27 +990,27 @@ proc summer {} {
 
         # Drains face outwards in each half
         set side [expr {$k < 5 ? -1 : 1}]
-        summer_via [summer_strip $x 0.15 $side] [expr {$yData + [dict get $lines [lindex $nets 0]]}]
-        summer_via [summer_strip $x 0.15 [expr {-$side}]] [expr {$yData + [dict get $lines [lindex $nets 1]]}]
-        summer_pad $x [expr {$yData + 2.16}] [expr {$yGate + 0.16}]
-        summer_via $x $yGate
+        via [summer_strip $x 0.15 $side] [expr {$yData + [dict get $lines [lindex $nets 0]]}]
+        via [summer_strip $x 0.15 [expr {-$side}]] [expr {$yData + [dict get $lines [lindex $nets 1]]}]
+        vwire metal1 $x [expr {$yData + 2.16}] [expr {$yGate + 0.16}] 0.29
+        via $x $yGate
     }
     set xFirst [expr {$xc - 3.5}]
     set xLast  [expr {$xc + 3.5}]
-    summer_line [expr {$xSump - 0.16}] [expr {$xLast - 0.5}] [expr {$yData + 1.2}]
-    summer_line [expr {$xSdn - 0.16}] [expr {$xLast - 0.5}] [expr {$yData + 0.6}]
-    summer_line [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yData
-    summer_line [expr {$xFirst - 0.5}] [expr {$xSdp + 0.16}] [expr {$yData - 0.6}]
-    summer_line [expr {$xFirst - 0.5}] [expr {$xSumn + 0.16}] [expr {$yData - 1.2}]
+    hwire metal2 [expr {$xSump - 0.16}] [expr {$xLast - 0.5}] [expr {$yData + 1.2}] 0.26
+    hwire metal2 [expr {$xSdn - 0.16}] [expr {$xLast - 0.5}] [expr {$yData + 0.6}] 0.26
+    hwire metal2 [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yData 0.26
+    hwire metal2 [expr {$xFirst - 0.5}] [expr {$xSdp + 0.16}] [expr {$yData - 0.6}] 0.26
+    hwire metal2 [expr {$xFirst - 0.5}] [expr {$xSumn + 0.16}] [expr {$yData - 1.2}] 0.26
     foreach {trunk dy} [list $xSump 1.2 $xSdn 0.6 $xVssA 0 $xVssR 0 $xSdp -0.6 $xSumn -1.2] {
-        summer_via $trunk [expr {$yData + $dy}]
+        via $trunk [expr {$yData + $dy}]
     }
 
     # Inputs from the top edge
-    summer_line [expr {$xInp - 0.2}] [expr {$xLast + 0.2}] $yInp
-    summer_line [expr {$xFirst + 0.8}] [expr {$xInn + 0.2}] $yInn
-    summer_rect metal2 [expr {$xInp - 0.2}] [expr {$yInp - 0.13}] [expr {$xInp + 0.2}] $height
-    summer_rect metal2 [expr {$xInn - 0.2}] [expr {$yInn - 0.13}] [expr {$xInn + 0.2}] $height
+    hwire metal2 [expr {$xInp - 0.2}] [expr {$xLast + 0.2}] $yInp 0.26
+    hwire metal2 [expr {$xFirst + 0.8}] [expr {$xInn + 0.2}] $yInn 0.26
+    vwire metal2 $xInp [expr {$yInp - 0.13}] $height 0.4
+    vwire metal2 $xInn [expr {$yInn - 0.13}] $height 0.4
     pin inp metal2 [expr {$xInp - 0.2}] [expr {$height - 0.4}] [expr {$xInp + 0.2}] $height
     pin inn metal2 [expr {$xInn - 0.2}] [expr {$height - 0.4}] [expr {$xInn + 0.2}] $height
 
@@ -1069,30 +1027,30 @@ proc summer {} {
     }
     foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
         summer_dummy $x $yPair 2 0.15 [expr {$yPair - 2.045}]
-        summer_via $x $yPair
+        via $x $yPair
     }
     set xM5 [expr {$xc - 0.5}]
     set xM6 [expr {$xc + 0.5}]
-    summer_via [summer_strip $xM5 0.15 -1] [expr {$yPair + 0.5}]
-    summer_via [summer_strip $xM6 0.15 1] [expr {$yPair + 0.5}]
-    summer_via [summer_strip $xM5 0.15 1] [expr {$yPair - 0.5}]
-    summer_via [summer_strip $xM6 0.15 -1] [expr {$yPair - 0.5}]
-    summer_pad $xM5 [expr {$yPair + 1.16}] [expr {$yTapp + 0.16}]
-    summer_pad $xM6 [expr {$yPair + 1.16}] [expr {$yTapn + 0.16}]
-    summer_via $xM5 $yTapp
-    summer_via $xM6 $yTapn
-    summer_line [expr {$xSump - 0.16}] [expr {$xM5 - 0.06}] [expr {$yPair + 0.5}]
-    summer_line [expr {$xM6 + 0.06}] [expr {$xSumn + 0.16}] [expr {$yPair + 0.5}]
-    summer_line [expr {$xTapS - 0.16}] [expr {$xM6 - 0.06}] [expr {$yPair - 0.5}]
-    summer_line [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yPair
+    via [summer_strip $xM5 0.15 -1] [expr {$yPair + 0.5}]
+    via [summer_strip $xM6 0.15 1] [expr {$yPair + 0.5}]
+    via [summer_strip $xM5 0.15 1] [expr {$yPair - 0.5}]
+    via [summer_strip $xM6 0.15 -1] [expr {$yPair - 0.5}]
+    vwire metal1 $xM5 [expr {$yPair + 1.16}] [expr {$yTapp + 0.16}] 0.29
+    vwire metal1 $xM6 [expr {$yPair + 1.16}] [expr {$yTapn + 0.16}] 0.29
+    via $xM5 $yTapp
+    via $xM6 $yTapn
+    hwire metal2 [expr {$xSump - 0.16}] [expr {$xM5 - 0.06}] [expr {$yPair + 0.5}] 0.26
+    hwire metal2 [expr {$xM6 + 0.06}] [expr {$xSumn + 0.16}] [expr {$yPair + 0.5}] 0.26
+    hwire metal2 [expr {$xTapS - 0.16}] [expr {$xM6 - 0.06}] [expr {$yPair - 0.5}] 0.26
+    hwire metal2 [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] $yPair 0.26
     foreach {trunk dy} [list $xSump 0.5 $xSumn 0.5 $xTapS -0.5 $xVssA 0 $xVssR 0] {
-        summer_via $trunk [expr {$yPair + $dy}]
+        via $trunk [expr {$yPair + $dy}]
     }
 
     # Tap inputs from the right edge, both drawn across the whole pair
     foreach {name y} [list tapp $yTapp tapn $yTapn] {
-        summer_line [expr {$xc - 2.2}] $width $y
-        summer_rect metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+        hwire metal2 [expr {$xc - 2.2}] $width $y 0.26
+        rect metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
         pin $name metal2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
     }
 
@@ -1105,9 +1063,9 @@ proc summer {} {
     clockwise 90
     select clear
     foreach {x trunk} [list [expr {$xc - 5.8}] $xSdn [expr {$xc + 5.8}] $xSdp] {
-        summer_via $x $yRes
-        summer_via $trunk $yRes
-        summer_line [expr {min($x, $trunk) - 0.16}] [expr {max($x, $trunk) + 0.16}] $yRes
+        via $x $yRes
+        via $trunk $yRes
+        hwire metal2 $x $trunk $yRes 0.26 0.16
     }
 
     # ------------------------------------------------------------------
@@ -1126,27 +1084,27 @@ proc summer {} {
             summer_fet XT${row}_$s nfet $x $y 2 0.5
             if {$s == 0 || $s == 13} {
                 summer_dummy $x $y 2 0.5 [expr {$y - 2.045}]
-                summer_rect metal1 [expr {$x - 0.51}] $y [expr {$x + 0.51}] [expr {$y + 2.045}]
-                summer_via $x [expr {$y - 0.6}]
+                rect metal1 [expr {$x - 0.51}] $y [expr {$x + 0.51}] [expr {$y + 2.045}]
+                via $x [expr {$y - 0.6}]
                 continue
             }
             set dy [expr {($row + $s) % 2 ? 0.6 : 0.0}]
-            summer_via [summer_strip $x 0.5 -1] [expr {$y + $dy}]
-            summer_via [summer_strip $x 0.5 1] [expr {$y - 0.6}]
+            via [summer_strip $x 0.5 -1] [expr {$y + $dy}]
+            via [summer_strip $x 0.5 1] [expr {$y - 0.6}]
         }
 
         # Gate bar to the bias trunk
         set xGate [expr {$x0 + 1.35}]
-        summer_rect metal1 [expr {$xGate - 0.23}] [expr {$y + 1.16}] [expr {$x0 + 12 * 1.35 + 0.23}] [expr {$y + 1.39}]
-        summer_via $xGate [expr {$y + 1.275}] h
-        summer_via $xVbn [expr {$y + 1.275}]
-        summer_line [expr {$xVbn - 0.16}] [expr {$xGate + 0.16}] [expr {$y + 1.275}]
+        rect metal1 [expr {$xGate - 0.23}] [expr {$y + 1.16}] [expr {$x0 + 12 * 1.35 + 0.23}] [expr {$y + 1.39}]
+        via $xGate [expr {$y + 1.275}] 1 2 {{0.16 0.13}}
+        via $xVbn [expr {$y + 1.275}]
+        hwire metal2 [expr {$xVbn - 0.16}] [expr {$xGate + 0.16}] [expr {$y + 1.275}] 0.26
 
-        summer_line [expr {$xSdn - 0.16}] [expr {$x0 + 12 * 1.35 + 0.6}] [expr {$y + 0.6}]
-        summer_line [expr {$x0 + 1.35 - 0.6}] [expr {$xSdp + 0.16}] $y
-        summer_line [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] [expr {$y - 0.6}]
+        hwire metal2 [expr {$xSdn - 0.16}] [expr {$x0 + 12 * 1.35 + 0.6}] [expr {$y + 0.6}] 0.26
+        hwire metal2 [expr {$x0 + 1.35 - 0.6}] [expr {$xSdp + 0.16}] $y 0.26
+        hwire metal2 [expr {$xVssA - 0.16}] [expr {$xVssR + 0.16}] [expr {$y - 0.6}] 0.26
         foreach {trunk dy} [list $xSdn 0.6 $xSdp 0 $xVssA -0.6 $xVssR -0.6] {
-            summer_via $trunk [expr {$y + $dy}]
+            via $trunk [expr {$y + $dy}]
         }
         incr row
     }
@@ -1176,12 +1134,12 @@ proc summer {} {
     set yWell1 [expr {[lindex $yBit 0] + 0.9}]
 
     # Shared well and its tap column
-    summer_rect nwell $xWell0 [expr {[lindex $yBit end] - 1.1}] $xWell1 [expr {[lindex $yBit 0] + 1.1}]
-    summer_rect nsd    3.165 $yWell0 3.575 $yWell1
-    summer_rect nsc    3.285 [expr {$yWell0 + 0.12}] 3.455 [expr {$yWell1 - 0.12}]
-    summer_rect locali 3.285 [expr {$yWell0 + 0.04}] 3.455 [expr {$yWell1 - 0.04}]
-    summer_rect mcon   3.285 [expr {$yWell0 + 0.12}] 3.455 [expr {$yWell1 - 0.12}]
-    summer_rect metal1 3.225 $yLow 3.515 $top
+    rect nwell $xWell0 [expr {[lindex $yBit end] - 1.1}] $xWell1 [expr {[lindex $yBit 0] + 1.1}]
+    rect nsd    3.165 $yWell0 3.575 $yWell1
+    rect nsc    3.285 [expr {$yWell0 + 0.12}] 3.455 [expr {$yWell1 - 0.12}]
+    rect locali 3.285 [expr {$yWell0 + 0.04}] 3.455 [expr {$yWell1 - 0.04}]
+    rect mcon   3.285 [expr {$yWell0 + 0.12}] 3.455 [expr {$yWell1 - 0.12}]
+    rect metal1 3.225 $yLow 3.515 $top
 
     set bit 0
     foreach y $yBit units $slots {
@@ -1201,45 +1159,45 @@ proc summer {} {
         # Ties to the rails
         summer_ptap 0.4 1.6 $yTie
         summer_ptap 5.2 [expr {$xUnit + 5 * 1.35 + 0.75}] $yTie
-        summer_via 1.2 $yTie h
-        summer_via 5.6 $yTie h
-        summer_line 1.04 5.76 $yTie
-        summer_stub 0.75 [expr {$yTie + 0.1}] [expr {$y + 0.21}]
-        summer_stub 7.15 [expr {$yTie + 0.1}] [expr {$y + 0.21}]
-        summer_rect metal1 [expr {$xM20 + 0.335}] [expr {$y - 0.42}] 3.225 [expr {$y + 0.42}]
+        via 1.2 $yTie 1 2 {{0.16 0.13}}
+        via 5.6 $yTie 1 2 {{0.16 0.13}}
+        hwire metal2 1.04 5.76 $yTie 0.26
+        vwire metal1 0.75 [expr {$yTie + 0.1}] [expr {$y + 0.21}] 0.23
+        vwire metal1 7.15 [expr {$yTie + 0.1}] [expr {$y + 0.21}] 0.23
+        rect metal1 [expr {$xM20 + 0.335}] [expr {$y - 0.42}] 3.225 [expr {$y + 0.42}]
 
         # Jumpers between neighbouring strips
-        summer_rect metal1 [expr {$xM21 + 0.335}] [expr {$y - 0.21}] [expr {$xM20 - 0.335}] [expr {$y + 0.21}]
-        summer_rect metal1 [expr {$xM23 + 0.335}] [expr {$y - 0.21}] [expr {$xM22 - 0.335}] [expr {$y + 0.21}]
-        summer_rect metal1 [expr {$xM22 + 0.335}] [expr {$y - 0.21}] [expr {$xM24 - 0.335}] [expr {$y + 0.21}]
+        rect metal1 [expr {$xM21 + 0.335}] [expr {$y - 0.21}] [expr {$xM20 - 0.335}] [expr {$y + 0.21}]
+        rect metal1 [expr {$xM23 + 0.335}] [expr {$y - 0.21}] [expr {$xM22 - 0.335}] [expr {$y + 0.21}]
+        rect metal1 [expr {$xM22 + 0.335}] [expr {$y - 0.21}] [expr {$xM24 - 0.335}] [expr {$y + 0.21}]
 
         # Tap input to three gates
-        summer_pad $xM21 [expr {$y + 0.37}] [expr {$yTap + 0.16}]
-        summer_pad $xM20 [expr {$y + 0.625}] [expr {$yTap + 0.16}]
-        summer_pad $xM22 [expr {$y + 0.37}] [expr {$yTap + 0.16}]
-        foreach x [list $xM21 $xM20 $xM22] { summer_via $x $yTap }
-        summer_line 0 [expr {$xM22 + 0.3}] $yTap
-        summer_rect metal2 0 [expr {$yTap - 0.2}] 0.6 [expr {$yTap + 0.2}]
+        vwire metal1 $xM21 [expr {$y + 0.37}] [expr {$yTap + 0.16}] 0.29
+        vwire metal1 $xM20 [expr {$y + 0.625}] [expr {$yTap + 0.16}] 0.29
+        vwire metal1 $xM22 [expr {$y + 0.37}] [expr {$yTap + 0.16}] 0.29
+        foreach x [list $xM21 $xM20 $xM22] { via $x $yTap}
+        hwire metal2 0 [expr {$xM22 + 0.3}] $yTap 0.26
+        rect metal2 0 [expr {$yTap - 0.2}] 0.6 [expr {$yTap + 0.2}]
         pin tap$bit metal2 0 [expr {$yTap - 0.2}] 0.6 [expr {$yTap + 0.2}]
 
         # Inverted tap to the other two gates
-        summer_stub 1.85 [expr {$y - 0.21}] [expr {$yTapb + 0.16}]
-        summer_pad $xM23 [expr {$y + 0.415}] [expr {$yTapb + 0.16}]
-        summer_pad $xM24 [expr {$y + 0.37}] [expr {$yTapb + 0.16}]
-        foreach x [list 1.85 $xM23 $xM24] { summer_via $x $yTapb }
-        summer_line 1.65 [expr {$xM24 + 0.2}] $yTapb
+        vwire metal1 1.85 [expr {$y - 0.21}] [expr {$yTapb + 0.16}] 0.23
+        vwire metal1 $xM23 [expr {$y + 0.415}] [expr {$yTapb + 0.16}] 0.29
+        vwire metal1 $xM24 [expr {$y + 0.37}] [expr {$yTapb + 0.16}] 0.29
+        foreach x [list 1.85 $xM23 $xM24] { via $x $yTapb}
+        hwire metal2 1.65 [expr {$xM24 + 0.2}] $yTapb 0.26
 
         # Bias in
-        summer_stub 4.95 [expr {$y - 0.21}] [expr {$yBias + 0.16}]
-        summer_via 4.95 $yBias
-        summer_via $xVbn $yBias
-        summer_line 4.79 [expr {$xVbn + 0.16}] $yBias
+        vwire metal1 4.95 [expr {$y - 0.21}] [expr {$yBias + 0.16}] 0.23
+        via 4.95 $yBias
+        via $xVbn $yBias
+        hwire metal2 4.79 [expr {$xVbn + 0.16}] $yBias 0.26
 
         # Gate line to the unit slots
-        summer_stub 3.85 [expr {$yGate - 0.16}] [expr {$y + 0.21}]
-        summer_stub 6.15 [expr {$yGate - 0.16}] [expr {$y + 0.21}]
-        summer_via 3.85 $yGate
-        summer_via 6.15 $yGate
+        vwire metal1 3.85 [expr {$yGate - 0.16}] [expr {$y + 0.21}] 0.23
+        vwire metal1 6.15 [expr {$yGate - 0.16}] [expr {$y + 0.21}] 0.23
+        via 3.85 $yGate
+        via 6.15 $yGate
         set xEnd 6.15
 
         # Unit slots
@@ -1249,35 +1207,35 @@ proc summer {} {
             summer_fet XU${bit}_$k nfet $x $y 1 0.5
             if {$nets eq "D"} {
                 summer_dummy $x $y 1 0.5 [expr {$yTie + 0.1}]
-                summer_via $x [expr {$y - 0.31}]
+                via $x [expr {$y - 0.31}]
                 continue
             }
-            summer_rect metal1 [expr {$x - 0.23}] [expr {$yGate - 0.13}] [expr {$x + 0.23}] [expr {$y - 0.66}]
-            summer_rect via1   [expr {$x - 0.13}] [expr {$yGate - 0.13}] [expr {$x + 0.13}] [expr {$yGate + 0.13}]
+            vwire metal1 $x [expr {$yGate - 0.13}] [expr {$y - 0.66}] 0.46
+            pad via1 $x $yGate 0.13
             set xEnd $x
             foreach side {-1 1} net $nets {
                 set xs [summer_strip $x 0.5 $side]
                 if {$net eq "tap_s"} {
-                    summer_via $xs [expr {$y + 0.31}]
+                    via $xs [expr {$y + 0.31}]
                 } elseif {$net eq "vss"} {
-                    summer_via $xs [expr {$y - 0.31}]
+                    via $xs [expr {$y - 0.31}]
                 } elseif {$side == 1} {
-                    summer_rect metal1 [expr {$x + 0.51}] [expr {$y - 0.5}] [expr {$x + 0.84}] [expr {$y + 0.5}]
+                    rect metal1 [expr {$x + 0.51}] [expr {$y - 0.5}] [expr {$x + 0.84}] [expr {$y + 0.5}]
                 }
             }
         }
-        summer_line 3.69 [expr {$xEnd + 0.23}] $yGate
+        hwire metal2 3.69 [expr {$xEnd + 0.23}] $yGate 0.26
 
-        summer_line [expr {$xUnit - 0.6}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}]
-        summer_line [expr {$xUnit - 0.6}] [expr {$xVssA + 0.16}] [expr {$y - 0.31}]
-        summer_via $xTapS [expr {$y + 0.31}]
-        summer_via $xVssA [expr {$y - 0.31}]
+        hwire metal2 [expr {$xUnit - 0.6}] [expr {$xTapS + 0.16}] [expr {$y + 0.31}] 0.26
+        hwire metal2 [expr {$xUnit - 0.6}] [expr {$xVssA + 0.16}] [expr {$y - 0.31}] 0.26
+        via $xTapS [expr {$y + 0.31}]
+        via $xVssA [expr {$y - 0.31}]
         incr bit
     }
 
     # Bias input
-    summer_rect metal2 0 [expr {$yVbnPin - 0.2}] [expr {$xVbn + 0.16}] [expr {$yVbnPin + 0.2}]
-    summer_via $xVbn $yVbnPin
+    rect metal2 0 [expr {$yVbnPin - 0.2}] [expr {$xVbn + 0.16}] [expr {$yVbnPin + 0.2}]
+    via $xVbn $yVbnPin
     pin vbn metal2 0 [expr {$yVbnPin - 0.2}] 0.6 [expr {$yVbnPin + 0.2}]
 
     # ------------------------------------------------------------------
@@ -1294,11 +1252,11 @@ proc summer {} {
         $xSdp  [expr {$yLowTail - 0.2}]    [expr {$yData - 0.4}] \
         $xSump 1.9                         [expr {$yOut + 0.2}] \
         $xSumn 1.9                         [expr {$yOut + 0.2}]] {
-        summer_rect metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        vwire metal1 $x $y0 $y1 0.4
     }
     foreach {name x} [list sump $xSump sumn $xSumn] {
-        summer_via $x 2.1
-        summer_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.26
+        via $x 2.1
+        vwire metal2 $x 0 2.26 0.4
         pin $name metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
     }
 }
@@ -1325,32 +1283,15 @@ proc dcore_bbox {cell} {
     return [lmap value [box values] {expr {$value / 200.0}}]
 }
 
-# A rectangle of the left half, or of its mirror image for side 1
-proc dcore_rect {side layer x0 y0 x1 y1} {
-    if {$side} { lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1 }
-    rect $layer $x0 $y0 $x1 $y1
-}
-
-# Via stack between two metals at a point, with square pads
-proc dcore_via {side x y from to} {
-    set cuts {1 via1 2 via2 3 via3}
-    set half 0.35
-    for {set level $from} {$level <= $to} {incr level} {
-        dcore_rect $side metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        if {$level < $to} {
-            dcore_rect $side [dict get $cuts $level] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-}
-
-# Wires of the left half (or the mirror), horizontal and vertical, centred on the line
+# Rectangles, vias and wires of the left half, or their mirror images for side 1
+proc dcore_x {side x} { expr {$side ? -$x : $x} }
+proc dcore_rect {side layer x0 y0 x1 y1} { rect $layer [dcore_x $side $x0] $y0 [dcore_x $side $x1] $y1 }
+proc dcore_via {side x y from to} { via [dcore_x $side $x] $y $from $to 0.35 0.2 }
 proc dcore_hwire {side layer x0 x1 y} {
-    set w [expr {$::core(wire) / 2}]
-    dcore_rect $side $layer [expr {min($x0, $x1) - $w}] [expr {$y - $w}] [expr {max($x0, $x1) + $w}] [expr {$y + $w}]
+    hwire $layer [dcore_x $side $x0] [dcore_x $side $x1] $y $::core(wire) [expr {$::core(wire) / 2}]
 }
 proc dcore_vwire {side layer x y0 y1} {
-    set w [expr {$::core(wire) / 2}]
-    dcore_rect $side $layer [expr {$x - $w}] [expr {min($y0, $y1) - $w}] [expr {$x + $w}] [expr {max($y0, $y1) + $w}]
+    vwire $layer [dcore_x $side $x] $y0 $y1 $::core(wire) [expr {$::core(wire) / 2}]
 }
 
 # Centre of a leaf pin in the core, for the left-hand instance
@@ -1516,7 +1457,7 @@ proc dcore {} {
             lassign [dcore_pin slicer $name] xp yp
             if {[string match thr* $name]} {
                 dcore_vwire $side metal2 $xp $yp $tie_y
-                dcore_rect  $side via1 [expr {$xp - 0.15}] [expr {$tie_y - 0.15}] [expr {$xp + 0.15}] [expr {$tie_y + 0.15}]
+                pad via1 [dcore_x $side $xp] $tie_y 0.15
                 continue
             }
             dcore_vwire $side metal2 $xp $yp 0.5
