@@ -20,6 +20,9 @@ sys.path.insert(0, str(ROOT))
 from model import agreement, measure, pda, picode, prbs, stateye  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import parallel  # noqa: E402
+
 # ------------------------------------------------------------------------------
 # Link and bench constants
 # ------------------------------------------------------------------------------
@@ -82,6 +85,21 @@ def files_needed():
         if not path.is_file():
             raise LaneError(f"the {name} file {path} is missing (run make first)")
     return needed
+
+
+# The drawn cells come extracted with every finger an instance of its own. Without mismatch the
+# identical fingers are merged into one instance each, which leaves the circuit as it is and halves
+# a slicer run's CPU; with mismatch each finger draws its own value, so the netlist stays whole.
+def merged_netlist(files, folder):
+    header = files["header"].read_text()
+    if not re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", header):
+        print("lane: mismatch is on or not read in the header, so no fingers are merged", file=sys.stderr)
+        return files["netlist"]
+    text, removed = parallel.merged(files["netlist"].read_text())
+    path = folder / "cells_merged.spice"
+    path.write_text(text)
+    print(f"lane: {removed} parallel fingers merged into their first instance", file=sys.stderr)
+    return path
 
 
 # ngspice runs these decks on its SPARSE solver unless told otherwise. KLU factors faster with the
@@ -627,6 +645,7 @@ def main():
         raise LaneError("usage: lane.py model|lane")
     folder = Path(setting("DIR"))
     files = files_needed()
+    files["netlist"] = merged_netlist(files, folder)
     progress = Progress()
 
     parameters, model_codes, codes, choice, trained = model_stages(files, folder, progress, sys.argv[1] == "lane")
@@ -646,6 +665,7 @@ if __name__ == "__main__":
 
     try:
         main()
-    except (LaneError, blocks.LaneError, MeasureError, train.BenchError, ValueError, OSError) as error:
+    except (LaneError, blocks.LaneError, MeasureError, train.BenchError, parallel.NetlistError, ValueError,
+            OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)
