@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -13,10 +14,9 @@ from model.measure import MeasureError
 
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
-import lane  # noqa: E402
 
 VDD = 1.8
-UI = lane.UI
+UI = blocks.UI
 
 
 @pytest.fixture(autouse=True)
@@ -179,48 +179,48 @@ def test_code_table_fails_on_a_ladder_outside_the_searched_codes_or_a_dead_ladde
 def settling_edges(final, start_error, ratio=0.56, count=12):
     """Rising edges a period apart from 0.7 ns, each off its settled place by a shrinking error."""
     number = np.arange(count)
-    return 0.7e-9 + number * lane.PERIOD + final + start_error * ratio ** number
+    return 0.7e-9 + number * blocks.PERIOD + final + start_error * ratio ** number
 
 
 def test_settled_edge_is_the_last_edge_within_the_period():
     rising = settling_edges(40e-12, 60e-12, count=16)
-    assert lane.settled_edge(rising, "clk_e") == pytest.approx(0.7e-9 + 40e-12, abs=0.02e-12)
-    assert lane.settled_edge(rising + lane.PERIOD / 2, "clk_e") == pytest.approx(0.7e-9 + 40e-12 - lane.UI,
+    assert blocks.settled_edge(rising, "clk_e") == pytest.approx(0.7e-9 + 40e-12, abs=0.02e-12)
+    assert blocks.settled_edge(rising + blocks.PERIOD / 2, "clk_e") == pytest.approx(0.7e-9 + 40e-12 - blocks.UI,
                                                                                  abs=0.02e-12)
 
 
 def test_an_edge_still_moving_has_not_settled():
     with pytest.raises(MeasureError):
-        lane.settled_edge(settling_edges(40e-12, 60e-12, ratio=0.8), "clk_e")
+        blocks.settled_edge(settling_edges(40e-12, 60e-12, ratio=0.8), "clk_e")
     with pytest.raises(MeasureError):
-        lane.settled_edge(settling_edges(40e-12, 60e-12)[:2], "clk_e")
+        blocks.settled_edge(settling_edges(40e-12, 60e-12)[:2], "clk_e")
     garbled = settling_edges(40e-12, 60e-12, count=16)
     garbled[-1] = np.nan
     with pytest.raises(MeasureError):
-        lane.settled_edge(garbled, "clk_e")
+        blocks.settled_edge(garbled, "clk_e")
 
 
 def test_same_edge_delay_reads_the_load_before_either_run_settles():
     bare = settling_edges(0.0, 60e-12, ratio=0.56, count=8)
     loaded = settling_edges(14.2e-12, 61e-12, ratio=0.56, count=8)
-    assert lane.same_edge_delay(np.append(bare, bare[-1] + lane.PERIOD), loaded) == pytest.approx(14.2e-12, abs=0.05e-12)
-    assert lane.same_edge_delay(loaded, bare) == pytest.approx(-14.2e-12, abs=0.05e-12)
+    assert blocks.same_edge_delay(np.append(bare, bare[-1] + blocks.PERIOD), loaded) == pytest.approx(14.2e-12, abs=0.05e-12)
+    assert blocks.same_edge_delay(loaded, bare) == pytest.approx(-14.2e-12, abs=0.05e-12)
 
 
 def test_same_edge_delay_fails_when_it_moves_or_the_edges_do_not_pair():
     bare = settling_edges(0.0, 60e-12, count=8)
     with pytest.raises(MeasureError):
-        lane.same_edge_delay(bare, settling_edges(14.2e-12, 90e-12, ratio=0.8, count=8))
+        blocks.same_edge_delay(bare, settling_edges(14.2e-12, 90e-12, ratio=0.8, count=8))
     with pytest.raises(MeasureError):
-        lane.same_edge_delay(bare[:5], settling_edges(14.2e-12, 60e-12, count=8))
+        blocks.same_edge_delay(bare[:5], settling_edges(14.2e-12, 60e-12, count=8))
     with pytest.raises(MeasureError):
-        lane.same_edge_delay(bare, bare[1:] + 14.2e-12)
+        blocks.same_edge_delay(bare, bare[1:] + 14.2e-12)
     with pytest.raises(MeasureError):
-        lane.same_edge_delay(bare, bare[:2])
+        blocks.same_edge_delay(bare, bare[:2])
     garbled = settling_edges(14.2e-12, 60e-12, count=8)
     garbled[-1] = np.nan
     with pytest.raises(MeasureError):
-        lane.same_edge_delay(bare, garbled)
+        blocks.same_edge_delay(bare, garbled)
 
 
 # ------------------------------------------------------------------------------
@@ -228,10 +228,10 @@ def test_same_edge_delay_fails_when_it_moves_or_the_edges_do_not_pair():
 # ------------------------------------------------------------------------------
 
 def test_code_steps_find_the_smallest_and_largest_step():
-    nominal = lane.PERIOD / 64
+    nominal = blocks.PERIOD / 64
     edges = np.arange(64) * nominal
     edges[20] += 0.4 * nominal
-    smallest, largest, dnl = blocks.code_steps(np.stack([edges % lane.PERIOD, edges % lane.PERIOD], axis=1))
+    smallest, largest, dnl = blocks.code_steps(np.stack([edges % blocks.PERIOD, edges % blocks.PERIOD], axis=1))
     assert largest == pytest.approx(1.4 * nominal)
     assert smallest == pytest.approx(0.6 * nominal)
     assert dnl == pytest.approx(0.4)
@@ -280,13 +280,13 @@ def test_noise_run_reads_the_integrated_noise_and_common_mode(monkeypatch, tmp_p
 
 
 def test_noise_run_without_the_sparse_solver_fails(monkeypatch, tmp_path):
-    with pytest.raises(lane.LaneError):
+    with pytest.raises(blocks.LaneError):
         noise_from(monkeypatch, tmp_path, NOISE_LOG.replace("SPARSE", "KLU"))
 
 
 @pytest.mark.parametrize("total", ["0", "-1e-3", "nan"])
 def test_noise_run_with_a_garbled_total_fails(monkeypatch, tmp_path, total):
-    with pytest.raises((MeasureError, lane.LaneError)):
+    with pytest.raises((MeasureError, blocks.LaneError)):
         noise_from(monkeypatch, tmp_path, NOISE_LOG.replace("1.3173743147e-03", total))
 
 
@@ -384,3 +384,24 @@ def test_slicer_search_with_too_few_found_flips_fails(monkeypatch, tmp_path):
     with pytest.raises(MeasureError, match="did not converge"):
         blocks.slicer_search({}, tmp_path, 1.3)
     assert slicer.runs == blocks.SEARCH_PASSES + blocks.SEARCH_RETRIES
+
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("loops", [2_000_000, 8_000_000])
+def test_cpu_seconds_of_children_count_a_busy_child(loops):
+    burn = f"import time\nx = 0\nfor i in range({loops}):\n    x += i\nprint(time.process_time())\n"
+    before = blocks.cpu_seconds()
+    done = subprocess.run([sys.executable, "-c", burn], check=True, capture_output=True, text=True)
+    spent = blocks.cpu_seconds() - before
+    own = float(done.stdout)
+    assert own > 0.1
+    assert own <= spent < 1.1 * own + 0.1
+
+
+def test_cpu_seconds_of_a_sleeping_child_are_small():
+    before = blocks.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
+    assert blocks.cpu_seconds() - before < 0.3

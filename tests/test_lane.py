@@ -2,7 +2,6 @@
 # test_lane.py   known answers for the lane bench's own measurements
 # ==============================================================================
 
-import subprocess
 import sys
 
 import numpy as np
@@ -114,27 +113,6 @@ def test_garbled_bits_count_as_errors():
 def test_a_word_is_one_clk_div_cycle_and_the_run_compares_127_bits():
     assert lane.WORD == pytest.approx(4 * lane.PERIOD)
     assert 8 * lane.WORDS >= 127
-
-
-# ------------------------------------------------------------------------------
-# CPU time
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("loops", [2_000_000, 8_000_000])
-def test_cpu_seconds_of_children_count_a_busy_child(loops):
-    burn = f"import time\nx = 0\nfor i in range({loops}):\n    x += i\nprint(time.process_time())\n"
-    before = lane.cpu_seconds()
-    done = subprocess.run([sys.executable, "-c", burn], check=True, capture_output=True, text=True)
-    spent = lane.cpu_seconds() - before
-    own = float(done.stdout)
-    assert own > 0.1
-    assert own <= spent < 1.1 * own + 0.1
-
-
-def test_cpu_seconds_of_a_sleeping_child_are_small():
-    before = lane.cpu_seconds()
-    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
-    assert lane.cpu_seconds() - before < 0.3
 
 
 # ------------------------------------------------------------------------------
