@@ -135,7 +135,7 @@ core-trim: all
 # ------------------------------------------------------------------------------
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: all
 	signoff run $(CONFIG)
