@@ -29,8 +29,13 @@ cclock  clk 0 30f
 * Input from the summer load, 800 ohm and the wire per side
 * ------------------------------------------------------------------------------
 
-* mode 0 ramps the input for threshold search, mode 1 alternates it each cycle
-vramp   ramp   0 PWL(0 {vlo} {tstart} {vlo} {tstart+ncyc*tper} {vhi})
+* mode 0 ramps the input for threshold search, mode 1 alternates it each cycle;
+* the first clock edge sees the input 20 mV beyond the ramp's start, so every
+* search begins from the decision it moves away from, whatever the operating
+* point left in the latch (with a few mV of hysteresis a balanced latch can
+* resolve the wrong way at the start and hold there)
+.param vpre={vhi > vlo ? vlo-0.02 : vlo+0.02}
+vramp   ramp   0 PWL(0 {vpre} {1.5*tper} {vpre} {1.5*tper+20p} {vlo} {tstart} {vlo} {tstart+ncyc*tper} {vhi})
 vsquare square 0 PULSE(-0.02 0.02 {tper/2} 20p 20p {tper-20p} {2*tper})
 bsource_p srcp 0 V={cm}+0.5*(mode*v(square)+(1-mode)*v(ramp))
 bsource_n srcn 0 V={cm}-0.5*(mode*v(square)+(1-mode)*v(ramp))

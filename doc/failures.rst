@@ -513,3 +513,43 @@ falling sweep, so unlike an offset it is not cancelled in the mean of the two. T
 the core's layout are back to the circuits of commit fc5d868, and the loop's three attempts are kept in
 the pending list. A make-before-break drive must leave o free of the held decision, for example by
 a separate small set stage from o that drives only the tap gate's rising edge.
+
+46. Second-cut converters drawn into the slicer
+-----------------------------------------------
+
+The converters of note 42 were drawn as four R-2R ladders of res_high_po units (38.5 um each) under
+two MIM capacitors, with their leg inverters copied in parallel for the larger bits, a split channel
+of metal2 tracks below the slicer and the strings above its vdd rail beside the summer, which kept the
+core at 48,880 um2 against 50,000 (dcore.toml, pex). Three faults were met on the way. The upper
+channel's tracks were drawn before the script had set their base height, so they landed on the lower
+tracks and LVS joined the ladders' nets. A via that drops from the gap between two strings sat 0.13 um
+from its neighbour's drop, below the metal1 spacing, and DRC failed until the drop moved by half the
+extra gap (column + 0.515 um). The copied inverters' gate pads missed the local interconnect's minimum
+area where no via pad lands on them, so each copy carries its own pad. With the ladders in res_high_po
+the drawn trim steps lie within 25% of their mean at tt, ss and ff (slicer, tt, ss and ff, runs of the bench on commit 4007ba5 with note 48's start).
+
+47. Every extracted finger simulated as a device of its own
+-----------------------------------------------------------
+
+Magic extracts each finger of a drawn transistor as its own instance, so the extracted slicer holds
+124 transistors, 70 of them copies of the converters' leg inverters, where the schematic holds one
+instance a device with its multiplier. ngspice evaluates every instance at every time point, and one
+slicer search pass on the extracted core took 72 CPU s at tt (scratch run of the model bench's search
+on commit bbdf8f8) against 100 s with the first-cut converters. Fingers with the same four nets and
+the same parameters carry the same current, so the lane script now merges them into one instance with
+m equal to their count (benches/parallel.py, 171 fingers in the extracted cells) whenever the header
+draws no mismatch, which took the same pass to 29.6 CPU s with flip times within 1 to 4 ps of the
+unmerged run. Removing the extracted capacitances instead saved only 13%. A mismatch run draws a value
+for each finger, and the offset and core benches, which sign-off runs with mismatch, simulate the
+netlist whole.
+
+48. Slicer search that began from the held decision
+---------------------------------------------------
+
+At ff the slicer bench stopped with no flip found in four of its eight fine trim searches, each 4 mV
+wide about the point that its coarse search had found (slicer, ff, commit 4007ba5). The slicer holds
+about 3.6 mV of hysteresis at ff (2.97 mV at tt), and each run starts from an operating point with the
+SR latch balanced, so when the fine ramp began 2.5 mV below the rising flip the first decision could
+resolve high and hold there, and q never rose. Every search now shows its first clock edge an input
+20 mV beyond the ramp's start, so it begins from the decision that it moves away from. The figures at
+tt and ss did not move, and at ff every search found its flip (slicer, tt, ss and ff).
