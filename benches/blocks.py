@@ -100,7 +100,24 @@ def preamble(files, title):
 CONTROL = [".control", "set num_threads=1"]
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                    r"no such vector|singular matrix|unable to open|undefined parameter")
+                    r"no such vector|unable to open|undefined parameter")
+
+# A singular matrix met while gmin or source stepping looks for the operating point is a failure only
+# if no stepping completed after it. With the converters' outputs idling high at the operating point,
+# every slicer evaluates a balanced input there, a metastable point whose Jacobian can be singular.
+SINGULAR  = re.compile(r"singular matrix")
+RECOVERED = re.compile(r"(?i)(gmin|source) stepping completed")
+
+
+def run_failure(log):
+    """What in an ngspice log says the run failed, or None."""
+    found = ERRORS.search(log)
+    if found:
+        return found.group(0)
+    for singular in SINGULAR.finditer(log):
+        if not RECOVERED.search(log, singular.end()):
+            return singular.group(0)
+    return None
 
 
 def ngspice(deck, folder, name):
@@ -114,9 +131,9 @@ def ngspice(deck, folder, name):
     print(f"lane: ngspice {folder.name}/{name} took {seconds:.1f} CPU s", file=sys.stderr, flush=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = ERRORS.search(log)
+    found = run_failure(log)
     if done.returncode != 0 or found:
-        cause = found.group(0) if found else f"exit code {done.returncode}"
+        cause = found or f"exit code {done.returncode}"
         raise LaneError(f"ngspice failed in {name} ({cause}); see {folder / name}.log")
     return log
 

@@ -232,20 +232,56 @@ changes. Its findings are given in the following table in the same form.
        slimmer tap_s, devices that cancel the tap gates' feedthrough and a smaller tap pair were tried,
        and none met the loop, while the latch set from o added hysteresis to the slicer, so none of them
        is in the circuits. No bleed holds tap_s.
-     - ``core`` loop run on the extracted core at ss, 20 mV in, tap codes 0, 2, 8 and 31, under a goal of
-       575 ps. It is not met, and the three attempts are listed in ``signoff/pending``.
+     - ``core`` loop run on the extracted second-cut core at ss, 20 mV in, tap codes 0, 2, 8 and 31,
+       under a goal of 575 ps in ``signoff/dcore.toml``: 641.6, 641.6 and 625.3 ps at codes 0,
+       2 and 8, no flip at code 31, later SR output 452.6, 452.1 and 488.2 ps, lowest tap_s 1.22,
+       0.86, 0.70 and 0.36 V (core, ss, CI run of commit 5d9e957). It is not met, and the three
+       attempts are listed in ``signoff/pending``.
      - 3
    * - R4.3
      - The offset bench moved each trim by an assumed 1.5 mV a code while the drawn slicer steps 1.75 to
        3.3 mV, so twelve of twenty samples ended outside the narrowed window.
      - medium
      - The bench searches each trim code from the slicer's decisions at zero input, as the logic's
-       calibration does, and reads the residual at the found code. Even trim steps need the converters'
-       second cut, which is designed on the schematic but not drawn.
-     - ``offset``, twenty seeds on the extracted core: every slicer found its split, worst residual
-       1.51 mV (offset, tt, commit 590a45d). The slicer bench prints the smallest and largest trim step
-       (2.10 and 3.86 mV on the schematic of the first cut, scratch run of the bench). The second cut is
-       listed in ``signoff/pending``.
+       calibration does, and reads the residual at the found code. The second-cut converters (failure
+       notes 42 and 46) drive both aux gates through R-2R ladders of res_high_po, so the trim steps
+       evenly over the whole range.
+     - ``offset``, twenty seeds on the extracted second-cut core: every slicer found its split, worst
+       residual 1.50 mV, offset sigma 19.8 mV (offset, tt, commit 4007ba5). The slicer bench on the
+       extracted slicer prints the smallest and largest trim step, 3.13 and 3.45 mV at tt, 2.51 and
+       2.87 mV at ss and 3.60 and 4.07 mV at ff, each within 10% of the corner's mean, and the
+       threshold ends, +293 and -298 mV, +238.5 and -241.5 mV and +351.5 and -358.5 mV (slicer, tt,
+       ss and ff, commit 021da44).
+     - 3
+   * - R4.5
+     - Sign-off reached its time limit, and most of a slicer run was spent in the trim and threshold
+       ladders of res_xhigh_po, whose kit model is a behavioural expression.
+     - high
+     - The slicer's ladders are res_high_po (a plain resistor model), and the lane script merges the
+       extracted cells' identical parallel fingers when no mismatch is drawn (failure note 47). The
+       clock path, the deserialisers and the bench clocks are not yet changed.
+     - A slicer search pass at tt took 100 CPU s with the first-cut ladders, 72 s with the second
+       cut and 29.6 s with its fingers merged (scratch runs of the model bench's search). ``.ci/run``
+       prints each configuration's CPU and the whole run's wall time: CIFIG. The
+       remainder is listed in ``signoff/pending``.
+     - 3
+   * - R4.6
+     - ngspice drops the temperature coefficients of the kit's 2 kohm/sq poly, so its resistors don't
+       move with temperature at ss and ff.
+     - medium
+     - The slicer's ladders are res_high_po, whose model keeps its coefficients. The converters' bias
+       resistors are still res_xhigh_po.
+     - The slicer bench at ss and ff on the extracted slicer (R4.3 above); the converters' resistors
+       are listed in ``signoff/pending``.
+     - 3
+   * - R5.4
+     - A bleed on tap_s steers like tap current at code 0, so every data-slicer trim would land one
+       weight off.
+     - medium
+     - No bleed on tap_s.
+     - ``make core-trim``: the trim search on the extracted core at tap code 0, tt, found code -1 on
+       both data slicers with the other half's decisions held and with them toggling (trim_moved=0,
+       core, tt, commit 4007ba5, 245 CPU s).
      - 3
 
 3. Status

@@ -553,3 +553,18 @@ SR latch balanced, so when the fine ramp began 2.5 mV below the rising flip the 
 resolve high and hold there, and q never rose. Every search now shows its first clock edge an input
 20 mV beyond the ramp's start, so it begins from the decision that it moves away from. The figures at
 tt and ss did not move, and at ff every search found its flip (slicer, tt, ss and ff).
+
+49. Singular matrix on the way to the lane's operating point
+------------------------------------------------------------
+
+The whole sign-off run of commit 5d9e957 stopped the lane at tt after its transient had run to the
+end, because the lane script read a singular-matrix warning in the log as a failure. At the operating
+point the converters idle with clk_e and clk_o both at about 1.64 V (the self-biased state of R4.2 in
+the design review), so all four slicers evaluate a balanced input there, a metastable point whose
+Jacobian can be singular. That run's operating point needed gmin stepping, met a singular matrix at
+the even data slicer's buffer (b1) and was then found by true gmin stepping; three runs of the same
+deck here found it with no stepping at all, leaving the odd data slicer metastable and the other three
+decided. A nodeset on the slicers' regeneration nodes did not help: once released, gmin stepping took
+all four to the balanced point. The script now counts a singular matrix as a failure only when no gmin
+or source stepping completed after it, and every error line still fails (known-answer tests in
+test_blocks). Converters that idle at a rail remove the metastable operating point.

@@ -405,3 +405,35 @@ def test_cpu_seconds_of_a_sleeping_child_are_small():
     before = blocks.cpu_seconds()
     subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
     assert blocks.cpu_seconds() - before < 0.3
+
+
+# ------------------------------------------------------------------------------
+# Failure in an ngspice log
+# ------------------------------------------------------------------------------
+
+OP_RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xip.b1\n\n"
+                "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                "Note: True gmin stepping completed\n")
+
+
+def test_a_singular_matrix_that_gmin_stepping_got_past_is_no_failure():
+    assert blocks.run_failure("Doing analysis at TEMP = 27\n" + OP_RECOVERED) is None
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node a\nWarning: Dynamic gmin stepping failed\n"
+    "Warning: True gmin stepping failed\n",
+    OP_RECOVERED + "Warning: singular matrix:  check nodes a and b\n",
+])
+def test_a_singular_matrix_with_no_stepping_completed_after_it_fails(log):
+    assert blocks.run_failure(log) == "singular matrix"
+
+
+@pytest.mark.parametrize("line", ["Error: Transient op failed, timestep too small",
+                                  "run simulation(s) aborted", "Error: no such vector v(q)"])
+def test_errors_fail_even_after_a_recovered_singular_matrix(line):
+    assert blocks.run_failure(OP_RECOVERED + line + "\n") is not None
+
+
+def test_a_clean_log_and_a_measured_error_are_no_failure():
+    assert blocks.run_failure("errors = 0\nNote: Simulation executed from .control section\n") is None

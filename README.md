@@ -49,16 +49,17 @@ The block benches and the logic give the figures in the following table. Apart f
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
-| Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.89 ps (tt) | extracted | core, dcore.toml, tt (sign-off run of dcore.toml on a clean clone of commit 8b594b0, SIGNOFF OPEN on the loop goal alone) |
-| Drawn core: area, extracted wiring capacitance | 35,537 um2, 1,828 fF | extracted | dcore.toml (drc, lvs, pex) |
-| First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (at most 575 ps); later SR output | 632, 623, 602 ps and no flip at code 31; 448, 448, 488 ps | extracted | core, ss, no mismatch (commit decb49b) |
+| Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.73 ps (tt) | extracted | core, dcore.toml, tt (CI run of commit 5d9e957) |
+| Drawn core: area (at most 0.05 mm2), extracted wiring capacitance; slicer and summer | 48,880 um2, 3,430 fF; 17,551 um2 and 1,442 fF, 1,901 um2 and 218 fF | extracted | dcore.toml (drc, lvs, pex; CI run of commit 5d9e957) |
+| First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (goal at most 575 ps); later SR output; lowest tap_s | 641.6, 641.6, 625.3 ps and no flip at code 31; 452.6, 452.1, 488.2 ps; 1.22, 0.86, 0.70, 0.36 V | extracted | core, ss, no mismatch (CI run of commit 5d9e957) |
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; the other three) | 20.1 mV (19.9, 20.9, 18.0 mV) | schematic | offset, tt (commit e3ca617) |
 | Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV); before trim, one sigma of the even data slicer, read to 12 mV brackets | 1.51 mV; 12.7 mV | extracted | offset, tt (commit 590a45d) |
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 2.96 ps (tt), 3.77 ps (ss), 3.42 ps (ff) | schematic | skew, review/skew.toml: tt at 16 ns a code (commit f7dabb6), ss and ff at 20 ns a code (commit eb7df0d) |
 | Even/odd skew without mismatch | 0.02 ps (ff) | schematic | skew, ff, 16 ns a code (commit f7dabb6) |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
-| Error slicer threshold ends | +247 and -259 mV (tt), +271 and -282 mV (ss), +228 and -238 mV (ff) | extracted | model |
-| Slicer trim ends | -62 to +93 mV (tt), -73 to +99 mV (ss), -61 to +90 mV (ff) | extracted | model |
+| Slicer threshold ends | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
+| Slicer trim ends; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
+| Trim search on the core at tap code 0, other half's decisions held and toggling | code -1 on both data slicers either way | extracted | core, tt, `make core-trim` (commit 4007ba5) |
 | Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
 | Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
 | Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 116 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 6.9% and 13.8% | schematic, model | lane-cold (commit fd14837) |
@@ -75,7 +76,7 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
+`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt from `review/skew.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
 The CPU time of each bench in the sign-off run of section 1 (commit 3be4916) is given in the following table. Those runs shared the machine's eight cores, and the two configurations then ran one after the other. The whole of `.ci/run` took 30,377 CPU seconds (506 CPU minutes) and two hours on eight cores, against the plan's 180 CPU minutes and 40 minutes, which is listed in `signoff/pending`. On a two-core machine it would take more than four hours. The two configurations now run side by side.
 
@@ -116,7 +117,6 @@ The planted faults are given in the following table. A fault that is not caught 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
 - The skew row in CI: the skew bench costs about 500 CPU seconds a seed, so its thirty seeds would take about 250 CPU minutes, and they are run outside CI from `review/skew.toml`.
-- The slicer's second-cut trim and threshold converters, with even trim steps and no res_xhigh_po: designed on the schematic, but not drawn, because their resistor array would take the core past 0.05 mm2 in today's floorplan.
 - The first-tap loop within 575 ps at ss with a make-before-break tap drive: three attempts on the latch and the summer did not meet it, and none of them is in the landed circuits.
 - The trim search with the tap gates toggling against them held (R5.4) in the core bench.
 - The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
