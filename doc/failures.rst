@@ -562,9 +562,9 @@ end, because the lane script read a singular-matrix warning in the log as a fail
 point the converters idle with clk_e and clk_o both at about 1.64 V (the self-biased state of R4.2 in
 the design review), so all four slicers evaluate a balanced input there, a metastable point whose
 Jacobian can be singular. That run's operating point needed gmin stepping, met a singular matrix at
-the even data slicer's buffer (b1) and was then found by true gmin stepping; three runs of the same
-deck here found it with no stepping at all, leaving the odd data slicer metastable and the other three
-decided. A nodeset on the slicers' regeneration nodes did not help: once released, gmin stepping took
+the even data slicer's buffer (b1) and was then found by true gmin stepping; runs of the same deck
+here (two operating points, a short transient and the whole transient, 534 s) found it with no stepping
+at all, one of them leaving the odd data slicer metastable and the other three decided. A nodeset on the slicers' regeneration nodes did not help: once released, gmin stepping took
 all four to the balanced point. The script now counts a singular matrix as a failure only when no gmin
 or source stepping completed after it, and every error line still fails (known-answer tests in
 test_blocks). Converters that idle at a rail remove the metastable operating point.
