@@ -106,11 +106,11 @@ The planted faults are given in the following table. A fault that is not caught 
 | Fault | Slip | Caught by |
 |---|---|---|
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
-| summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | model_eye_width (model, ss): -0.15 UI (planted in a copy of commit decb49b) |
+| summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | model_eye_width (model, ss): -0.148 UI (fault run of the CI run of commit 5d9e957) |
 | tap_route_crossed | the odd slicer's two tap routes landed on the even summer's tap pins the wrong way round | LVS of the core (dcore.toml) |
-| ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | not caught since the model takes its own trimmed offset: the model's eye width at ss is 0.152 UI, above the 0.15 UI row (model, ss, planted in a copy of commit decb49b), so it is a listed miss |
+| ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss): 0.143 UI (fault run of the CI run of commit 5d9e957) |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
-| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.154 UI, above the 0.15 UI row, so it is a listed miss |
+| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.300 UI, above the 0.15 UI row (fault run of the CI run of commit 5d9e957), so it is a listed miss |
 
 ## 4. Not yet built
 
