@@ -235,7 +235,7 @@ changes. Its findings are given in the following table in the same form.
      - ``core`` loop run on the extracted second-cut core at ss, 20 mV in, tap codes 0, 2, 8 and 31,
        under a goal of 575 ps in ``signoff/dcore.toml``: 641.6, 641.6 and 625.3 ps at codes 0,
        2 and 8, no flip at code 31, later SR output 452.6, 452.1 and 488.2 ps, lowest tap_s 1.22,
-       0.86, 0.70 and 0.36 V (core, ss, CI run of commit 5d9e957). It is not met, and the three
+       0.86, 0.70 and 0.36 V (core, ss, CI run of commit 4e739ab). It is not met, and the three
        attempts are listed in ``signoff/pending``.
      - 3
    * - R4.3
@@ -262,7 +262,8 @@ changes. Its findings are given in the following table in the same form.
        clock path, the deserialisers and the bench clocks are not yet changed.
      - A slicer search pass at tt took 100 CPU s with the first-cut ladders, 72 s with the second
        cut and 29.6 s with its fingers merged (scratch runs of the model bench's search). ``.ci/run``
-       prints each configuration's CPU and the whole run's wall time: CIFIG. The
+       prints each configuration's CPU and the whole run's wall time: 16,591 CPU s and 64 minutes
+       on eight cores (CI run of commit 4e739ab), against 30,377 CPU s and two hours before. The
        remainder is listed in ``signoff/pending``.
      - 3
    * - R4.6

@@ -567,4 +567,5 @@ here (two operating points, a short transient and the whole transient, 534 s) fo
 at all, one of them leaving the odd data slicer metastable and the other three decided. A nodeset on the slicers' regeneration nodes did not help: once released, gmin stepping took
 all four to the balanced point. The script now counts a singular matrix as a failure only when no gmin
 or source stepping completed after it, and every error line still fails (known-answer tests in
-test_blocks). Converters that idle at a rail remove the metastable operating point.
+test_blocks). The CI run of commit 4e739ab met the same singular matrix at the lane's operating point at tt and
+ran on (0 errors in 128 bits). Converters that idle at a rail remove the metastable operating point.
