@@ -44,7 +44,7 @@ The model's figures and the training are given in the following table.
 
 The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the four slicers are one drawn cell and these runs have no mismatch.
 
-The block benches and the logic give the figures in the following table. Apart from the logic bench and the drawn core's rows, which come from the sign-off run, these come from runs of each bench made on 2026-12-20 while its block was designed, and not from the sign-off run, which does not run benches that no row uses.
+The block benches and the logic give the figures in the following table. The logic bench, the offset bench and the drawn core's rows come from the sign-off run of section 1, except the trim check; the slicer bench's and the trim check's rows come from runs of those benches on 2026-12-21 that name their commit, and the other rows from runs of each bench made on 2026-12-20 while its block was designed, with the first-cut slicer where a slicer is in the bench. The sign-off run does not run benches that no row uses.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
