@@ -357,7 +357,7 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
     for code in range(CTLE_CODES):
         deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END,
                 *driver(bits, from_mean=False), "vcal cal 0 0",
-                *[f"vcode{bit} code{bit} 0 {(code >> bit & 1) * vdd():.4g}" for bit in range(3)],
+                *code_sources("code", 3, code),
                 "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
                 + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
                 "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
@@ -382,7 +382,7 @@ def tap_weights(files, folder):
     # Most of these operating points fail plain Newton at tt and ff and end in gmin stepping anyway, so
     # the deck goes straight there. The weights are those of the plain start to the printed digits.
     deck = [preamble(files, "tap weights"), ".option noopiter", *FRONT_END, "vcal cal 0 {vdd}",
-            *[f"vcode{bit} code{bit} 0 0" for bit in range(3)],
+            *code_sources("code", 3, 0),
             *[f"vtap{bit} t{bit} 0 0" for bit in range(5)], "vtapp tapp 0 0", "vtapn tapn 0 {vdd}",
             "xsum ctp ctn tapp tapn sump sumn t0 t1 t2 t3 t4 vbn vdd 0 summer",
             f"xslice_d sump sumn 0 qd qdb {QUIET_SLICER}", f"xslice_x sump sumn 0 qx qxb {QUIET_SLICER}"]

@@ -114,7 +114,8 @@ def test_planted_slicer_offset_is_not_read_as_skew(planted):
 # carried the planted offset (85.08 against 85.39 ps, core, tt, schematic, run of this test on
 # commit 92453d6). The even decision feeds the odd summer through the first tap, so a slicer that
 # resolves later moves the tap's step under the odd instant; the cause is not yet confirmed by a run.
-@pytest.mark.xfail(reason="listed miss: the odd flips moved by 0.31 ps against 0.2 ps (commit 92453d6)")
+@pytest.mark.xfail(raises=AssertionError,
+                   reason="listed miss: the odd flips moved by 0.31 ps against 0.2 ps (commit 92453d6)")
 def test_planted_slicer_offset_leaves_the_odd_flips(planted):
     plain, offset = planted
     assert offset["flip_or_ps"] == pytest.approx(plain["flip_or_ps"], abs=0.2)
