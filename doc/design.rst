@@ -21,7 +21,7 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
                                 odd half+--[slicer eo]--[SR]                       pclk: APB port, watchdog
     ck I/Q --[ckbuf]--[pi]--[c2c_e, c2c_o]--[clkbuf]--> slicer and deserialiser clocks, div4 --> clk_div
 
-The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The threshold drives the pair's two gates in opposite directions from two complementary R-2R ladders, so the range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Each converter is AC-coupled into an inverter chain whose gates are biased from the converter's own output, so a trip-point error in any stage is pulled back by the bias loop. The deserialisers and the divider are kit standard cells. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
+The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The trim and the threshold each drive both gates of that pair in opposite directions, through an R-2R ladder of their lower bits and a separate sign resistor on each gate, all strings of equal 39 kohm units of res_high_po (a plain resistor model that keeps its temperature coefficient in ngspice), so each range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Each converter is AC-coupled into an inverter chain whose gates are biased from the converter's own output, so a trip-point error in any stage is pulled back by the bias loop. The deserialisers and the divider are kit standard cells. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
 
 The logic rx_ctrl (``rtl/``) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in ``doc/logic.rst``.
 
@@ -29,7 +29,7 @@ The model (``model/``) takes its parameters from block runs at the corner of the
 
 Every leaf block is an xschem schematic in ``cells/``, edited by hand, with the reason for each size beside the device. The levels above them are hand-written SPICE in ``spice/``: the decision core (``dcore``), the clock path (``clocking``) and the lane (``iroscan``). The channel is a model of the project's own (``model/channel.py``), written as an RLGC ladder with a lossless line for the delay.
 
-The decision core (both summers with their first-tap pairs, both data slicers and the tap routes between them) is drawn in Magic by one Tcl script, ``layout/dcore.tcl``, which places the kit's generated devices and wires them. The summer and the slicer are each drawn once and placed twice, the odd half as the mirror image of the even half about the core's vertical axis. In each half the summer sits above its slicer, and the tap routes cross in the gap between the halves on metal3 and metal4 with equal lengths on each layer. The two clock entries come up from below the core at mirrored places. The data pair of each summer is common-centroid, its two tails are one interleaved array of unit fingers, and the slicer's input pair is drawn ABBA, all with dummies at the ends. The slicer's trim and threshold ladders are arrays of equal resistor units with dummies. The core measures 35,537 um2 (0.036 mm2), with 1,828 fF of extracted wiring capacitance, of which 218 fF is inside each summer and 586 fF inside each slicer (drc, lvs and pex of ``signoff/dcore.toml``, on commit 3be4916). Its rendering is ``doc/figures/dcore_layout.png``. The lane, model and offset benches simulate the summer and the slicer from their own extracted layouts, and the core's wiring between them, taken from the core's extraction, is in ``spice/dcore_routes.spice``.
+The decision core (both summers with their first-tap pairs, both data slicers and the tap routes between them) is drawn in Magic by one Tcl script, ``layout/dcore.tcl``, which places the kit's generated devices and wires them. The summer and the slicer are each drawn once and placed twice, the odd half as the mirror image of the even half about the core's vertical axis. In each half the summer sits above its slicer, and the tap routes cross in the gap between the halves on metal3 and metal4 with equal lengths on each layer. The two clock entries come up from below the core at mirrored places. The data pair of each summer is common-centroid, its two tails are one interleaved array of unit fingers, and the slicer's input pair is drawn ABBA, all with dummies at the ends. The slicer's four R-2R ladders stand in one row of equal res_high_po units with a dummy at each end of each ladder, under two MIM capacitors that hold the aux gates, above a channel of metal2 tracks from the leg inverters; the series strings to the aux gates stand above the slicer's vdd rail beside the summer. The core measures 48,880 um2 (0.049 mm2), with 3,430 fF of extracted wiring capacitance, of which 218 fF is inside each summer and 1,442 fF inside each slicer (drc, lvs and pex of ``signoff/dcore.toml`` in the CI run of commit 4e739ab). Its rendering is ``doc/figures/dcore_layout.png``. The lane, model and offset benches simulate the summer and the slicer from their own extracted layouts, and the core's wiring between them, taken from the core's extraction, is in ``spice/dcore_routes.spice``.
 
 2. Ports
 --------
