@@ -119,11 +119,11 @@ dr3: all
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# Skew bench with ten mismatch seeds at each corner, outside the sign-off for its cost
+# Skew bench with its ten mismatch seeds at each corner, as the sign-off runs it
 skew: all
-	signoff sim review/skew.toml skew --corner tt --samples 10
-	signoff sim review/skew.toml skew --corner ss --samples 10
-	signoff sim review/skew.toml skew --corner ff --samples 10
+	signoff sim $(CONFIG) skew --corner tt --samples 10
+	signoff sim $(CONFIG) skew --corner ss --samples 10
+	signoff sim $(CONFIG) skew --corner ff --samples 10
 
 # Converter rest levels with the bench clocks held, at the three corners and the cold slow point
 clock-idle: all

@@ -3,9 +3,12 @@
 # ==============================================================================
 
 import contextlib
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -120,7 +123,7 @@ def run_failure(log):
     return None
 
 
-def ngspice(deck, folder, name):
+def run_ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -135,6 +138,63 @@ def ngspice(deck, folder, name):
     if done.returncode != 0 or found:
         cause = found or f"exit code {done.returncode}"
         raise LaneError(f"ngspice failed in {name} ({cause}); see {folder / name}.log")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Runs shared by the benches of one sign-off run
+# ------------------------------------------------------------------------------
+
+# The model and lane benches of a corner make the same block runs. The first bench to reach a run
+# makes it and keeps its files beside the benches' folders of the same sign-off run, and the other
+# waits for it and copies them. A run is known by its deck and by the lines of every file that the
+# deck includes, comments aside, so another corner, seed or patched copy never takes it. A run that
+# failed leaves nothing behind, and the other bench makes it again.
+SHARED = "shared_runs"
+INCLUDE = re.compile(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$')
+
+
+def run_key(deck):
+    """Digest of the deck with each included file's lines in place of its path, comments left out."""
+    digest = hashlib.sha256()
+    for line in deck.splitlines():
+        found = INCLUDE.match(line)
+        lines = Path(found[1]).read_text().splitlines() if found else [line]
+        for kept in lines:
+            if kept.strip() and not kept.lstrip().startswith("*"):
+                digest.update(kept.encode() + b"\n")
+    return digest.hexdigest()[:32]
+
+
+def shared_store(deck):
+    """Folder of this run among the sign-off run's shared runs, two levels above the bench's own."""
+    return Path(setting("DIR")).parent.parent / SHARED / run_key(deck)
+
+
+def ngspice(deck, folder, name, share=True, runner=run_ngspice):
+    """Log of the run, made here or copied from another bench's run of the same deck."""
+    if not share:
+        return runner(deck, folder, name)
+    try:
+        store = shared_store(deck)
+    except OSError as error:
+        raise LaneError(f"an included file of {name} can't be read: {error}") from error
+    folder.mkdir(parents=True, exist_ok=True)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "done").is_file():
+            for file in store.iterdir():
+                if file.name not in ("lock", "done"):
+                    shutil.copy2(file, folder / file.name)
+            print(f"lane: ngspice {folder.name}/{name} taken from another bench's run", file=sys.stderr, flush=True)
+            return (folder / f"{name}.log").read_text()
+        before = {file.name: file.stat().st_mtime_ns for file in folder.iterdir()}
+        log = runner(deck, folder, name)
+        for file in folder.iterdir():
+            if file.is_file() and before.get(file.name) != file.stat().st_mtime_ns:
+                shutil.copy2(file, store / file.name)
+        (store / "done").touch()
     return log
 
 

@@ -143,7 +143,7 @@ def lane_run(files, folder, codes, sent):
                f"tran 10p {stop:.6g} 0 40p", "rusage all",
                *[f"let {name} = {expression}" for name, expression in PROBES.items()],
                "wrdata lane.txt " + " ".join(PROBES), ".endc", ".end"]
-    ngspice("\n".join(deck + control) + "\n", folder, "lane")
+    ngspice("\n".join(deck + control) + "\n", folder, "lane", share=False)
     return measure.read_waveforms(folder / "lane.txt", list(PROBES))
 
 

@@ -9,17 +9,18 @@ skew even/odd sampling-edge skew of the clock path, eight interpolator codes in 
 * Code schedule
 * ------------------------------------------------------------------------------
 
-* Code 0 holds from the operating point until t1, and each later code from the
-* end of its walk until the next walk starts. Every walk starts about 150 ps
-* after a rising crossing of the interpolator at tt, so the whole walk reaches
-* the next edges. Each walk moves the clocks an eighth of a period later, so a
-* dwell of a whole number of periods and an eighth keeps that alignment. The
-* slowest codes needed 6 ns after their walk before their edges moved under
-* 0.3 ps a period (16, 32 and 48 at ss, 24 and 56 at ff), and the read takes
-* one period more.
-.param first=10.5n dwell=10.15625n step=156.25p ramp=50p
-.param t1={first} t2={t1+dwell} t3={t2+dwell} t4={t3+dwell}
-.param t5={t4+dwell} t6={t5+dwell} t7={t6+dwell} stop={t7+dwell}
+* Code 0 holds from the operating point until j1, and each later code for six
+* periods and an eighth, so every jump falls at the same phase of the clocks.
+* All eight lines of a jump move together, and the sign line flips a step later
+* while its pair holds no unit. Each jump falls about 295 degrees after a rising
+* crossing of the interpolator at tt, where the old and the new phase have the
+* same sign, so the jump leaves no runt edge. The first clk_e edge after a jump
+* still comes early, and with mismatch at ss the skew moves under 0.2 ps a period
+* only from the fifth edge on. Code 0 starts the converters' bias as well, which
+* takes 10 ns at ss.
+.param j1=10.166n dwell=7.65625n flip=156.25p ramp=50p
+.param j2={j1+dwell} j3={j2+dwell} j4={j3+dwell}
+.param j5={j4+dwell} j6={j5+dwell} j7={j6+dwell} stop={j7+dwell}
 .csparam stop={stop}
 
 * ------------------------------------------------------------------------------
@@ -51,29 +52,26 @@ rckqn  ckqn_src  ckqn  50
 * Interpolator lines
 * ------------------------------------------------------------------------------
 
-* The codes run 0, 8, ..., 56. Each walk to the next code moves one unit line
-* a step, as the logic does, but a step every eighth of a period, so the phase
-* slides evenly through both halves of one period and leaves the converters'
-* duty, and so their bias, nearly as it was. A sign line changes a step after
-* the walk, while its pair holds no unit.
-vu0   unit0   0  pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t3} 0 {t3+ramp} {vdd} {t5} {vdd} {t5+ramp} 0 {t7} 0 {t7+ramp} {vdd})
-vu1   unit1   0  pwl(0 {vdd} {t1+1*step} {vdd} {t1+1*step+ramp} 0 {t3+1*step} 0 {t3+1*step+ramp} {vdd} {t5+1*step} {vdd} {t5+1*step+ramp} 0 {t7+1*step} 0 {t7+1*step+ramp} {vdd})
-vu2   unit2   0  pwl(0 {vdd} {t1+2*step} {vdd} {t1+2*step+ramp} 0 {t3+2*step} 0 {t3+2*step+ramp} {vdd} {t5+2*step} {vdd} {t5+2*step+ramp} 0 {t7+2*step} 0 {t7+2*step+ramp} {vdd})
-vu3   unit3   0  pwl(0 {vdd} {t1+3*step} {vdd} {t1+3*step+ramp} 0 {t3+3*step} 0 {t3+3*step+ramp} {vdd} {t5+3*step} {vdd} {t5+3*step+ramp} 0 {t7+3*step} 0 {t7+3*step+ramp} {vdd})
-vu4   unit4   0  pwl(0 {vdd} {t1+4*step} {vdd} {t1+4*step+ramp} 0 {t3+4*step} 0 {t3+4*step+ramp} {vdd} {t5+4*step} {vdd} {t5+4*step+ramp} 0 {t7+4*step} 0 {t7+4*step+ramp} {vdd})
-vu5   unit5   0  pwl(0 {vdd} {t1+5*step} {vdd} {t1+5*step+ramp} 0 {t3+5*step} 0 {t3+5*step+ramp} {vdd} {t5+5*step} {vdd} {t5+5*step+ramp} 0 {t7+5*step} 0 {t7+5*step+ramp} {vdd})
-vu6   unit6   0  pwl(0 {vdd} {t1+6*step} {vdd} {t1+6*step+ramp} 0 {t3+6*step} 0 {t3+6*step+ramp} {vdd} {t5+6*step} {vdd} {t5+6*step+ramp} 0 {t7+6*step} 0 {t7+6*step+ramp} {vdd})
-vu7   unit7   0  pwl(0 {vdd} {t1+7*step} {vdd} {t1+7*step+ramp} 0 {t3+7*step} 0 {t3+7*step+ramp} {vdd} {t5+7*step} {vdd} {t5+7*step+ramp} 0 {t7+7*step} 0 {t7+7*step+ramp} {vdd})
-vu8   unit8   0  pwl(0 {vdd} {t2} {vdd} {t2+ramp} 0 {t4} 0 {t4+ramp} {vdd} {t6} {vdd} {t6+ramp} 0)
-vu9   unit9   0  pwl(0 {vdd} {t2+1*step} {vdd} {t2+1*step+ramp} 0 {t4+1*step} 0 {t4+1*step+ramp} {vdd} {t6+1*step} {vdd} {t6+1*step+ramp} 0)
-vu10  unit10  0  pwl(0 {vdd} {t2+2*step} {vdd} {t2+2*step+ramp} 0 {t4+2*step} 0 {t4+2*step+ramp} {vdd} {t6+2*step} {vdd} {t6+2*step+ramp} 0)
-vu11  unit11  0  pwl(0 {vdd} {t2+3*step} {vdd} {t2+3*step+ramp} 0 {t4+3*step} 0 {t4+3*step+ramp} {vdd} {t6+3*step} {vdd} {t6+3*step+ramp} 0)
-vu12  unit12  0  pwl(0 {vdd} {t2+4*step} {vdd} {t2+4*step+ramp} 0 {t4+4*step} 0 {t4+4*step+ramp} {vdd} {t6+4*step} {vdd} {t6+4*step+ramp} 0)
-vu13  unit13  0  pwl(0 {vdd} {t2+5*step} {vdd} {t2+5*step+ramp} 0 {t4+5*step} 0 {t4+5*step+ramp} {vdd} {t6+5*step} {vdd} {t6+5*step+ramp} 0)
-vu14  unit14  0  pwl(0 {vdd} {t2+6*step} {vdd} {t2+6*step+ramp} 0 {t4+6*step} 0 {t4+6*step+ramp} {vdd} {t6+6*step} {vdd} {t6+6*step+ramp} 0)
-vu15  unit15  0  pwl(0 {vdd} {t2+7*step} {vdd} {t2+7*step+ramp} 0 {t4+7*step} 0 {t4+7*step+ramp} {vdd} {t6+7*step} {vdd} {t6+7*step+ramp} 0)
-vs0   sign0   0  pwl(0 0 {t2+8*step} 0 {t2+8*step+ramp} {vdd} {t6+8*step} {vdd} {t6+8*step+ramp} 0)
-vs1   sign1   0  pwl(0 0 {t4+8*step} 0 {t4+8*step+ramp} {vdd})
+* The codes run 0, 8, ..., 56. Units 0 to 7 move at the odd jumps and units 8
+* to 15 at the even ones.
+vu0   unit0   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu1   unit1   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu2   unit2   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu3   unit3   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu4   unit4   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu5   unit5   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu6   unit6   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu7   unit7   0  pwl(0 {vdd} {j1} {vdd} {j1+ramp} 0 {j3} 0 {j3+ramp} {vdd} {j5} {vdd} {j5+ramp} 0 {j7} 0 {j7+ramp} {vdd})
+vu8   unit8   0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu9   unit9   0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu10  unit10  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu11  unit11  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu12  unit12  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu13  unit13  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu14  unit14  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vu15  unit15  0  pwl(0 {vdd} {j2} {vdd} {j2+ramp} 0 {j4} 0 {j4+ramp} {vdd} {j6} {vdd} {j6+ramp} 0)
+vs0   sign0   0  pwl(0 0 {j2+flip} 0 {j2+flip+ramp} {vdd} {j6+flip} {vdd} {j6+flip+ramp} 0)
+vs1   sign1   0  pwl(0 0 {j4+flip} 0 {j4+flip+ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Clock path

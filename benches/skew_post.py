@@ -37,8 +37,9 @@ def code_windows(time, lines, vdd):
     """Start and end of the stretch in which the interpolator lines hold each measured code.
 
     A sample holds a code only while every line lies within RAIL of the supply of a rail, so the ramps
-    belong to none. Stretches shorter than a period are steps of a walk and are passed over. Each
-    measured code must be held exactly once, and no stretch may hold lines that are no code.
+    belong to none. Stretches shorter than a period (a walk's steps, or a jump before its sign line
+    flips) are passed over. Each measured code must be held exactly once, and no stretch may hold
+    lines that are no code.
     """
     levels = np.array(lines) / vdd
     steady = np.all((levels < RAIL) | (levels > 1 - RAIL), axis=0)

@@ -657,3 +657,32 @@ before, which the 20 ns run met from 10.6 ns, so the loaded run lasts 15 ns. The
 change stopped again because the bare code 0 ran 12 ns and had fewer edges than the loaded run to pair
 with, so the bare code 0 now runs as long as the loaded one (CI run of commit 2935677: load delay
 16.52 ps at tt, settled from 10.6 ns).
+
+56. Interpolator pairs that floated at their threshold
+------------------------------------------------------
+
+After a code step the clock phase kept moving for tens of nanoseconds, which left three skew seeds at
+ff unsettled after 10 ns a code. In each interpolator unit the common source of a pair that its unit
+line or sign line had left was floating. The pair's own devices charged it from the outputs at each
+clock peak until they sat at their threshold, about 1.2 V, and the last of that charge comes through
+subthreshold current, so the node rose like the logarithm of time (0.95 to 1.03 V over the 10 ns
+after a step at ff). The edges moved with it, about 0.3 ps a period 10 ns after the step, and the
+step that a code added depended on how long it had been held (46.8 against 45.7 degrees for code 8
+at ff, seed 2, with and without the fix). Each pair source now has a keeper to the supply (W=0.42,
+L=8, about 1.5 uA, which the unit's tail supplies while the pair is in use) and a minimum PMOS that
+parks it at the supply while its unit is away, so an idle pair is off. A code's edges then moved
+under 0.03 ps a period from the second period after a step (scratch runs at ff, seed 2, and at tt
+without mismatch, with the slicers as capacitors).
+
+57. Skew bench with jumps that unsettled the converters
+-------------------------------------------------------
+
+The skew bench now moves the eight unit lines of each code step together, which leaves a period free
+of walking steps. The jump still upsets the converters: the newly used pair sources discharge from
+the supply, the interpolator's common mode rises for about 100 ps, C1 takes the step into the
+converters' inputs, and their bias loops need several periods to recover. At ss with mismatch the
+skew moved under 0.2 ps a period only from the fifth edge after a jump. A converter bias resistor of
+7.5 k, in place of 22 k, settled within three periods, but its feedback current flattens the input's
+slope at the trip point, and seed 1 at ss read 22.5 ps (16.2 ps at 11 k) against 11.8 ps at 22 k
+(skew, ss, scratch runs), so the resistor stays at 22 k. Each code is held six periods and an eighth
+after code 0's 10.2 ns, 63.8 ns a seed, about 180 to 195 CPU s at ss on a loaded machine.

@@ -501,3 +501,110 @@ def test_errors_fail_even_after_a_recovered_singular_matrix(line):
 
 def test_a_clean_log_and_a_measured_error_are_no_failure():
     assert blocks.run_failure("errors = 0\nNote: Simulation executed from .control section\n") is None
+
+
+# ------------------------------------------------------------------------------
+# Runs shared by the benches of one sign-off run
+# ------------------------------------------------------------------------------
+
+def bench_folders(tmp_path, monkeypatch, bench):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+def deck_including(path):
+    return f'* codes\n.include "{path}"\ntran 2p 12n\n'
+
+
+class Runner:
+    """Stands in for ngspice: writes a wave file and a log, or fails, and counts its runs."""
+
+    def __init__(self, fail=False):
+        self.runs, self.fail = 0, fail
+
+    def __call__(self, deck, folder, name):
+        self.runs += 1
+        if self.fail:
+            raise blocks.LaneError("ngspice failed")
+        (folder / f"{name}.sp").write_text(deck)
+        (folder / f"{name}0.txt").write_text(f"wave of run {self.runs}\n")
+        (folder / f"{name}.log").write_text("log\n")
+        return "log\n"
+
+
+def test_run_key_leaves_out_comments_and_the_include_path(tmp_path):
+    model, lane = tmp_path / "model.spice", tmp_path / "lane.spice"
+    model.write_text("* The cells of bench model\nR1 a b 1k\n")
+    lane.write_text("* The cells of bench lane\nR1 a b 1k\n")
+    assert blocks.run_key(deck_including(model)) == blocks.run_key(deck_including(lane))
+
+
+def test_run_key_follows_the_included_lines_and_the_deck(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text("R1 a b 1k\n")
+    second.write_text("R1 a b 2k\n")
+    assert blocks.run_key(deck_including(first)) != blocks.run_key(deck_including(second))
+    assert blocks.run_key(deck_including(first)) != blocks.run_key(deck_including(first) + "tran 2p 15n\n")
+
+
+def test_run_key_of_a_missing_include_fails(tmp_path):
+    with pytest.raises(OSError):
+        blocks.run_key(deck_including(tmp_path / "missing.spice"))
+
+
+def test_second_bench_takes_the_first_benches_run(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("R1 a b 1k\n")
+    runner = Runner()
+    model = bench_folders(tmp_path, monkeypatch, "model") / "codes"
+    assert blocks.ngspice(deck_including(netlist), model, "codes", runner=runner) == "log\n"
+    lane = bench_folders(tmp_path, monkeypatch, "lane") / "codes"
+    assert blocks.ngspice(deck_including(netlist), lane, "codes", runner=runner) == "log\n"
+    assert runner.runs == 1
+    assert (lane / "codes0.txt").read_text() == "wave of run 1\n"
+
+
+def test_another_deck_or_corner_runs_again(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("R1 a b 1k\n")
+    runner = Runner()
+    blocks.ngspice(deck_including(netlist), bench_folders(tmp_path, monkeypatch, "model") / "codes", "codes",
+                   runner=runner)
+    netlist.write_text("R1 a b 1.1k\n")
+    blocks.ngspice(deck_including(netlist), bench_folders(tmp_path, monkeypatch, "lane") / "codes", "codes",
+                   runner=runner)
+    assert runner.runs == 2
+
+
+def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("R1 a b 1k\n")
+    with pytest.raises(blocks.LaneError):
+        blocks.ngspice(deck_including(netlist), bench_folders(tmp_path, monkeypatch, "model") / "codes", "codes",
+                       runner=Runner(fail=True))
+    runner = Runner()
+    blocks.ngspice(deck_including(netlist), bench_folders(tmp_path, monkeypatch, "lane") / "codes", "codes",
+                   runner=runner)
+    assert runner.runs == 1
+
+
+def test_an_unshared_run_leaves_no_store(tmp_path, monkeypatch):
+    folder = bench_folders(tmp_path, monkeypatch, "lane") / "lane"
+    folder.mkdir()
+    runner = Runner()
+    blocks.ngspice("* lane\n", folder, "lane", share=False, runner=runner)
+    assert runner.runs == 1
+    assert not (tmp_path / "spec" / blocks.SHARED).exists()
+
+
+def test_only_the_files_of_the_run_are_kept(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("R1 a b 1k\n")
+    model = bench_folders(tmp_path, monkeypatch, "model") / "pulse"
+    model.mkdir()
+    (model / "pulse0.txt").write_text("earlier run\n")
+    blocks.ngspice(deck_including(netlist), model, "pulse1", runner=Runner())
+    store = blocks.shared_store(deck_including(netlist))
+    assert sorted(file.name for file in store.iterdir()) == ["done", "lock", "pulse1.log", "pulse1.sp", "pulse10.txt"]

@@ -107,6 +107,41 @@ def test_windows_of_a_walked_schedule():
     assert windows[8][1] == pytest.approx(FIRST + 8 * WALK + HOLD, abs=2 * STEP)
 
 
+def jumped_levels(time, jumps, flip=WALK):
+    """The 18 line voltages of codes 0, 8, ..., 56 reached by jumps of eight unit lines at the given
+    times, each sign line moving flip after its jump."""
+    changes = [[] for _ in range(picode.UNITS + 2)]
+    for start, code in zip(jumps, skew_post.CODES[1:]):
+        units, signs = picode.lines(code)
+        for line, level in enumerate(units):
+            changes[line].append((start, level))
+        for pair, level in enumerate(signs):
+            changes[picode.UNITS + pair].append((start + flip, level))
+    units, signs = picode.lines(skew_post.CODES[0])
+    levels = []
+    for line, first in enumerate(units + signs):
+        value = np.full_like(time, first * VDD)
+        last = first
+        for start, level in changes[line]:
+            value += (level - last) * VDD * np.clip((time - start) / RAMP, 0, 1)
+            last = level
+        levels.append(value)
+    return levels
+
+
+def test_windows_of_a_jumped_schedule():
+    jumps = FIRST + HOLD * np.arange(7)
+    time = np.arange(0, FIRST + 7 * HOLD, STEP)
+    windows = skew_post.code_windows(time, jumped_levels(time, jumps), VDD)
+    assert sorted(windows) == list(skew_post.CODES)
+
+    # code 8 holds from the end of its jump's ramp, code 16 from the end of its sign line's
+    assert windows[8][0] == pytest.approx(jumps[0] + RAMP, abs=2 * STEP)
+    assert windows[8][1] == pytest.approx(jumps[1], abs=2 * STEP)
+    assert windows[16][0] == pytest.approx(jumps[1] + WALK + RAMP, abs=2 * STEP)
+    assert windows[56][1] == pytest.approx(time[-1], abs=2 * STEP)
+
+
 def test_missing_code_fails():
     steps, stop = schedule(skew_post.CODES[:-1])
     time = np.arange(0, stop, STEP)
