@@ -12,7 +12,7 @@ LAYOUT   := build/mag/dcore.mag
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic skew clock-idle core-trim test signoff clean
+.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic skew clock-idle crossed core-trim test signoff clean
 
 all: netlists channel cosim layout
 
@@ -131,6 +131,18 @@ clock-idle: all
 	signoff sim review/idle.toml c2c_idle --corner ss
 	signoff sim review/idle.toml c2c_idle --corner ff
 	signoff sim review/idle.toml c2c_idle --corner ss_cold
+
+# Each block's shortest bench once at every crossing of the range, and the
+# core's loop at the cold slow one. The clock path runs last.
+CROSSED := ss_cold,ff_hot,tt_cold,ss_passives_low,ff_passives_high
+
+crossed: all
+	for bench in input ctle_ac dr3 deser slicer offset; do \
+	    signoff sim review/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || exit 1; \
+	done
+	signoff sim review/crossed_core.toml core --corner ss_cold --samples 0 --out build/crossed/core
+	signoff sim review/crossed.toml c2c_idle --corner $(CROSSED) --samples 0 --out build/crossed/c2c_idle
+	signoff sim review/crossed.toml dr2 --corner $(CROSSED) --samples 0 --out build/crossed/dr2
 
 # The trim check prints no loop time, so signoff's own status is set aside
 # and the target passes only when both slicers found the same code either way.
