@@ -133,16 +133,20 @@ clock-idle: all
 	signoff sim review/idle.toml c2c_idle --corner ss_cold
 
 # Each block's shortest bench once at every crossing of the range, and the
-# core's loop at the cold slow one. The clock path runs last.
+# core's loop at the cold slow one. Every run goes ahead past a missed row,
+# and the target fails at the end. The clock path runs last.
 CROSSED := ss_cold,ff_hot,tt_cold,ss_passives_low,ff_passives_high
 
 crossed: all
+	status=0; \
 	for bench in input ctle_ac dr3 deser slicer offset; do \
-	    signoff sim review/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || exit 1; \
-	done
-	signoff sim review/crossed_core.toml core --corner ss_cold --samples 0 --out build/crossed/core
-	signoff sim review/crossed.toml c2c_idle --corner $(CROSSED) --samples 0 --out build/crossed/c2c_idle
-	signoff sim review/crossed.toml dr2 --corner $(CROSSED) --samples 0 --out build/crossed/dr2
+	    signoff sim review/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || status=1; \
+	done; \
+	signoff sim review/crossed_core.toml core --corner ss_cold --samples 0 --out build/crossed/core || status=1; \
+	for bench in c2c_idle dr2; do \
+	    signoff sim review/crossed.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # The trim check prints no loop time, so signoff's own status is set aside
 # and the target passes only when both slicers found the same code either way.
