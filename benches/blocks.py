@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, pda, picode, stateye  # noqa: E402
+from model import compression, measure, pda, picode, stateye  # noqa: E402
 from model.link import LinkParameters  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -391,25 +391,30 @@ FRONT_END = [
 QUIET_SLICER = " ".join(["0"] * 13) + " vdd 0 slicer"
 
 
-def pulse_runs(files, folder, launch_bits=3, after_bits=26):
-    """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0.
+def pulse_deck(files, code, bits, drive, name):
+    """Pulse run of one CTLE code at the even summer output and at the pads, tap code 0.
 
     The slicers' clocks are held low, so they load the summers as in their reset phase.
     """
+    deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END,
+            *driver(bits, from_mean=False, drive=drive), "vcal cal 0 0",
+            *code_sources("code", 3, code),
+            "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
+            + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
+            "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
+            f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
+            f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
+    control = [*CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran 2p {len(bits) * UI:.6g} 0 20p",
+               "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
+               f"wrdata {name}.txt summer pads", ".endc", ".end"]
+    return "\n".join(deck + control) + "\n"
+
+
+def pulse_runs(files, folder, launch_bits=3, after_bits=26):
+    """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0."""
     bits = [0] * launch_bits + [1] + [0] * after_bits
     for code in range(CTLE_CODES):
-        deck = [preamble(files, "pulse response"), ".option rshunt=1e12", *FRONT_END,
-                *driver(bits, from_mean=False), "vcal cal 0 0",
-                *code_sources("code", 3, code),
-                "xdcore ctp ctn 0 0 " + " ".join(["0"] * 17)
-                + " sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob vbn vdd 0 dcore",
-                "xroutes ctp ctn sum_ep sum_en sum_op sum_on d_e d_eb d_o d_ob 0 dcore_routes",
-                f"xslice_ee sum_ep sum_en 0 e_e e_eb {QUIET_SLICER}",
-                f"xslice_eo sum_op sum_on 0 e_o e_ob {QUIET_SLICER}"]
-        control = [*CONTROL, "set wr_singlescale", "set wr_vecnames", f"tran 2p {len(bits) * UI:.6g} 0 20p",
-                   "let summer = v(sum_ep) - v(sum_en)", "let pads = v(rxp) - v(rxn)",
-                   f"wrdata pulse{code}.txt summer pads", ".endc", ".end"]
-        ngspice("\n".join(deck + control) + "\n", folder, f"pulse{code}")
+        ngspice(pulse_deck(files, code, bits, DRIVE, f"pulse{code}"), folder, f"pulse{code}")
 
     launch = launch_bits * UI
     responses = []
@@ -418,6 +423,27 @@ def pulse_runs(files, folder, launch_bits=3, after_bits=26):
         responses.append((time, pda.pulse_response(time, waves["summer"], launch, UI),
                           pda.pulse_response(time, waves["pads"], launch, UI)))
     return launch, responses
+
+
+def compression_run(files, folder, code, launch, responses):
+    """Limit of the chain's static compression at a CTLE code, from its pulse at half drive.
+
+    The run stops two UI after the full-drive pulse's peak, where both main cursors are read.
+    Returns the limit, the main cursor's compression as a signed fraction and the peak's instant.
+    A DC sweep of the chain can't stand in, because at DC the CTLE's degeneration is not bypassed:
+    at tt and CTLE code 3 its transfer stays within 0.4% of its small-signal line up to 220 mV at
+    the summer, while the full-drive main cursor is 2.1% below twice the half-drive one.
+    """
+    time, full, _ = responses[code]
+    peak = float(time[int(np.argmax(full))])
+    launch_bits = int(round(launch / UI))
+    bits = [0] * launch_bits + [1] + [0] * int(np.ceil((peak - launch) / UI + 2))
+    name = f"half{code}"
+    ngspice(pulse_deck(files, code, bits, DRIVE / 2, name), folder, name)
+    half_time, waves = measure.read_waveforms(folder / f"{name}.txt", ["summer"])
+    half = np.interp(time, half_time, pda.pulse_response(half_time, waves["summer"], launch, UI), right=np.nan)
+    limit = compression.limit_of(time, full, half, peak)
+    return limit, pda.compression(time, full, half, peak), peak
 
 
 def tap_weights(files, folder):
@@ -761,8 +787,10 @@ def nominal_skew(table):
     return float(max((wrapped(table[code, 1] - table[code, 0] - UI) for code in range(table.shape[0])), key=abs))
 
 
-def assemble(corner, table, launch, responses, weights, settling, noise, slicers, skew=None, jitter=RANDOM_JITTER):
-    """LinkParameters from code_table, pulse_runs, tap_weights, tap_run, noise_run and slicer_tables.
+def assemble(corner, table, launch, responses, weights, settling, noise, slicers, skew=None, jitter=RANDOM_JITTER,
+             limit=compression.LINEAR, limit_code=-1):
+    """LinkParameters from code_table, pulse_runs, tap_weights, tap_run, noise_run, slicer_tables and
+    compression_run.
 
     The four slicers are one cell, so the nominal schematic gives them one offset and one trim table.
     Without a skew bench, the code table's own skew stands for the measured skew.
@@ -774,7 +802,8 @@ def assemble(corner, table, launch, responses, weights, settling, noise, slicers
         tap_time=tap_time, tap_step=tap_step, instants=(np.asarray(table) + CLOCK_REF) % PERIOD,
         offsets=np.full(4, slicers["offset"]), trim=np.tile(slicers["trim"], (4, 1)),
         threshold=np.asarray(slicers["threshold"], dtype=float), noise=float(noise), jitter=float(jitter),
-        skew=nominal_skew(table) if skew is None else float(skew))
+        skew=nominal_skew(table) if skew is None else float(skew), compression_limit=float(limit),
+        compression_code=int(limit_code))
     parameters.check()
     return parameters
 
@@ -792,12 +821,15 @@ def code_steps(table):
 # ------------------------------------------------------------------------------
 
 def complete(files, folder, corner, table, launch, responses, weights, codes):
-    """Noise, tap and slicer runs after the code table, pulse and tap weight runs, then the corner's
-    link parameters. Returns the parameters and what the runs found on the way."""
+    """Compression, noise, tap and slicer runs after the code table, pulse and tap weight runs, then the
+    corner's link parameters. Returns the parameters and what the runs found on the way."""
     found = {}
+    found["limit"], found["compression"], found["peak"] = compression_run(files, folder / "pulse", codes["ctle"],
+                                                                         launch, responses)
     found["noise"], found["common"] = noise_run(files, folder / "noise", codes)
     tap_code = tap_code_for_settling(weights, codes["tap"])
     settling, found["overdrive"] = tap_run(files, folder / "tap", tap_code, weights[tap_code])
     found["slicers"] = slicer_tables(files, folder / "slicer", found["common"])
-    parameters = assemble(corner, table, launch, responses, weights, settling, found["noise"], found["slicers"])
+    parameters = assemble(corner, table, launch, responses, weights, settling, found["noise"], found["slicers"],
+                          limit=found["limit"], limit_code=codes["ctle"])
     return parameters, found

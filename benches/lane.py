@@ -17,7 +17,7 @@ import blocks  # noqa: E402
 import parallel  # noqa: E402
 from blocks import (CLOCK_REF, CONTROL, CTLE_CODES, PERIOD, UI, LaneError, Progress, clock_sources,  # noqa: E402
                     cpu_seconds, driver, ngspice, preamble, setting, vdd)
-from model import agreement, measure, pda, picode, prbs, stateye  # noqa: E402
+from model import agreement, compression, measure, pda, picode, prbs, stateye  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -274,6 +274,15 @@ def model_stages(files, folder, progress, lane=False):
     report("thr_code", codes["thr"])
     for slicer, trim in zip(("de", "do", "ee", "eo"), codes["trims"]):
         report(f"trim_{slicer}_code", trim)
+    outer = agreement.outer_level(parameters, model_codes)
+    gain = compression.outer_gain(outer, parameters.compression_limit)
+    print(f"lane: compression at CTLE code {codes['ctle']} from the runs pulse/pulse{codes['ctle']} and "
+          f"pulse/half{codes['ctle']}: main cursor {100 * found['compression']:+.2f}% at full drive against "
+          f"twice that at half drive, limit {parameters.compression_limit * 1e3:.0f} mV, gain at the outer "
+          f"level of {outer * 1e3:.1f} mV {gain:.4f} of the small-signal gain", file=sys.stderr)
+    report("compression_main_pct", 100 * found["compression"])
+    report("compression_outer_mv", outer * 1e3)
+    report("compression_outer_gain", gain)
     report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
     report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
     report("table_load_delay_ps", load_delay["e"] / 1e-12)

@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import measure, stateye
+from . import compression, measure, stateye
 from .measure import MeasureError
 
 WAVE_STEP = 2e-12
@@ -24,6 +24,17 @@ def data_level(parameters, codes):
         place = stateye.frame(parameters, codes, half)
         levels.append(float(np.interp(place.main, parameters.pulse_time, parameters.pulses[codes.ctle])))
     return min(levels)
+
+
+def outer_level(parameters, codes):
+    """Largest output of the linear chain at the trained sampling instant, every cursor adding to the main
+    one, the higher of the two halves."""
+    pulse, _ = parameters.chain(codes.ctle)
+    levels = []
+    for half in (0, 1):
+        weights = stateye.pulse_weights(parameters, pulse, stateye.frame(parameters, codes, half), 0.0)
+        levels.append(float(np.abs(list(weights.values())).sum()))
+    return max(levels)
 
 
 def threshold_range(parameters):
@@ -51,13 +62,16 @@ def summer_waves(parameters, codes, sent, edges, stop, step=WAVE_STEP):
     """Both summer outputs for the sent bits (0 or 1, bit n launched at n UI from a quiet line), with the
     first tap of each summer driven by the other half's decisions at its clock edges.
 
-    The halves decide in time order, each on its own summer output at its edge against its data slicer's
-    decision level, and every decision adds the tap weight times the settling from its edge onwards to
-    the other summer. Returns the time grid, the waves by half ("e", "o") and the decisions.
+    The pulses of the linear chain superpose, the sum passes the chain's static curve, and the tap's
+    feedback is added after it. The halves decide in time order, each on its own summer output at its
+    edge against its data slicer's decision level, and every decision adds the tap weight times the
+    settling from its edge onwards to the other summer. Returns the time grid, the waves by half ("e",
+    "o") and the decisions.
     """
     ui = parameters.ui
     time = np.arange(0.0, stop, step)
-    pulse_time, pulse = parameters.pulse_time, parameters.pulses[codes.ctle]
+    pulse_time = parameters.pulse_time
+    pulse, limit = parameters.chain(codes.ctle)
     symbols = 2.0 * np.asarray(sent, dtype=float) - 1
     launches = ui * np.arange(symbols.size)
     if np.any(np.abs(symbols) != 1):
@@ -67,6 +81,7 @@ def summer_waves(parameters, codes, sent, edges, stop, step=WAVE_STEP):
     for launch, symbol in zip(launches, symbols):
         window = (time >= launch + pulse_time[0]) & (time <= launch + pulse_time[-1])
         linear[window] += symbol * np.interp(time[window] - launch, pulse_time, pulse)
+    data = compression.squeeze(linear, limit)
 
     tap = parameters.tap_weights[codes.tap]
     levels = {"e": stateye.decision_level(parameters, codes, "de"), "o": stateye.decision_level(parameters, codes, "do")}
@@ -74,10 +89,11 @@ def summer_waves(parameters, codes, sent, edges, stop, step=WAVE_STEP):
     decisions = {"e": [], "o": []}
     for edge, half in ordered:
         other = "o" if half == "e" else "e"
-        value = np.interp(edge, time, linear) - tap * feedback(parameters, decisions[other], edge)
+        value = compression.squeeze(np.interp(edge, time, linear), limit)
+        value -= tap * feedback(parameters, decisions[other], edge)
         decisions[half].append((edge, 1 if value > levels[half] else -1))
 
-    waves = {half: linear - tap * feedback(parameters, decisions["o" if half == "e" else "e"], time)
+    waves = {half: data - tap * feedback(parameters, decisions["o" if half == "e" else "e"], time)
              for half in ("e", "o")}
     return time, waves, decisions
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import picode
+from . import compression, picode
+from .measure import MeasureError
 
 SLICERS = ("de", "do", "ee", "eo")
 
@@ -28,6 +29,10 @@ class LinkParameters:
     - trim is the voltage that a trim code adds to the slicer's input, offsets the slicer's own
       input-referred offset, threshold the voltage that the error slicer compares against. A slicer
       decides one when input + offset + trim exceeds its threshold (zero for the data slicers).
+    - The pulses are kept as measured. At compression_code the chain's static curve
+      L tanh(u / L) with L = compression_limit (model.compression) follows the superposition, and
+      chain() gives the pulse of the linear chain that it needs. Without a half-drive run the code
+      is -1 and the limit infinite, and the pulses superpose as they are.
     """
 
     corner: str
@@ -44,6 +49,8 @@ class LinkParameters:
     noise: float                # V rms, input-referred at the slicer
     jitter: float               # s rms, random jitter of the sampling instant, both ends combined
     skew: float                 # s, odd instant less even instant less one UI, from the skew bench
+    compression_limit: float = compression.LINEAR   # V at the summer output
+    compression_code: int = -1                      # CTLE code of the half-drive pulse run
 
     def save(self, path):
         np.savez(path, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
@@ -58,8 +65,9 @@ class LinkParameters:
             if missing:
                 raise ValueError(f"{path.name} lacks {', '.join(missing)}")
             values = {field.name: stored[field.name] for field in dataclasses.fields(cls)}
-        for name in ("ui", "noise", "jitter", "skew"):
+        for name in ("ui", "noise", "jitter", "skew", "compression_limit"):
             values[name] = float(values[name])
+        values["compression_code"] = int(values["compression_code"])
         values["corner"] = str(values["corner"])
         parameters = cls(**values)
         parameters.check()
@@ -76,3 +84,15 @@ class LinkParameters:
                 raise ValueError(f"{name} holds a value that is not finite")
         if not self.ui > 0 or self.noise < 0 or self.jitter < 0:
             raise ValueError("ui must be positive, noise and jitter not negative")
+        if not self.compression_limit > 0 or not -1 <= self.compression_code < 8:
+            raise ValueError(f"compression limit {self.compression_limit} V at CTLE code {self.compression_code}")
+        if self.compression_code == -1 and self.compression_limit != compression.LINEAR:
+            raise ValueError("a compression limit needs the CTLE code that it was measured at")
+
+    def chain(self, code):
+        """Pulse of the linear chain at a CTLE code, and the limit of the static curve that follows it."""
+        if self.compression_code == -1:
+            return self.pulses[code], compression.LINEAR
+        if code != self.compression_code:
+            raise MeasureError(f"the compression was measured at CTLE code {self.compression_code}, not {code}")
+        return compression.linearised(self.pulses[code], self.compression_limit), self.compression_limit

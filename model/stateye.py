@@ -3,10 +3,12 @@
 # ==============================================================================
 
 import dataclasses
+import itertools
 
 import numpy as np
 from scipy.special import ndtr, ndtri
 
+from . import compression
 from .link import LinkParameters
 from .measure import MeasureError, eye_width
 
@@ -95,32 +97,43 @@ def settling(parameters, elapsed):
     return np.interp(elapsed, parameters.tap_time, parameters.tap_step, left=0.0, right=1.0)
 
 
-def cursor_weights(parameters, codes, place, offset):
-    """Weight of each earlier (positive index) and later bit at the summer output, main bit at index 0.
-
-    The first tap follows the other half's latch, which holds each decision from its clock edge to the
-    next one of that half, so every decision within reach adds its tap weight times the part of the
-    settling that falls between those edges.
-    """
+def pulse_weights(parameters, pulse, place, offset):
+    """Weight of each earlier (positive index) and later bit of the pulse at the summer output, main bit at index 0."""
     ui = parameters.ui
     time = parameters.pulse_time
-    pulse = parameters.pulses[codes.ctle]
     instant = place.main + offset
 
     earliest = int(np.floor((instant - time[-1]) / ui))
     latest = int(np.ceil((instant - time[0]) / ui))
     indices = np.arange(max(earliest, -64), latest + 1)
     weights = np.interp(instant - indices * ui, time, pulse, left=0.0, right=0.0)
-    weights = dict(zip((-indices).tolist(), weights.tolist()))
+    return dict(zip((-indices).tolist(), weights.tolist()))
 
+
+def tap_shares(parameters, codes, place, offset):
+    """What the first tap adds to the summer output for each bit that the other half decided.
+
+    The first tap follows the other half's latch, which holds each decision from its clock edge to the
+    next one of that half, so every decision within reach adds its tap weight times the part of the
+    settling that falls between those edges.
+    """
+    ui = parameters.ui
+    instant = place.main + offset
     tap = parameters.tap_weights[codes.tap]
     parity = int(round((place.other - place.other_main) / ui))
+    shares = {}
     for step in range(-TAP_REACH, TAP_REACH + 1):
         edge = place.other + 2 * step * ui
         held = settling(parameters, instant - edge) - settling(parameters, instant - edge - 2 * ui)
-        bit = -(parity + 2 * step)
-        weights[bit] = weights.get(bit, 0.0) - tap * held
-    return weights
+        shares[-(parity + 2 * step)] = -tap * held
+    return shares
+
+
+def merged(weights, shares):
+    total = dict(weights)
+    for bit, value in shares.items():
+        total[bit] = total.get(bit, 0.0) + value
+    return total
 
 
 def isi_distribution(weights, resolution=RESOLUTION):
@@ -146,11 +159,22 @@ def isi_distribution(weights, resolution=RESOLUTION):
 
 
 class Slice:
-    """The summer output of one half at one sampling offset, as main cursor plus ISI plus noise."""
+    """The summer output of one half at one sampling offset, as main cursor plus ISI plus noise.
 
-    def __init__(self, weights, noise):
-        self.main = weights[0]
-        self.levels, self.probabilities = isi_distribution([value for bit, value in weights.items() if bit != 0])
+    Without a limit the pulse's and the tap's weights are one sum. With one, the pulse's sum passes the
+    chain's static curve and the tap's share is added after it, because the tap current joins the data
+    current at the summer's load. The bits that the tap carries then move both sums, so they are
+    enumerated, and every other bit is in one ISI distribution; the levels are gathered on its grid.
+    """
+
+    def __init__(self, weights, noise, shares=None, limit=compression.LINEAR):
+        if limit == compression.LINEAR:
+            weights = merged(weights, shares or {})
+            self.main = weights[0]
+            self.levels, self.probabilities = isi_distribution([value for bit, value in weights.items() if bit != 0])
+        else:
+            self.main = float(compression.squeeze(weights[0], limit))
+            self.levels, self.probabilities = compressed_isi(weights, shares or {}, limit)
         self.noise = noise
 
     def below(self, level):
@@ -163,6 +187,23 @@ class Slice:
     def ber(self, level):
         """Bit error ratio with the slicer flipping at level, ones and zeros equally likely."""
         return 0.5 * (self.below(level) + self.below(-level))
+
+
+def compressed_isi(weights, shares, limit, resolution=RESOLUTION):
+    """Levels, from the compressed main cursor, and probabilities of a one's summer output
+    f(sum of pulse weights) + sum of tap shares."""
+    fed = [bit for bit, value in shares.items() if abs(value) >= resolution / 2]
+    rest, chances = isi_distribution([value for bit, value in weights.items() if bit != 0 and bit not in fed])
+    main = compression.squeeze(weights[0], limit)
+    steps, probabilities = [], []
+    for signs in itertools.product((-1.0, 1.0), repeat=len(fed)):
+        data = weights[0] + sum(sign * weights.get(bit, 0.0) for sign, bit in zip(signs, fed))
+        fed_back = sum(sign * shares[bit] for sign, bit in zip(signs, fed))
+        levels = compression.squeeze(data + rest, limit) + fed_back - main
+        steps.append(np.rint(levels / resolution).astype(np.int64))
+        probabilities.append(chances / 2 ** len(fed))
+    steps, inverse = np.unique(np.concatenate(steps), return_inverse=True)
+    return steps * resolution, np.bincount(inverse, weights=np.concatenate(probabilities))
 
 
 def margin_sigmas(bers, target=TARGET_BER):
@@ -227,14 +268,20 @@ def half_eye(parameters, codes, half, offset, target=TARGET_BER, step=SCAN_STEP)
     ui = parameters.ui
     place = frame(parameters, codes, half)
     level = decision_level(parameters, codes, DATA_SLICERS[half])
+    pulse, limit = parameters.chain(codes.ctle)
+
+    def at(shift):
+        return Slice(pulse_weights(parameters, pulse, place, shift), parameters.noise,
+                     tap_shares(parameters, codes, place, shift), limit)
+
     offsets = np.arange(-SCAN_SPAN * ui, SCAN_SPAN * ui + step / 2, step)
     bers = np.empty(offsets.size)
     for index, shift in enumerate(offsets):
-        eye_slice = Slice(cursor_weights(parameters, codes, place, shift), parameters.noise)
+        eye_slice = at(shift)
         bers[index] = max(eye_slice.ber(level - offset), eye_slice.ber(level + offset))
     margins = margin_sigmas(bers, target)
     width, centre = eye_width(offsets, margins)
-    centred = Slice(cursor_weights(parameters, codes, place, 0.0), parameters.noise)
+    centred = at(0.0)
     return HalfEye(half, level, offsets, margins, bers, width, centre, opening(centred, level, target))
 
 

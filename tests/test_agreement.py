@@ -2,6 +2,8 @@
 # test_agreement.py   model summer outputs against the transistor lane
 # ==============================================================================
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -104,6 +106,44 @@ def test_the_tap_removes_the_post_cursor_and_a_wrong_sign_doubles_it():
     assert results[0.03] == pytest.approx(2 * HEIGHT, abs=1e-4)
     assert results[0.0] == pytest.approx(2 * (HEIGHT - 0.03), abs=1e-4)
     assert results[-0.03] == pytest.approx(2 * (HEIGHT - 0.06), abs=1e-4)
+
+
+LIMIT = 0.2
+
+
+def tanh_chain(parameters, limit=LIMIT):
+    """The same link on a chain L tanh(u / L), its pulses measured from rest, 2 m = f(2 p)."""
+    return dataclasses.replace(parameters, pulses=limit * np.tanh(2 * parameters.pulses / limit) / 2,
+                               compression_limit=limit, compression_code=0)
+
+
+def test_waves_of_a_tanh_chain_are_the_linear_waves_through_the_curve():
+    parameters = link(post=0.03)
+    sent = prbs.prbs(7, 60, 0x5A)
+    edges = {half: instants_of(parameters, index, 20, first=0) for index, half in enumerate("eo")}
+    time, linear, _ = agreement.summer_waves(parameters, CODES, sent, edges, 40e-9)
+    time, waves, _ = agreement.summer_waves(tanh_chain(parameters), CODES, sent, edges, 40e-9)
+    for half in "eo":
+        assert waves[half] == pytest.approx(LIMIT * np.tanh(linear[half] / LIMIT), abs=1e-9)
+    assert np.abs(waves["e"] - linear["e"]).max() > 5e-3
+
+
+def test_the_tap_of_a_tanh_chain_adds_after_the_curve():
+    parameters = tanh_chain(link(post=0.03, tap=0.03))
+    sent = prbs.prbs(7, 60, 0x5A)
+    edges = {half: instants_of(parameters, index, 20, first=0) for index, half in enumerate("eo")}
+    time, waves, _ = agreement.summer_waves(parameters, CODES, sent, edges, 40e-9)
+    instants = edges["e"][3:]
+    bits = sent[np.rint((instants - PEAK) / UI).astype(int)]
+    height = agreement.eye_figures(time, waves["e"], instants, bits, np.arange(-0.6 * UI, 0.6 * UI, 5e-12))[0]
+    inner = min(LIMIT * np.tanh((HEIGHT + 0.03) / LIMIT) - 0.03, LIMIT * np.tanh((HEIGHT - 0.03) / LIMIT) + 0.03)
+    assert height == pytest.approx(2 * inner, abs=1e-4)
+
+
+def test_outer_level_is_the_linear_chain_s_sum_of_cursors():
+    parameters = link(post=0.03)
+    assert agreement.outer_level(parameters, CODES) == pytest.approx(HEIGHT + 0.03, rel=1e-3)
+    assert agreement.outer_level(tanh_chain(parameters), CODES) == pytest.approx(HEIGHT + 0.03, rel=1e-3)
 
 
 def test_sent_bits_that_are_not_bits_fail():

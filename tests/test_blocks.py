@@ -323,6 +323,71 @@ def test_pulse_grid_puts_every_code_on_one_grid_from_the_launch():
 
 
 # ------------------------------------------------------------------------------
+# Compression run
+# ------------------------------------------------------------------------------
+
+LAUNCH = 3 * UI
+PEAK = LAUNCH + 4e-9
+LIMIT = 0.4
+
+
+def linear_pulse(time):
+    return 0.12 * np.clip(1 - np.abs(time - PEAK) / UI, 0, None) + 0.03 * np.clip(1 - np.abs(time - PEAK - UI) / UI, 0, None)
+
+
+class HalfDrive:
+    """ngspice stand-in that writes the summer of a tanh chain at the drive of the deck's PWL."""
+
+    def __init__(self, monkeypatch, garble=None):
+        self.garble, self.decks = garble, []
+        monkeypatch.setattr(blocks, "ngspice", self.run)
+
+    def run(self, deck, folder, name):
+        self.decks.append(deck)
+        drive = max(float(word) for line in deck.splitlines() if line.startswith("vdatap")
+                    for word in line[line.index("pwl(") + 4:-1].split()[1::2]) / blocks.DRIVE
+        stop = float(next(line.split()[2] for line in deck.splitlines() if line.startswith("tran ")))
+        time = np.arange(0, stop, 1e-12)
+        summer = 1e-3 + LIMIT * np.tanh(2 * drive * linear_pulse(time) / LIMIT)
+        rows = [f"{t:.6e} {value:.9e}" for t, value in zip(time, summer)]
+        if self.garble == "nan":
+            rows[3000] = f"{time[3000]:.6e} nan"
+        if self.garble != "missing":
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{name}.txt").write_text("time summer\n" + "\n".join(rows) + "\n")
+        return ""
+
+
+def files(folder):
+    return {name: folder / name for name in ("header", "netlist", "lane", "channel")}
+
+
+def full_responses():
+    time = np.arange(0, 12e-9, 1e-12)
+    full = LIMIT * np.tanh(2 * linear_pulse(time) / LIMIT) / 2
+    return [(time, full, None)] * blocks.CTLE_CODES
+
+
+def test_compression_run_recovers_a_tanh_chain_at_half_drive(tmp_path, monkeypatch):
+    ngspice = HalfDrive(monkeypatch)
+    limit, main, peak = blocks.compression_run(files(tmp_path), tmp_path, 5, LAUNCH, full_responses())
+    assert limit == pytest.approx(LIMIT, rel=1e-3)
+    expected = np.tanh(0.24 / LIMIT) / (2 * np.tanh(0.12 / LIMIT)) - 1
+    assert main == pytest.approx(expected, abs=1e-4)
+    assert peak == pytest.approx(PEAK, abs=2e-12)
+    deck = ngspice.decks[0]
+    assert "vcode0 code0 0 1.8" in deck and "vcode2 code2 0 1.8" in deck
+    assert " 0.2 " in deck and " 0.4 " not in deck
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_a_missing_or_garbled_half_drive_run_fails(tmp_path, monkeypatch, garble):
+    HalfDrive(monkeypatch, garble)
+    with pytest.raises(MeasureError):
+        blocks.compression_run(files(tmp_path), tmp_path, 5, LAUNCH, full_responses())
+
+
+# ------------------------------------------------------------------------------
 # Noise run log
 # ------------------------------------------------------------------------------
 

@@ -135,6 +135,52 @@ def test_a_tap_of_the_wrong_sign_doubles_the_post_cursor():
 
 
 # ------------------------------------------------------------------------------
+# Compression of the chain
+# ------------------------------------------------------------------------------
+
+LIMIT = 0.2
+
+
+def squeezed(value, limit=LIMIT):
+    return limit * np.tanh(value / limit)
+
+
+def tanh_chain(limit=LIMIT, **options):
+    """The link of a chain L tanh(u / L) whose pulses were measured from rest, 2 m = f(2 p)."""
+    parameters = link(pulse=lambda time: squeezed(2 * with_post_cursor(time), limit) / 2, **options)
+    return dataclasses.replace(parameters, compression_limit=limit, compression_code=0)
+
+
+def test_a_compressed_eye_is_the_inner_level_through_the_curve():
+    result = stateye.estimate(tanh_chain(noise=0.2e-3), stateye.Codes(ctle=0, tap=0, pi=0), offset=0.0)
+    inner = squeezed(HEIGHT - 0.04)
+    assert result.contour_height_mv == pytest.approx(2 * (inner - 0.2e-3 * 7.0) * 1e3, abs=0.3)
+    measured = stateye.estimate(dataclasses.replace(tanh_chain(noise=0.2e-3), compression_limit=float("inf"),
+                                                    compression_code=-1), stateye.Codes(ctle=0, tap=0, pi=0), offset=0.0)
+    assert measured.contour_height_mv < result.contour_height_mv - 30
+
+
+def test_the_tap_adds_after_the_curve():
+    result = stateye.estimate(tanh_chain(noise=0.2e-3, tap_weight=0.04), stateye.Codes(ctle=0, tap=3, pi=0),
+                              offset=0.0)
+    inner = min(squeezed(HEIGHT + 0.04) - 0.04, squeezed(HEIGHT - 0.04) + 0.04)
+    assert result.contour_height_mv == pytest.approx(2 * (inner - 0.2e-3 * 7.0) * 1e3, abs=0.3)
+    assert abs(result.contour_height_mv - 2e3 * squeezed(HEIGHT)) > 10
+
+
+def test_compression_of_another_ctle_code_fails():
+    with pytest.raises(MeasureError):
+        stateye.estimate(tanh_chain(), stateye.Codes(ctle=1, tap=0, pi=0))
+
+
+@pytest.mark.parametrize("limit, code", [(float("nan"), 0), (-0.2, 0), (0.2, -1), (0.2, 8)])
+def test_a_garbled_compression_fails(limit, code):
+    with pytest.raises(ValueError):
+        stateye.estimate(dataclasses.replace(link(), compression_limit=limit, compression_code=code),
+                         stateye.Codes(ctle=0, tap=0, pi=0))
+
+
+# ------------------------------------------------------------------------------
 # Centring on a code table with known INL
 # ------------------------------------------------------------------------------
 
