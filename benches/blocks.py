@@ -411,18 +411,25 @@ def pulse_deck(files, code, bits, drive, name):
 
 
 def pulse_runs(files, folder, launch_bits=3, after_bits=26):
-    """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0."""
+    """Pulse response at the even summer output and at the pads for every CTLE code, tap code 0.
+
+    Each summer pulse starts one UI before the pads' pulse arrives (model.pda.from_arrival). Also
+    returns the largest value removed before that over the codes.
+    """
     bits = [0] * launch_bits + [1] + [0] * after_bits
     for code in range(CTLE_CODES):
         ngspice(pulse_deck(files, code, bits, DRIVE, f"pulse{code}"), folder, f"pulse{code}")
 
     launch = launch_bits * UI
     responses = []
+    removed = 0.0
     for code in range(CTLE_CODES):
         time, waves = measure.read_waveforms(folder / f"pulse{code}.txt", ["summer", "pads"])
-        responses.append((time, pda.pulse_response(time, waves["summer"], launch, UI),
-                          pda.pulse_response(time, waves["pads"], launch, UI)))
-    return launch, responses
+        pads = pda.pulse_response(time, waves["pads"], launch, UI)
+        summer, early = pda.from_arrival(time, pda.pulse_response(time, waves["summer"], launch, UI), pads, UI)
+        responses.append((time, summer, pads))
+        removed = max(removed, early)
+    return launch, responses, removed
 
 
 def compression_run(files, folder, code, launch, responses):

@@ -224,7 +224,7 @@ def model_stages(files, folder, progress, lane=False):
         with progress.stage("code table"):
             table, load_delay, spread, settled = blocks.code_table(files, folder / "codes")
         with progress.stage("pulse runs"):
-            launch, responses = blocks.pulse_runs(files, folder / "pulse")
+            launch, responses, early = blocks.pulse_runs(files, folder / "pulse")
         with progress.stage("tap weights"):
             weights = blocks.tap_weights(files, folder / "taps")
         first, choice, choices = choose_codes(table, launch, responses, weights)
@@ -280,6 +280,9 @@ def model_stages(files, folder, progress, lane=False):
           f"pulse/half{codes['ctle']}: main cursor {100 * found['compression']:+.2f}% at full drive against "
           f"twice that at half drive, limit {parameters.compression_limit * 1e3:.0f} mV, gain at the outer "
           f"level of {outer * 1e3:.1f} mV {gain:.4f} of the small-signal gain", file=sys.stderr)
+    print(f"lane: the summer pulses moved up to {early * 1e3:.2f} mV before the pads' pulse arrived, "
+          "which is removed from them", file=sys.stderr)
+    report("pulse_early_mv", early * 1e3)
     report("compression_main_pct", 100 * found["compression"])
     report("compression_outer_mv", outer * 1e3)
     report("compression_outer_gain", gain)

@@ -25,6 +25,24 @@ def pulse_response(time, response, launch, ui):
     return (response - before.mean()) / 2
 
 
+def from_arrival(time, pulse, pads, margin, share=0.01):
+    """The summer's pulse from margin before the pads' pulse arrives, zero before, and the largest
+    value removed.
+
+    The summer can't answer before its input moves, so what it shows earlier belongs to the start of
+    the run: at ff the core's latches resolve from their operating point after the launch and kick
+    the summer. The pads' pulse arrives where it first reaches share of its peak.
+    """
+    time, pulse, pads = (np.asarray(values, dtype=float) for values in (time, pulse, pads))
+    if pads.shape != time.shape or pulse.shape != time.shape:
+        raise MeasureError("the pulse, the pads' pulse and the time differ in length")
+    peak = pads.max(initial=0.0)
+    if not np.isfinite(peak) or peak <= 0:
+        raise MeasureError("the pads' pulse has no positive peak")
+    early = time < time[int(np.argmax(pads >= share * peak))] - margin
+    return np.where(early, 0.0, pulse), float(np.abs(pulse[early]).max(initial=0.0))
+
+
 def cursors(time, pulse, instant, ui, count):
     """p(instant + k ui) for k from -2 to count - 3; zero past the record's end."""
     points = instant + ui * np.arange(-2, count - 2)

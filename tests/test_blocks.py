@@ -380,6 +380,25 @@ def test_compression_run_recovers_a_tanh_chain_at_half_drive(tmp_path, monkeypat
     assert " 0.2 " in deck and " 0.4 " not in deck
 
 
+def test_pulse_runs_remove_what_the_summer_shows_before_the_pads_move(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        time = np.arange(0, 30 * UI, 1e-12)
+        kick = 0.024 * np.clip(1 - np.abs(time - 2.9e-9) / 0.3e-9, 0, None)
+        pads = 0.6 * np.clip(1 - np.abs(time - PEAK + 0.3e-9) / UI, 0, None)
+        rows = [f"{t:.6e} {2 * value + bump:.9e} {2 * pad:.9e}"
+                for t, value, bump, pad in zip(time, linear_pulse(time), kick, pads)]
+        (folder / f"{name}.txt").write_text("time summer pads\n" + "\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(blocks, "ngspice", run)
+    launch, responses, early = blocks.pulse_runs(files(tmp_path), tmp_path)
+    assert launch == pytest.approx(LAUNCH)
+    assert early == pytest.approx(0.012, abs=1e-5)
+    time, summer, pads = responses[3]
+    assert np.abs(summer[time < 4e-9]).max() == 0
+    assert summer.max() == pytest.approx(0.12, abs=1e-4)
+
+
 @pytest.mark.parametrize("garble", ["missing", "nan"])
 def test_a_missing_or_garbled_half_drive_run_fails(tmp_path, monkeypatch, garble):
     HalfDrive(monkeypatch, garble)

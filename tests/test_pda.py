@@ -24,6 +24,37 @@ def test_pulse_response_is_half_the_step_from_the_steady_level():
     assert abs(pulse[time < 3e-9]).max() < 1e-12
 
 
+def test_what_the_summer_shows_before_the_pads_move_is_removed():
+    time = np.arange(0, 12e-9, STEP)
+    pads = triangle(time, 6e-9, 0.3)
+    pulse = triangle(time, 7e-9, 0.1) + triangle(time, 2.5e-9, 0.012)
+    cleaned, removed = pda.from_arrival(time, pulse, pads, UI)
+    assert removed == pytest.approx(0.012, abs=1e-6)
+    assert abs(cleaned[time < 3.5e-9]).max() == 0
+    assert cleaned[time >= 6.5e-9] == pytest.approx(pulse[time >= 6.5e-9], abs=1e-12)
+
+
+def test_the_margin_before_the_pads_arrive_is_kept():
+    time = np.arange(0, 12e-9, STEP)
+    pads = triangle(time, 6e-9, 0.3)
+    early = 0.004 * np.clip(1 - np.abs(time - 5.1e-9) / 0.2e-9, 0, None)
+    cleaned, removed = pda.from_arrival(time, early, pads, UI)
+    assert removed == 0
+    assert cleaned.max() == pytest.approx(0.004, abs=1e-6)
+    cleaned, removed = pda.from_arrival(time, early, pads, 0.2 * UI)
+    assert removed == pytest.approx(0.004, abs=1e-6)
+
+
+@pytest.mark.parametrize("pads", ["flat", "negative", "nan", "short"])
+def test_arrival_without_a_pads_pulse_fails(pads):
+    time = np.arange(0, 12e-9, STEP)
+    pulse = triangle(time, 7e-9, 0.1)
+    values = {"flat": np.zeros_like(time), "negative": -triangle(time, 6e-9, 0.3),
+              "nan": np.full_like(time, np.nan), "short": triangle(time, 6e-9, 0.3)[:100]}[pads]
+    with pytest.raises(MeasureError):
+        pda.from_arrival(time, pulse, values, UI)
+
+
 def test_triangle_needs_no_tap_and_is_centred_on_its_peak():
     time = np.arange(0, 12e-9, STEP)
     pulse = triangle(time, 6e-9, 0.1)
