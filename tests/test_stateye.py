@@ -168,6 +168,15 @@ def test_the_tap_adds_after_the_curve():
     assert abs(result.contour_height_mv - 2e3 * squeezed(HEIGHT)) > 10
 
 
+def test_a_far_limit_gives_the_linear_eye():
+    codes = stateye.Codes(ctle=0, tap=3, pi=0)
+    linear = stateye.estimate(link(pulse=with_post_cursor, tap_weight=0.03, settled=0.5), codes)
+    far = stateye.estimate(dataclasses.replace(link(pulse=with_post_cursor, tap_weight=0.03, settled=0.5),
+                                               compression_limit=1e6, compression_code=0), codes)
+    assert far.contour_height_mv == pytest.approx(linear.contour_height_mv, abs=0.05)
+    assert far.contour_width_ui == pytest.approx(linear.contour_width_ui, abs=2e-3)
+
+
 def test_compression_of_another_ctle_code_fails():
     with pytest.raises(MeasureError):
         stateye.estimate(tanh_chain(), stateye.Codes(ctle=1, tap=0, pi=0))
