@@ -17,7 +17,7 @@ import blocks  # noqa: E402
 import parallel  # noqa: E402
 from blocks import (CLOCK_REF, CONTROL, CTLE_CODES, PERIOD, UI, LaneError, Progress, clock_sources,  # noqa: E402
                     cpu_seconds, driver, ngspice, preamble, setting, vdd)
-from model import agreement, measure, pda, picode, prbs, stateye  # noqa: E402
+from model import agreement, compression, measure, pda, picode, prbs, stateye  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -224,7 +224,7 @@ def model_stages(files, folder, progress, lane=False):
         with progress.stage("code table"):
             table, load_delay, spread, settled = blocks.code_table(files, folder / "codes")
         with progress.stage("pulse runs"):
-            launch, responses = blocks.pulse_runs(files, folder / "pulse")
+            launch, responses, early = blocks.pulse_runs(files, folder / "pulse")
         with progress.stage("tap weights"):
             weights = blocks.tap_weights(files, folder / "taps")
         first, choice, choices = choose_codes(table, launch, responses, weights)
@@ -274,6 +274,18 @@ def model_stages(files, folder, progress, lane=False):
     report("thr_code", codes["thr"])
     for slicer, trim in zip(("de", "do", "ee", "eo"), codes["trims"]):
         report(f"trim_{slicer}_code", trim)
+    outer = agreement.outer_level(parameters, model_codes)
+    gain = compression.outer_gain(outer, parameters.compression_limit)
+    print(f"lane: compression at CTLE code {codes['ctle']} from the runs pulse/pulse{codes['ctle']} and "
+          f"pulse/half{codes['ctle']}: main cursor {100 * found['compression']:+.2f}% at full drive against "
+          f"twice that at half drive, limit {parameters.compression_limit * 1e3:.0f} mV, gain at the outer "
+          f"level of {outer * 1e3:.1f} mV {gain:.4f} of the small-signal gain", file=sys.stderr)
+    print(f"lane: the summer pulses moved up to {early * 1e3:.2f} mV before the pads' pulse arrived, "
+          "which is removed from them", file=sys.stderr)
+    report("pulse_early_mv", early * 1e3)
+    report("compression_main_pct", 100 * found["compression"])
+    report("compression_outer_mv", outer * 1e3)
+    report("compression_outer_gain", gain)
     report("model_centre_ps", (choice.centre % PERIOD) / 1e-12)
     report("instant_table_ps", table[codes["pi"], 0] / 1e-12)
     report("table_load_delay_ps", load_delay["e"] / 1e-12)
