@@ -268,6 +268,18 @@ changes. Its findings are given in the following table in the same form.
        threshold ends, +293 and -298 mV, +238.5 and -241.5 mV and +351.5 and -358.5 mV (slicer, tt,
        ss and ff, commit 021da44).
      - 3
+   * - R4.4
+     - The model superposed pulses taken at one amplitude while the CTLE and summer compress, so its
+       eye read 19.4% below the lane's at ff (CI run of commit 335b03e).
+     - medium
+     - A half-drive pulse run at the first CTLE code gives the limit of a static curve L tanh(u / L),
+       which the model applies after superposing and before adding the tap, in its waves and its
+       statistical eye. The summer pulses start one UI before the pads' pulse arrives (failure note
+       58).
+     - ``lane`` at tt, ss and ff: height errors 6.0, 3.2 and 3.8%, width errors 0.9, 1.3 and 0.9%.
+       The main cursor is 2.1, 3.2 and 1.8% below twice the half-drive one, with limits 568, 649 and
+       454 mV, printed beside the codes (commit 9f3b6a4).
+     - 3
    * - R4.5
      - Sign-off reached its time limit, and most of a slicer run was spent in the trim and threshold
        ladders of res_xhigh_po, whose kit model is a behavioural expression.

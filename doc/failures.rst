@@ -686,3 +686,18 @@ skew moved under 0.2 ps a period only from the fifth edge after a jump. A conver
 slope at the trip point, and seed 1 at ss read 22.5 ps (16.2 ps at 11 k) against 11.8 ps at 22 k
 (skew, ss, scratch runs), so the resistor stays at 22 k. Each code is held six periods and an eighth
 after code 0's 10.2 ns, 63.8 ns a seed, about 180 to 195 CPU s at ss on a loaded machine.
+
+58. Model eye below the lane's
+------------------------------
+
+The model superposed pulses taken at full drive. A lone bit there swings the chain from rest to twice
+its main cursor, so each pulse carried the compression of its own excursion, and the model's eye read
+9.4, 8.2 and 19.4% below the lane's at tt, ss and ff (CI run of commit 335b03e). A DC sweep of the
+chain stays within 0.4% of its small-signal line up to 220 mV at tt, because the CTLE's degeneration
+is not bypassed at DC, so it can't show the compression. A pulse run at half drive at the first CTLE
+code now gives the limit L of a curve L tanh(u / L) through both main cursors, and the model
+superposes the pulses of the linear chain, passes the sum through the curve and adds the tap after
+it. That left 16.3% at ff, where the core's latches resolve after the pulse run's launch and kick the
+summer by 13.6 mV before the pulse reaches the pads, which the model read as a pre-cursor. Each
+summer pulse now starts one UI before the pads' pulse arrives. The errors are then 6.0, 3.2 and 3.8%
+in height and 0.9, 1.3 and 0.9% in width (lane, tt, ss and ff, commit 9f3b6a4).

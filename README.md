@@ -66,7 +66,7 @@ The block benches and the logic give the figures in the following table. The log
 | Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 116 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 6.9% and 13.8% | schematic, model | lane-cold (commit fd14837) |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
-The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It walks the eight codes in one transient, one unit line every eighth of a period, and reads each code's skew once its edges have settled. At tt this read within 0.12 ps of eight separate runs of 20 ns (nominal and seed 1, skew, tt, commit 00ba8af). A period that holds a walked unit step of the interpolator is longer than 5 ns by that step, and no clk_div period slipped. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
+The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
 
 ## 2. Building and testing
 
@@ -77,7 +77,7 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with ten mismatch seeds at tt, ss and ff from `review/skew.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
+`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
 The CPU time of each bench in the sign-off run of section 1 (commit 2935677) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 9,446 CPU seconds (157 CPU minutes) and 35 minutes on eight cores (build and 386 tests in about 3.5 minutes, sign-off 1,866 s: dcore.toml 861 CPU s and iroscan.toml 8,351 CPU s), within the plan's 180 CPU minutes and 40 minutes, but without the skew row, which is listed in `signoff/pending`. On a two-core machine it would take at least 79 minutes, the CPU seconds over two cores. The run of commit 4e739ab took 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
 
