@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# bench.py   logic bench of rx_ctrl on Icarus
+# bench.py   logic bench of rx_ctrl on Icarus and Verilator
 # ==============================================================================
 
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,11 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
+import cocotb_tools.runner  # noqa: E402
 from cocotb_tools.runner import get_runner  # noqa: E402
 
 import standin  # noqa: E402
 
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "tb_top.sv"]
+CONTROL = ROOT / "tb" / "forceable.vlt"
 STANDIN = ROOT / "tests" / "cases" / "link_tt.toml"
 MISSES  = ROOT / "tb" / "misses"
 
@@ -38,37 +41,84 @@ class BenchError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Icarus through cocotb
+# Simulators through cocotb
 # ------------------------------------------------------------------------------
 
-def simulate(folder, cases, environment):
-    """Builds in folder/build, runs `cases` and returns what each case recorded."""
+SIMULATORS = ("icarus", "verilator")
+
+# Verilator starts every variable at a random value from a fixed seed rather
+# than at zero, so that a flip-flop left out of the reset can still upset a case.
+BUILD_ARGS = {"icarus":    ["-g2012"],
+              "verilator": ["--timing", "--x-assign", "unique", "--x-initial", "unique"]}
+PLUSARGS   = {"icarus":    [],
+              "verilator": ["+verilator+seed+1", "+verilator+rand+reset+2"]}
+
+# The runner's make for Verilator would take four cores beside the other benches.
+cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 1
+
+
+def children_cpu_s():
+    children = os.times()
+    return children.children_user + children.children_system
+
+
+def simulate(folder, cases, environment, simulator="icarus"):
+    """Builds in folder/build, runs `cases` and returns what each case recorded, with the CPU seconds
+    of the build and of the run."""
+    if simulator not in SIMULATORS:
+        raise BenchError(f"unknown simulator {simulator}")
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="tb_top", build_dir=folder / "build",
-                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+    runner = get_runner(simulator)
+    started = children_cpu_s()
+    sources = [CONTROL] + SOURCES if simulator == "verilator" else SOURCES
+    runner.build(sources=sources, hdl_toplevel="tb_top", build_dir=folder / "build",
+                 timescale=("1ns", "1ps"), build_args=BUILD_ARGS[simulator], always=True,
                  log_file=folder / "build.log")
+    built = children_cpu_s()
     runner.test(test_module="cases", hdl_toplevel="tb_top", build_dir=folder / "build", test_dir=folder,
-                testcase=cases, seed=1, log_file=folder / "sim.log",
+                testcase=cases, seed=1, plusargs=PLUSARGS[simulator], log_file=folder / "sim.log",
                 extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
                     [str(ROOT / "tb"), str(ROOT)]), **environment})
+    cpu = {"build_cpu_s": built - started, "cpu_s": children_cpu_s() - started}
     if not results.is_file():
         raise BenchError(f"the simulation recorded no case (see {folder / 'sim.log'})")
-    return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    return read_results(results), cpu
+
+
+def read_results(path):
+    results = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            result = json.loads(line)
+        except ValueError:
+            raise BenchError(f"{path.name} line {number}: not a JSON record") from None
+        if not isinstance(result, dict) or not isinstance(result.get("case"), str) \
+                or not isinstance(result.get("passed"), bool):
+            raise BenchError(f"{path.name} line {number}: a record needs a case and a verdict")
+        results.append(result)
+    return results
 
 
 def known_misses(path=MISSES):
-    misses = {}
+    """Listed misses by simulator, from lines of a simulator, a case and the reason."""
+    misses = {simulator: {} for simulator in SIMULATORS}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("#"):
             continue
-        name, _, reason = line.partition(" ")
-        if not reason.strip():
-            raise BenchError(f"{path.name} line {number}: a listed miss needs a reason")
-        misses[name] = reason.strip()
+        fields = line.split(None, 2)
+        if len(fields) < 3:
+            raise BenchError(f"{path.name} line {number}: a listed miss needs a simulator, a case and a reason")
+        simulator, name, reason = fields
+        if simulator not in SIMULATORS:
+            raise BenchError(f"{path.name} line {number}: unknown simulator {simulator}")
+        if name not in CASES:
+            raise BenchError(f"{path.name} line {number}: unknown case {name}")
+        misses[simulator][name] = reason
     return misses
 
 
@@ -100,8 +150,34 @@ def judge(results, cases, misses):
     return lines, unknown, calfail, unlisted
 
 
+def run(folder, simulator, cases, environment):
+    """Results and CPU seconds of one simulator; a build or run that breaks leaves every case unrecorded."""
+    try:
+        return simulate(folder / simulator, cases, environment, simulator)
+    except (BenchError, OSError, RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
+        print(f"logic: {simulator}: {error or 'the simulator stopped'}", file=sys.stderr)
+        return [], None
+
+
+def figures(verdicts, cases):
+    """Rows of the bench from the judged results of each simulator, in the order printed."""
+    rows = {}
+    icarus = verdicts["icarus"]
+    if icarus["unknown"] is None:
+        raise BenchError("the Icarus reset case recorded nothing")
+    rows["unknown_outputs"] = icarus["unknown"]
+    rows["calfail_reported"] = min(verdict["calfail"] for verdict in verdicts.values())
+    rows["unlisted_failures"] = sum(verdict["unlisted"] for verdict in verdicts.values())
+    for simulator, verdict in verdicts.items():
+        rows[f"calfail_reported_{simulator}"] = verdict["calfail"]
+        rows[f"unlisted_failures_{simulator}"] = verdict["unlisted"]
+        rows[f"cases_passed_{simulator}"] = verdict["passed"]
+    rows["cases"] = len(cases)
+    return rows
+
+
 def main():
-    started = time.process_time()
+    started = time.process_time() + children_cpu_s()
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,21 +186,29 @@ def main():
     link = standin.build(STANDIN)
     link.save(folder / "link_tt.npz")
     misses = known_misses()
-    results = simulate(folder, cases, {"LOGIC_PARAMETERS": str(folder / "link_tt.npz")})
-    lines, unknown, calfail, unlisted = judge(results, cases, misses)
-    for line in lines:
-        print(line)
+    environment = {"LOGIC_PARAMETERS": str(folder / "link_tt.npz")}
 
-    normal = next((result for result in results if result["case"] == "normal"), None)
-    if normal and normal.get("ready_us") is not None:
-        print(f"ready_us = {normal['ready_us']:.1f}")
-    if unknown is None:
-        raise BenchError("the reset case recorded nothing")
-    print(f"unknown_outputs = {unknown}")
-    print(f"calfail_reported = {calfail}")
-    print(f"unlisted_failures = {unlisted}")
-    children = os.times()
-    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
+    verdicts = {}
+    costs = {}
+    for simulator in SIMULATORS:
+        results, costs[simulator] = run(folder, simulator, cases, environment)
+        lines, unknown, calfail, unlisted = judge(results, cases, misses[simulator])
+        for line in lines:
+            print(f"{simulator} {line}")
+        passed = sum(1 for result in results if result["case"] in cases and result["passed"])
+        verdicts[simulator] = {"unknown": unknown, "calfail": calfail, "unlisted": unlisted, "passed": passed}
+        normal = next((result for result in results if result["case"] == "normal"), None)
+        if normal and normal.get("ready_us") is not None:
+            suffix = "" if simulator == "icarus" else f"_{simulator}"
+            print(f"ready_us{suffix} = {normal['ready_us']:.1f}")
+
+    for name, value in figures(verdicts, cases).items():
+        print(f"{name} = {value}")
+    for simulator, cost in costs.items():
+        if cost is not None:
+            print(f"build_cpu_s_{simulator} = {cost['build_cpu_s']:.1f}")
+            print(f"cpu_s_{simulator} = {cost['cpu_s']:.1f}")
+    print(f"cpu_s = {time.process_time() + children_cpu_s() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -63,6 +63,9 @@ module tb_top (
         clk_div = 1'b0;
     end
 
+    // The delays are never zero while the half periods are positive, though
+    // the lint of Verilator can't tell from the expression.
+    /* verilator lint_off ZERODLY */
     always begin
         pclk_next = pclk_next + pclk_half_ns;
         #(pclk_next - $realtime);
@@ -76,6 +79,7 @@ module tb_top (
         if (clk_div_run)
             clk_div = ~clk_div;
     end
+    /* verilator lint_on ZERODLY */
 
     // ---------------------------------------------------------------------------
     // Device
@@ -164,21 +168,23 @@ module tb_top (
         end else if (changed != 18'd0 || moved || !armed) begin
             armed <= 1'b1;
             moved <= changed != 18'd0;
-            if (armed && changed != 18'd0) begin
-                monitor_steps <= monitor_steps + 1;
-                if ((changed & (changed - 18'd1)) != 18'd0 || moved
-                    || (changed[16] && pi_unit != 16'h0000)
-                    || (changed[17] && pi_unit != 16'hffff))
-                    monitor_violations <= monitor_violations + 1'b1;
-            end
         end
         if (changed != 18'd0)
             last_lines <= lines;
     end
 
-    always @(posedge monitor_clear) begin
-        monitor_violations <= '0;
-        monitor_steps      <= '0;
+    // counters, cleared at once by monitor_clear
+    always @(posedge clk_div or posedge monitor_clear) begin
+        if (monitor_clear) begin
+            monitor_violations <= '0;
+            monitor_steps      <= '0;
+        end else if (presetn && armed && changed != 18'd0) begin
+            monitor_steps <= monitor_steps + 32'd1;
+            if ((changed & (changed - 18'd1)) != 18'd0 || moved
+                || (changed[16] && pi_unit != 16'h0000)
+                || (changed[17] && pi_unit != 16'hffff))
+                monitor_violations <= monitor_violations + 16'd1;
+        end
     end
 
 endmodule
