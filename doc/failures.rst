@@ -701,3 +701,14 @@ it. That left 16.3% at ff, where the core's latches resolve after the pulse run'
 summer by 13.6 mV before the pulse reaches the pads, which the model read as a pre-cursor. Each
 summer pulse now starts one UI before the pads' pulse arrives. The errors are then 6.0, 3.2 and 3.8%
 in height and 0.9, 1.3 and 0.9% in width (lane, tt, ss and ff, commit 9f3b6a4).
+
+59. Logic bench on Verilator
+----------------------------
+
+Verilator rejected the harness: the line monitor's counters were driven from two blocks, and the
+PRBS7 bits of rx_prbs_gen fed their own vector, which Verilator takes for a combinational loop. The
+counters now have one block with an asynchronous clear, and the first six PRBS7 bits have their own
+net. Yosys proves the generator equivalent to the old one, and the Icarus records are unchanged. The
+six time-out cases then failed because Verilator refuses a forced write through VPI to a net not
+marked forceable, and cocotb logged nothing. tb/forceable.vlt marks the two sequencer nets (logic,
+commit 9fcfc78).

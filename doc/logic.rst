@@ -112,8 +112,11 @@ then moves one step.
 4. Bench
 --------
 
-The logic bench (`make logic`) runs the cocotb cases of tb/cases.py on Icarus around the decision model
-(model/decisions.py), on link parameters built from a few typed figures at tt. Long holds drive a plain
+The logic bench (`make logic`) runs the cocotb cases of tb/cases.py on Icarus and on Verilator around the
+decision model (model/decisions.py), on link parameters built from a few typed figures at tt. Verilator
+starts every variable at a random value from a fixed seed and is two-state, so the check for unknown
+outputs after reset is made on Icarus. The failures of both simulators count toward the bench's row,
+and tb/misses lists known misses by simulator. Long holds drive a plain
 PRBS31 from the harness, continued from the model's last bits. A monitor in the harness counts every
 clk_div edge that moves more than one interpolator line, moves lines on two edges running, or moves a sign
 whose pair holds a unit, and any count fails the case. The tap cases keep a trace point at every write of

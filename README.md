@@ -17,7 +17,7 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
 
 ## 1. Results
 
-The figures below come from transistors, from the model, or from the logic in Icarus, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 2935677, 2026-12-21), with the clock converters that rest at a rail when the clocks stop and the project's own deserialisers and divider. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistors, from the model, or from the logic in Icarus and Verilator, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 2935677, 2026-12-21), with the clock converters that rest at a rail when the clocks stop and the project's own deserialisers and divider. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
@@ -49,7 +49,7 @@ The block benches and the logic give the figures in the following table. The log
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25, 0, yes | logic | logic |
+| Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25 on Icarus and 25 of 25 on Verilator, 0 (Icarus), yes | logic | logic |
 | Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.76 ps (tt) | extracted | core, dcore.toml, tt |
 | Drawn core: area (at most 0.05 mm2), extracted wiring capacitance; slicer and summer | 48,880 um2, 3,430 fF; 17,551 um2 and 1,442 fF, 1,901 um2 and 218 fF | extracted | dcore.toml (drc, lvs, pex; CI run of commit 4e739ab) |
 | First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (goal at most 575 ps); later SR output; lowest tap_s | 641.6, 641.6, 625.3 ps and no flip at code 31; 452.6, 452.1, 488.2 ps; 1.22, 0.86, 0.70, 0.36 V | extracted | core, ss, no mismatch |
@@ -67,6 +67,22 @@ The block benches and the logic give the figures in the following table. The log
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
 
 The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
+
+The crossings of the specification's range were each run once outside CI by `make crossed`, with the summer and slicer extracted as in the sign-off (`review/crossed.toml` and `review/crossed_core.toml`; c2c_idle and dr2 on commit 91d4b9d, the rest on commit 09d2f5c, whose cells and decks for those benches are unchanged in commit 085b625). The results are given in the following table, failures too. The corners are ss, 1.71 V, -40 C (ss cold); ff, 1.71 V, 125 C (ff hot); tt, 1.71 V, -40 C (tt cold); ss, 1.71 V, 125 C with resistors and capacitors low; and ff, 1.89 V, -40 C with resistors and capacitors high. The locked corners are unchanged.
+
+| Bench | Figure (limit) | ss cold | ff hot | tt cold | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|---|
+| input | return loss (at most -10 dB) | -24.5 dB | -27.1 dB | -26.2 dB | -27.1 dB | -24.4 dB |
+| ctle_ac | peaking over codes 0 to 7 | 2.27 to 11.12 dB | 2.94 to 9.43 dB | 1.99 to 10.54 dB | 2.76 to 8.90 dB | 2.93 to 12.74 dB |
+| dr3 | clock edge to 95% of the tap step (at most 575 ps) | 602.5 ps, missed | 446.9 ps | no flip, missed | no flip, missed | 358.3 ps |
+| deser | smallest load-enable margin (at least 200 ps), word timing | 369 ps, met | 359 ps, met | 525 ps, met | 416 ps, met | 357 ps, met |
+| slicer | later SR output, 20 mV (at most 420 ps) | 441.9 ps, missed | 329.0 ps | 377.5 ps | 434.4 ps, missed | 267.3 ps |
+| offset | trimmed offset without mismatch (at most 12 mV) | 0.76 mV | 0.25 mV | 0.75 mV | 1.49 mV | 0.87 mV |
+| c2c_idle | converters' bias settling; rest within 10% of a rail | 8.29 ns, rest | 5.55 ns, rest | 6.91 ns, rest | 4.38 ns, rest | 9.31 ns, rest |
+| dr2 | clk_div periods under the walked codes | 4976.6 to 5003.1 ps | 4976.5 to 5014.6 ps | 4978.9 to 5006.3 ps | 4977.9 to 5008.0 ps | 4978.3 to 5020.1 ps |
+| core | first-tap loop at tap codes 0, 2, 8 and 31 (goal 575 ps) | 615.8, 618.9, 609.3 ps, no flip at 31 | | | | |
+
+Three things missed there. The dr3 bench prints no flip at tt, 1.71 V, -40 C and at ss with the passives low, as it does at the locked tt and ss corners on the extracted core, because it cancels the tap with a gain read where the summer compresses and puts 11 mV rather than 20 mV into the slicer. The slicer's later SR output misses 420 ps at the two slow crossings, as it does at ss (434.1 ps), from the SR latch's slow rising output. The core's loop at the cold slow crossing misses as it does at ss. Each is listed in `signoff/pending`. The converters' bias settles in 9.31 ns at ff with the passives high, above the 8.3 ns of the locked corners, and every deserialiser and offset figure holds.
 
 ## 2. Building and testing
 
@@ -96,11 +112,11 @@ The CPU time of each bench in the sign-off run of section 1 (commit 2935677) is 
 | core-trim | 291 s | | | outside CI (`make core-trim`, commit 5b6554b) |
 | dr2_walk | 672 s | 567 s | 555 s | outside CI (`make dr2-walk`, commit ad96444) |
 
-The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb). Every one of them is served by the package index, so none is replaced. The logic bench needs Icarus Verilog 13 on the PATH.
+The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb). Every one of them is served by the package index, so none is replaced. The logic bench needs Icarus Verilog 13 and Verilator 5.046 on the PATH.
 
 ## 3. Sign-off
 
-The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
+The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
 Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 2935677, on a clean clone with an empty HOME, passed its build and its tests (385 passed and one listed miss) and `signoff/dcore.toml` ended SIGNOFF OPEN on the first-tap loop's goal alone. `signoff/iroscan.toml` ended SIGNOFF FAIL on one item: height_agreement at ff read 19.4% against at most 20%, so nothing failed under its pending row any more, and the row was removed. Every other open item is on the pending list (the skew row outside CI, the flow rows, and the ctle_capacitor fault). The model still takes no compression from a block run (R4.4 of the design review), so the 0.6% to spare at ff is not a margin that the design sets. The whole `.ci/run` of commit c850bab, which carries these documents and the pending list without that row, passed on a clean clone with an empty HOME: 385 tests and one listed miss, both configurations SIGNOFF OPEN on the pending items alone, every row figure equal to the run of commit 2935677, 9,396 CPU seconds and 2,131 s.
 
@@ -122,4 +138,4 @@ The following parts of the specification are not built in this release. Each has
 - The skew row in CI: a seed of the skew bench costs about 250 CPU seconds against the plan's 60, so its thirty seeds would add about 125 CPU minutes, and they are run outside CI from `review/skew.toml` (`make skew`).
 - The first-tap loop within 575 ps at ss with a make-before-break tap drive: three attempts on the latch and the summer did not meet it, and none of them is in the landed circuits; the second-cut core reads 641.6 ps at tap codes 0 and 2 and does not flip at code 31 (core, ss).
 - The model's static compression from a block run (R4.4 of the design review).
-- The eye scan, the logic's OpenROAD flow, the Verilator runs of the logic bench and the datasheet.
+- The eye scan, the logic's OpenROAD flow and the datasheet.
