@@ -276,9 +276,9 @@ changes. Its findings are given in the following table in the same form.
        which the model applies after superposing and before adding the tap, in its waves and its
        statistical eye. The summer pulses start one UI before the pads' pulse arrives (failure note
        58).
-     - ``lane`` at tt, ss and ff: height errors 6.0, 3.2 and 3.8%, width errors 0.9, 1.3 and 0.9%.
+     - ``lane`` at tt, ss and ff: height errors 5.9, 3.3 and 4.8%, width errors 0.9, 1.2 and 1.0%.
        The main cursor is 2.1, 3.2 and 1.8% below twice the half-drive one, with limits 568, 649 and
-       454 mV, printed beside the codes (commit 9f3b6a4).
+       454 mV, printed beside the codes (CI run of commit 669d904).
      - 3
    * - R4.5
      - Sign-off reached its time limit, and most of a slicer run was spent in the trim and threshold
@@ -288,12 +288,15 @@ changes. Its findings are given in the following table in the same form.
        parallel fingers when no mismatch is drawn (failure note 47). The converters settle in 8.3 ns,
        so the code table runs 12 ns a code (failure note 52). The deserialisers and the divider are
        the project's own clocked-inverter cells (122 and 50 transistors against 288 and 90). The core
-       bench interpolates each flip from the latch's differential output (failure note 50).
-     - ``.ci/run`` prints each configuration's CPU and the whole run's wall time: 9,446 CPU s and
-       35 minutes on eight cores (CI run of commit 2935677), against 16,591 CPU s and 64 minutes
-       (commit 4e739ab) and 30,377 CPU s and two hours (commit 3be4916). The lane's transistor deck
-       took 413, 352 and 429 CPU s at tt, ss and ff, against 732, 662 and 1,223 s. The skew row is
-       still outside CI, and the model, lane and skew budgets are listed in ``signoff/pending``.
+       bench interpolates each flip from the latch's differential output (failure note 50). Within one
+       sign-off run the model and lane benches make each block run once, and the skew bench jumps its
+       codes once the interpolator's idle pairs no longer drift (failure notes 56 and 57).
+     - ``.ci/run`` prints each configuration's CPU and the whole run's wall time: 12,338 CPU s and
+       45 minutes on eight cores with the skew row in it (CI run of commit 669d904), against 9,446
+       CPU s and 35 minutes without it (commit 2935677), 16,591 CPU s and 64 minutes (commit 4e739ab)
+       and 30,377 CPU s and two hours (commit 3be4916). The skew row's thirty seeds took about 5,500
+       CPU s. The whole run and the model, lane and skew budgets are missed and listed in
+       ``signoff/pending``.
      - 3
    * - R4.6
      - ngspice drops the temperature coefficients of the kit's 2 kohm/sq poly, so its resistors don't
@@ -308,10 +311,9 @@ changes. Its findings are given in the following table in the same form.
      - A slow duty-cycle loop could not settle inside a skew seed's run at every code.
      - high
      - No duty-cycle loop. The converters' bias settles in 8.3 ns and their device area sets the skew.
-     - ``skew`` (``make skew``, ``review/skew.toml``) prints each code's settling time and the seed's
-       CPU: codes settle 2.2 to 6.0 ns after their walk and code 0 within 7.6 ns of the operating
-       point, and a seed costs 218 to 259 CPU s at tt and ss (commit 475cd49), against 60 s in the
-       plan, listed in ``signoff/pending``.
+     - ``skew`` in the sign-off prints each code's settling time and the seed's CPU: every code's
+       edges settle within its six periods and an eighth, and a seed costs 161 to 208 CPU s (CI run of
+       commit 669d904), against 60 s in the plan, listed in ``signoff/pending``.
      - 3
    * - R5.3
      - The per-bench caps left nothing spare in the CI budget.
@@ -320,7 +322,8 @@ changes. Its findings are given in the following table in the same form.
        row of its own is shorter than the model at ss and still holds the summer's route loads, so
        summer_wire_load stays on the model, beside ctle_load (the fault that must move a model row)
        and the listed miss ctle_capacitor.
-     - ``.ci/run`` of commit 2935677: 9,446 CPU s and 35 minutes without the skew row.
+     - ``.ci/run`` of commit 669d904: 12,338 CPU s and 45 minutes with the skew row, over the budget
+       and listed in ``signoff/pending``.
      - 3
    * - R5.4
      - A bleed on tap_s steers like tap current at code 0, so every data-slicer trim would land one

@@ -17,30 +17,31 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
 
 ## 1. Results
 
-The figures below come from transistors, from the model, or from the logic in Icarus and Verilator, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 2935677, 2026-12-21), with the clock converters that rest at a rail when the clocks stop and the project's own deserialisers and divider. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistors, from the model, or from the logic in Icarus and Verilator, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 669d904, 2026-12-22), with the clock converters that rest at a rail when the clocks stop, the project's own deserialisers and divider, the interpolator whose idle pairs are parked, and the model's compression. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | extracted | lane |
-| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 119 mVppd | 180 mVppd | 87 mVppd | extracted | lane |
-| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.90 UI | 0.90 UI | 0.90 UI | extracted | lane |
-| Model eye height and width against the lane's (at most 20%) | 9.4%, 1.2% | 8.2%, 1.6% | 19.4%, 2.2% | model, extracted | lane |
-| Supply energy per bit (9.7 pJ/bit at tt before the converters and deserialisers were redrawn; the plan's 7.5 pJ/bit is listed in `signoff/pending`) | 9.14 pJ/bit | 8.24 pJ/bit | 10.12 pJ/bit | extracted | lane |
-| Sampling instant of the trained code: table, lane, eye centre | 934, 936, 939 ps | 957, 961, 957 ps | 298, 302, 291 ps | extracted | lane (DR1) |
+| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 119 mVppd | 181 mVppd | 88 mVppd | extracted | lane |
+| Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.90 UI | 0.90 UI | 0.91 UI | extracted | lane |
+| Model eye height and width against the lane's (at most 20%) | 5.9%, 0.9% | 3.3%, 1.2% | 4.8%, 1.0% | model, extracted | lane |
+| Chain's compression from the half-drive pulse run: main cursor against twice the half-drive one, limit L, gain at the outer level | -2.1%, 568 mV, 0.986 | -3.2%, 649 mV, 0.980 | -1.8%, 454 mV, 0.987 | extracted blocks | lane, model |
+| Supply energy per bit (9.7 pJ/bit at tt before the converters and deserialisers were redrawn; the plan's 7.5 pJ/bit is listed in `signoff/pending`) | 9.14 pJ/bit | 8.26 pJ/bit | 10.09 pJ/bit | extracted | lane |
+| Sampling instant of the trained code: table, lane, eye centre | 934, 935, 940 ps | 956, 959, 957 ps | 919, 922, 906 ps | extracted | lane (DR1) |
 | Worst differential return loss, 50 to 800 MHz | -27.7 dB | -17.8 dB | -19.7 dB | schematic | input |
 
 The model's figures and the training are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.63 UI | 0.65 UI | 0.55 UI | model | model |
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.64 UI | 0.65 UI | 0.62 UI | model | model |
 | Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 206 us | model, logic | model |
-| PRBS31 bits checked, errors | 65880, 0 | 65992, 0 | 66152, 0 | model, logic | model |
-| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 20, 21, 0 | 2, 2, 14, 27, 0 | 4, 3, 57, 16, 0 | model, logic | model |
+| PRBS31 bits checked, errors | 65880, 0 | 65992, 0 | 65800, 0 | model, logic | model |
+| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 20, 21, 0 | 2, 2, 14, 27, 0 | 4, 3, 25, 16, 0 | model, logic | model |
 | Data level and threshold range | 81, 253 mV | 115, 261 mV | 61, 223 mV | extracted blocks | model |
-| Interpolator step, smallest and largest, and DNL | 16.9, 21.9 ps, 0.14 | 15.8, 20.8 ps, 0.19 | 13.0, 27.6 ps, 0.41 | schematic | model |
+| Interpolator step, smallest and largest, and DNL | 16.8, 21.8 ps, 0.14 | 16.0, 20.5 ps, 0.18 | 12.9, 27.8 ps, 0.42 | schematic | model |
 | Code table: latest settling of an edge to 1 ps a period, and of the load delay to 0.25 ps a clk_div cycle | 6.9, 10.6 ns | 7.6, 7.0 ns | 6.1, 9.2 ns | schematic | model |
 
 The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the four slicers are one drawn cell and these runs have no mismatch.
@@ -55,8 +56,8 @@ The block benches and the logic give the figures in the following table. The log
 | First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (goal at most 575 ps); later SR output; lowest tap_s | 641.6, 641.6, 625.3 ps and no flip at code 31; 452.6, 452.1, 488.2 ps; 1.22, 0.86, 0.70, 0.36 V | extracted | core, ss, no mismatch |
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; even error, odd data and odd error slicers) | 19.8 mV (17.3, 18.3, 17.5 mV) | extracted | offset, tt |
 | Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV) | 1.50 mV | extracted | offset, tt |
-| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 7.89 ps (tt), 8.07 ps (ss), 9.54 ps in seven seeds at ff, where three seeds had not settled (listed in `signoff/pending`) | extracted | skew, review/skew.toml (commit 475cd49) |
-| Even/odd skew without mismatch, worst of eight codes | 0.005 ps (tt) | schematic | skew, tt, 20 ns a code, scratch run of the converters of commit 2a8cfe5 |
+| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 11.23 ps (tt), 11.76 ps (ss), 12.13 ps (ff, seed 4, code 40: missed, listed in `signoff/pending`) | extracted | skew |
+| Even/odd skew without mismatch, worst of eight codes | 0.013 ps (tt), 0.022 ps (ss), 0.033 ps (ff) | schematic | skew, scratch runs of the bench with 5.16 ns a code on the interpolator of commit 91d4b9d and 7.5 k converter resistors |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
 | Slicer threshold ends | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
 | Slicer trim ends on the slicer's own bench; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
@@ -95,20 +96,23 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
-The CPU time of each bench in the sign-off run of section 1 (commit 2935677) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 9,446 CPU seconds (157 CPU minutes) and 35 minutes on eight cores (build and 386 tests in about 3.5 minutes, sign-off 1,866 s: dcore.toml 861 CPU s and iroscan.toml 8,351 CPU s), within the plan's 180 CPU minutes and 40 minutes, but without the skew row, which is listed in `signoff/pending`. On a two-core machine it would take at least 79 minutes, the CPU seconds over two cores. The run of commit 4e739ab took 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
+The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and 40 minutes, both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
+
+Within one sign-off run the model and lane benches of a corner make each block run once: the first bench to reach a run makes it and keeps its files, and the other waits for it and copies them. A run is known by its deck and the lines of every file it includes, so a fault's patched copy, another corner or another seed never shares one. In the run of section 1 the lane made them.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lane | 1,087 s | 1,001 s | 1,192 s | of which the transistor deck 413, 352 and 429 s and the block runs 664, 639 and 752 s (the code table 315 to 332 s, the pulse runs 122 to 129 s) |
-| model | 668 s | 635 s | 758 s | block runs 658, 625 and 747 s, training 9 s |
-| core (dcore.toml) | 47 to 65 s a seed | 51.5 s a seed | 114 s a seed | 861 CPU s for the whole of dcore.toml: ten seeds at tt, one loop run at ss, DRC, LVS, extraction and one fault; a seed at ss and ff timed on commit db93807 |
+| lane | 1,012 s | 937 s | 1,145 s | of which the block runs 629, 602 and 700 s (the code table 339 to 373 s, the pulse runs and the half-drive run 93 to 98 s) and the transistor deck 373, 326 and 435 s |
+| model | 13 s | 12 s | 12 s | block runs copied from the lane's, training 5 to 6 s; the model alone makes them in about 570 to 590 s at ss (the fault runs) |
+| skew | 174 to 189 s a seed | 161 to 175 s a seed | 193 to 208 s a seed | ten seeds a corner, 63.8 ns simulated a seed |
+| core (dcore.toml) | 47 to 65 s a seed | 51.5 s a seed | 114 s a seed | 659 CPU s for the whole of dcore.toml: ten seeds at tt, one loop run at ss, DRC, LVS, extraction and one fault; a seed at ss and ff timed on commit db93807 |
 | offset | 48 s a seed | | | twenty seeds at tt; one seed timed alone (commit 4007ba5) |
 | slicer | about 1,100 s | about 1,100 s | about 1,100 s | outside CI, wall time with the three corners at once (commit 021da44) |
-| logic | 225 s | | | once, no corner |
+| logic | 202 s | | | once, no corner: Icarus 148 s, Verilator 54 s of which its build 27.5 s (logic, commit 9fcfc78) |
 | input | under 10 s | under 10 s | under 10 s | |
-| faults | | about 1,650 s | | ctle_load, ctle_capacitor and summer_wire_load rerun the model at ss (block runs 506 to 517 s each), lms_sign the logic bench, termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml) |
-| skew | 238 to 252 s a seed | 218 to 259 s a seed | 241 to 285 s a seed | outside CI (`make skew`, `review/skew.toml`, commit 475cd49), the eight codes walked in one transient |
+| faults | | about 1,800 s | | ctle_load, ctle_capacitor and summer_wire_load rerun the model at ss (576 to 596 s each), lms_sign the logic bench, termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml) |
 | clock-idle | 54 s | 54 s | 59 s | outside CI (`make clock-idle`, commit 2a8cfe5), and 55 s at ss, 1.71 V, -40 C |
+| crossed | | | | outside CI (`make crossed`), about 5,530 CPU s for 41 runs (slicer 377 to 536 s, dr2 about 220 s, deser 156 to 195 s) |
 | core-trim | 291 s | | | outside CI (`make core-trim`, commit 5b6554b) |
 | dr2_walk | 672 s | 567 s | 555 s | outside CI (`make dr2-walk`, commit ad96444) |
 
@@ -118,7 +122,7 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
-Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 2935677, on a clean clone with an empty HOME, passed its build and its tests (385 passed and one listed miss) and `signoff/dcore.toml` ended SIGNOFF OPEN on the first-tap loop's goal alone. `signoff/iroscan.toml` ended SIGNOFF FAIL on one item: height_agreement at ff read 19.4% against at most 20%, so nothing failed under its pending row any more, and the row was removed. Every other open item is on the pending list (the skew row outside CI, the flow rows, and the ctle_capacitor fault). The model still takes no compression from a block run (R4.4 of the design review), so the 0.6% to spare at ff is not a margin that the design sets. The whole `.ci/run` of commit c850bab, which carries these documents and the pending list without that row, passed on a clean clone with an empty HOME: 385 tests and one listed miss, both configurations SIGNOFF OPEN on the pending items alone, every row figure equal to the run of commit 2935677, 9,396 CPU seconds and 2,131 s.
+Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 669d904, on a clean clone with an empty HOME, passed its build and its tests, and both configurations ended SIGNOFF OPEN on their pending items alone: `signoff/dcore.toml` on the first-tap loop's goal, `signoff/iroscan.toml` on the skew row at ff (12.13 ps against at most 12 ps), the flow rows and the ctle_capacitor fault. Every other row of the specification was met at every corner, with the model's eye height within 5.9% of the lane's.
 
 The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
@@ -127,15 +131,14 @@ The planted faults are given in the following table. A fault that is not caught 
 | termination_leg | one termination leg drawn ten times too long | return_loss (input) |
 | summer_wire_load | the drawn core's route loads on the summer outputs entered in pF in place of fF | model_eye_width (model, ss): -0.148 UI |
 | tap_route_crossed | the odd slicer's two tap routes landed on the even summer's tap pins the wrong way round | LVS of the core (dcore.toml) |
-| ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss): 0.142 UI |
+| ctle_load | the CTLE's load resistors drawn 24.3 um long in place of 2.43 um | model_eye_width (model, ss): -0.148 UI |
 | lms_sign | the first-tap LMS update takes the inverted previous bit | logic_bench (logic) |
-| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss stays at 0.300 UI, above the 0.15 UI row, so it is a listed miss |
+| ctle_capacitor | the CTLE's degeneration capacitor drawn 160 um square in place of 16 um | not caught: the model's eye width at ss is 0.504 UI, and the transistor lane with the fault reads 298 mVppd and 0.712 UI with no errors (lane, ss, scratch run on commit 9f3b6a4), so the row can't see it; a listed miss |
 
 ## 4. Not yet built
 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
-- The skew row in CI: a seed of the skew bench costs about 250 CPU seconds against the plan's 60, so its thirty seeds would add about 125 CPU minutes, and they are run outside CI from `review/skew.toml` (`make skew`).
+- The skew row at ff: its seed 4 reads 12.13 ps at code 40 against at most 12 ps, and the worst seeds at tt and ss read 11.23 and 11.76 ps. The static trim on clk_o that the design review's DR4 names as the fallback is not built.
 - The first-tap loop within 575 ps at ss with a make-before-break tap drive: three attempts on the latch and the summer did not meet it, and none of them is in the landed circuits; the second-cut core reads 641.6 ps at tap codes 0 and 2 and does not flip at code 31 (core, ss).
-- The model's static compression from a block run (R4.4 of the design review).
 - The eye scan, the logic's OpenROAD flow and the datasheet.
