@@ -57,7 +57,7 @@ The block benches and the logic give the figures in the following table. The log
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; even error, odd data and odd error slicers) | 19.8 mV (17.3, 18.3, 17.5 mV) | extracted | offset, tt |
 | Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV) | 1.50 mV | extracted | offset, tt |
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 11.23 ps (tt), 11.76 ps (ss), 12.13 ps (ff, seed 4, code 40: missed, listed in `signoff/pending`) | extracted | skew |
-| Even/odd skew without mismatch, worst of eight codes | 0.013 ps (tt), 0.022 ps (ss), 0.033 ps (ff) | schematic | skew, scratch runs of the bench with 5.16 ns a code on the interpolator of commit 91d4b9d and 7.5 k converter resistors |
+| Even/odd skew without mismatch, worst of eight codes | 0.003 ps (tt), 0.015 ps (ss), 0.008 ps (ff) | schematic | skew, runs without mismatch on commit 8b8b083 |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
 | Slicer threshold ends | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
 | Slicer trim ends on the slicer's own bench; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
