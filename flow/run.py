@@ -110,11 +110,14 @@ def crossings(text):
 
 
 def design_size(metrics_text):
-    """Standard-cell count and area from the flow's final metrics."""
+    """Count and area of the placed standard cells less the well taps, from the final metrics."""
     try:
         metrics = json.loads(metrics_text)
-        return (int(metrics["finish__design__instance__count__stdcell"]),
-                float(metrics["finish__design__instance__area__stdcell"]))
+        count = int(metrics["finish__design__instance__count__stdcell"])
+        area = float(metrics["finish__design__instance__area__stdcell"])
+        count -= int(metrics["finish__design__instance__count__class:tap_cell"])
+        area -= float(metrics["finish__design__instance__area__class:tap_cell"])
+        return count, area
     except (ValueError, KeyError, TypeError) as error:
         raise FlowError(f"unreadable final metrics ({error})") from None
 
@@ -145,7 +148,7 @@ def main():
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"IROSCAN_ROOT={ROOT}",
-         "NUM_CORES=1", "finish"], folder / "flow.log")
+         "NUM_CORES=2", "finish"], folder / "flow.log")
 
     results = work / "results" / "sky130hd" / "rx_ctrl" / "base"
     reports = work / "reports" / "sky130hd" / "rx_ctrl" / "base"

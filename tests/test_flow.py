@@ -94,7 +94,7 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_final_metrics():
-    assert run.design_size(text("metrics_final.json")) == (5213, 51234.75)
+    assert run.design_size(text("metrics_final.json")) == (4013, 49733.5)
 
 
 def test_garbled_metrics_fail():
@@ -102,9 +102,14 @@ def test_garbled_metrics_fail():
         run.design_size(text("metrics_garbled.json"))
 
 
-def test_metrics_without_area_fail():
+@pytest.mark.parametrize("metrics", [
+    '{"finish__design__instance__count__stdcell": 12}',
+    '{"finish__design__instance__count__stdcell": 12, "finish__design__instance__area__stdcell": 9.5}',
+    '["finish__design__instance__count__stdcell", 12]',
+])
+def test_incomplete_metrics_fail(metrics):
     with pytest.raises(FlowError, match="unreadable final metrics"):
-        run.design_size('{"finish__design__instance__count__stdcell": 12}')
+        run.design_size(metrics)
 
 
 # ------------------------------------------------------------------------------
