@@ -131,3 +131,9 @@ def test_listed_crossings_pass():
 def test_bad_crossings_fail(name, says):
     with pytest.raises(FlowError, match=says):
         run.crossings(text(name))
+
+
+def test_flow_and_timing_share_libraries():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    for corner, library in run.CORNERS.items():
+        assert f"{corner.upper()}_LIB_FILES = $(KIT_LIB)/{library}" in config
