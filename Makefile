@@ -12,7 +12,7 @@ LAYOUT   := build/mag/dcore.mag
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic skew clock-idle crossed core-trim test signoff clean
+.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic flow skew clock-idle crossed core-trim test signoff clean
 
 all: netlists channel cosim layout
 
@@ -118,6 +118,10 @@ dr3: all
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# The logic through the stock OpenROAD flow, outside the sign-off for its cost
+flow:
+	signoff sim review/flow.toml flow
 
 # Skew bench with its ten mismatch seeds at each corner, as the sign-off runs it
 skew: all

@@ -712,3 +712,15 @@ net. Yosys proves the generator equivalent to the old one, and the Icarus record
 six time-out cases then failed because Verilator refuses a forced write through VPI to a net not
 marked forceable, and cocotb logged nothing. tb/forceable.vlt marks the two sequencer nets (logic,
 commit 9fcfc78).
+
+60. clk_div logic too deep for 200 MHz
+--------------------------------------
+
+The stock flow routed rx_ctrl with no violation, but the slow corner reads -10.13 ns of setup slack
+(flow, commit e500ea0). Every clk_div module checks, votes and decides on a whole byte within one
+cycle, with popcounts, adders and wide compares in series, so the worst path, from the PRBS31
+generator through the checker's expected bits and popcount to the sequencer's first-check compare,
+takes about 15 ns at ss_100C_1v60 and 4.7 ns even at ff_n40C_1v95. The fix is a pipeline register
+between the checker and the sequencer, the votes and counts computed in the input-register stage,
+split counters and time-outs, and registered outputs, after which the logic bench and the model's
+training have to be rerun. It is not made yet.

@@ -51,6 +51,7 @@ The block benches and the logic give the figures in the following table. The log
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Logic bench: cases passed, unknown outputs after reset, calibration failure reported | 25 of 25 on Icarus and 25 of 25 on Verilator, 0 (Icarus), yes | logic | logic |
+| Logic through the stock OpenROAD flow (sky130hd, ss_100C_1v60 and ff_n40C_1v95, 5% derate): cells, area, route violations, worst setup and hold slack | 5,497 cells and 59,015 um2 without well taps, 0 violations, -10.128 ns (slow; +0.274 ns fast), +0.115 ns | logic | flow, commit e500ea0 |
 | Even/odd sampling-instant skew of the drawn core with mismatch, worst of ten seeds (at most 12 ps) | 2.76 ps (tt) | extracted | core, dcore.toml, tt |
 | Drawn core: area (at most 0.05 mm2), extracted wiring capacitance; slicer and summer | 48,880 um2, 3,430 fF; 17,551 um2 and 1,442 fF, 1,901 um2 and 218 fF | extracted | dcore.toml (drc, lvs, pex; CI run of commit 4e739ab) |
 | First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (goal at most 575 ps); later SR output; lowest tap_s | 641.6, 641.6, 625.3 ps and no flip at code 31; 452.6, 452.1, 488.2 ps; 1.22, 0.86, 0.70, 0.36 V | extracted | core, ss, no mismatch |
@@ -94,7 +95,7 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
+`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make flow` takes the logic through the stock OpenROAD flow from `review/flow.toml`, `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
 The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and 40 minutes, both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
 
@@ -109,6 +110,7 @@ Within one sign-off run the model and lane benches of a corner make each block r
 | offset | 48 s a seed | | | twenty seeds at tt; one seed timed alone (commit 4007ba5) |
 | slicer | about 1,100 s | about 1,100 s | about 1,100 s | outside CI, wall time with the three corners at once (commit 021da44) |
 | logic | 202 s | | | once, no corner: Icarus 148 s, Verilator 54 s of which its build 27.5 s (logic, commit 9fcfc78) |
+| flow | 2,305 s | | | outside CI (`make flow`), once, no corner; 1,295 s wall with two router threads (flow, commit e500ea0) |
 | input | under 10 s | under 10 s | under 10 s | |
 | faults | | about 1,800 s | | ctle_load, ctle_capacitor and summer_wire_load rerun the model at ss (576 to 596 s each), lms_sign the logic bench, termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml) |
 | clock-idle | 54 s | 54 s | 59 s | outside CI (`make clock-idle`, commit 2a8cfe5), and 55 s at ss, 1.71 V, -40 C |
@@ -141,4 +143,5 @@ The following parts of the specification are not built in this release. Each has
 
 - The skew row at ff: its seed 4 reads 12.13 ps at code 40 against at most 12 ps, and the worst seeds at tt and ss read 11.23 and 11.76 ps. The static trim on clk_o that the design review's DR4 names as the fallback is not built.
 - The first-tap loop within 575 ps at ss with a make-before-break tap drive: three attempts on the latch and the summer did not meet it, and none of them is in the landed circuits; the second-cut core reads 641.6 ps at tap codes 0 and 2 and does not flip at code 31 (core, ss).
-- The eye scan, the logic's OpenROAD flow and the datasheet.
+- The logic's setup time at 200 MHz: the stock OpenROAD flow (`make flow`, outside CI for its cost) routes it with no violation and +0.115 ns of hold slack, but reads -10.128 ns of setup slack at the slow corner (flow, commit e500ea0), because each clk_div module does a byte's work in one cycle.
+- The eye scan and the datasheet.
