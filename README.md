@@ -124,7 +124,7 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
-Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 669d904, on a clean clone with an empty HOME, passed its build and its tests, and both configurations ended SIGNOFF OPEN on their pending items alone: `signoff/dcore.toml` on the first-tap loop's goal, `signoff/iroscan.toml` on the skew row at ff (12.13 ps against at most 12 ps), the flow rows and the ctle_capacitor fault. Every other row of the specification was met at every corner, with the model's eye height within 5.9% of the lane's.
+Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 669d904, on a clean clone with an empty HOME, passed its build and its tests, and both configurations ended SIGNOFF OPEN on their pending items alone: `signoff/dcore.toml` on the first-tap loop's goal, `signoff/iroscan.toml` on the skew row at ff (12.13 ps against at most 12 ps), the flow rows and the ctle_capacitor fault. Every other row of the specification was met at every corner, with the model's eye height within 5.9% of the lane's. The whole `.ci/run` of commit c3de3d0, which adds the logic bench on Verilator, the flow bench outside CI and these documents, passed the same way on a clean clone with an empty HOME: 471 tests and one listed miss, every figure of `spec/values.csv` equal to the run of commit 669d904, 12,288 CPU seconds and 2,177 s on an otherwise idle machine.
 
 The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
