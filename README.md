@@ -97,7 +97,7 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make flow` takes the logic through the stock OpenROAD flow from `review/flow.toml`, `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
-The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and 40 minutes, both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
+The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and, beside other work, its 40 minutes (the run of commit c3de3d0 took 12,288 CPU seconds and 36 minutes on an otherwise idle machine), both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
 
 Within one sign-off run the model and lane benches of a corner make each block run once: the first bench to reach a run makes it and keeps its files, and the other waits for it and copies them. A run is known by its deck and the lines of every file it includes, so a fault's patched copy, another corner or another seed never shares one. In the run of section 1 the lane made them.
 
