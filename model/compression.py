@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from .measure import MeasureError, sample
+from .measure import MeasureError
+from .pda import main_cursors
 
 LINEAR = float("inf")
 
@@ -48,11 +49,7 @@ def limit_of(time, full, half, instant):
     A chain that gains (m >= 2h) is taken as linear. A tanh can't halve the ratio m / 2h, so t must stay
     below one, and a pair of drives that does not meet that is swapped or garbled.
     """
-    main_full, main_half = sample(time, full, [instant])[0], sample(time, half, [instant])[0]
-    if not (np.isfinite(main_full) and np.isfinite(main_half)):
-        raise MeasureError("a main cursor is not a number")
-    if main_full <= 0 or main_half <= 0:
-        raise MeasureError("a main cursor is not positive, so a pulse is missing or of the wrong sign")
+    main_full, main_half = main_cursors(time, full, half, instant)
     squared = 2 * main_half / main_full - 1
     if squared <= 0:
         return LINEAR

@@ -75,15 +75,21 @@ def choose(time, pulse, launch, ui, tap_weights, count=24, step=2e-12):
     return Choice(tap_code, peak + centre - launch, width, float(height))
 
 
+def main_cursors(time, full, half, instant):
+    """Main cursors of the pulse responses at full and at half drive, both sampled at instant."""
+    main_full, main_half = sample(time, full, [instant])[0], sample(time, half, [instant])[0]
+    if not (np.isfinite(main_full) and np.isfinite(main_half)):
+        raise MeasureError("a main cursor is not a number")
+    if main_full <= 0 or main_half <= 0:
+        raise MeasureError("a main cursor is not positive, so the drives are swapped or the pulse is missing")
+    return float(main_full), float(main_half)
+
+
 def compression(time, full, half, instant):
     """Main cursor at full drive against twice that at half drive, as a signed fraction.
 
     Both pulse responses are sampled at the full-drive instant. A chain that limits gives a negative
     figure, and a linear one zero.
     """
-    main_full, main_half = sample(time, full, [instant])[0], sample(time, half, [instant])[0]
-    if not (np.isfinite(main_full) and np.isfinite(main_half)):
-        raise MeasureError("a main cursor is not a number")
-    if main_full <= 0 or main_half <= 0:
-        raise MeasureError("a main cursor is not positive, so the drives are swapped or the pulse is missing")
-    return float((main_full - 2 * main_half) / (2 * main_half))
+    main_full, main_half = main_cursors(time, full, half, instant)
+    return (main_full - 2 * main_half) / (2 * main_half)
