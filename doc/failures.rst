@@ -724,3 +724,15 @@ takes about 15 ns at ss_100C_1v60 and 4.7 ns even at ff_n40C_1v95. The fix is a 
 between the checker and the sequencer, the votes and counts computed in the input-register stage,
 split counters and time-outs, and registered outputs, after which the logic bench and the model's
 training have to be rerun. It is not made yet.
+
+61. Tap loop bench that cancelled with a compressed gain
+--------------------------------------------------------
+
+On the extracted core the dr3 bench prints no flip at tt and ss, and at tt, 1.71 V, -40 C and ss,
+1.71 V, 125 C with resistors and capacitors low (dr3, commit 085b625). The bench cancels the tap with
+the summer's gain read at 0.18 V, where the summer compresses, so the cancel comes out 14 mV too
+large and the slicers see +3 and -19 mV where 11 mV either way is meant (scratch run at tt), and even
+then it puts 11 mV rather than the budget's 20 mV into the slicer, so the odd decision is wrong and
+the measured edge never flips. The fix is a gain read at the bench's own level and 20 mV into the
+slicer. It is not made yet, because it changes the bench's figures at tt and ss, and the bench is
+listed in signoff/pending (dr3_bench).
