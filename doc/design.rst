@@ -44,7 +44,8 @@ The top subcircuit ``iroscan`` in ``spice/lane.spice`` has the ports in the foll
      - Function
    * - rxp, rxn
      - in
-     - pads, 100 ohm differential termination
+     - pads, 100 ohm differential termination; AC-coupled on the board, since the receiver sets its own
+       input common mode at the termination's centre tap and the CTLE's equalisation depends on it
    * - ckip, ckin, ckqp, ckqn
      - in
      - 800 MHz quadrature bench clocks, 500 mVppd, 1.2 V common mode, Q a quarter period after I

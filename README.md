@@ -60,13 +60,15 @@ The block benches and the logic give the figures in the following table. The log
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 11.23 ps (tt), 11.76 ps (ss), 12.13 ps (ff, seed 4, code 40: missed, listed in `signoff/pending`) | extracted | skew |
 | Even/odd skew without mismatch, worst of eight codes | 0.003 ps (tt), 0.015 ps (ss), 0.008 ps (ff) | schematic | skew, runs without mismatch on commit 8b8b083 |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
-| Slicer threshold ends | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
-| Slicer trim ends on the slicer's own bench; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
+| Slicer threshold ends on the slicer's own bench, input common mode 1.3 V | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
+| Slicer trim ends on the slicer's own bench, input common mode 1.3 V; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
 | Trim search on the core at tap code 0, other half's decisions held and toggling | code -1 on both data slicers either way | extracted | core, tt, `make core-trim` (commit 4007ba5) |
 | Clock edge to 95% of the tap step, 20 mV in (at most 575 ps at ss) | 383 ps | schematic | dr3, ss |
 | Load enable setup and hold margins, worst of both domains (at least 200 ps) | 365 ps (tt), 432 ps (ss), 288 ps (ff), 332 ps (ss, 1.71 V, -40 C) | schematic | deser |
 | Lane at ss, 1.71 V and -40 C: errors, eye, interpolator steps and DNL, agreement | 0 of 128, 116 mVppd and 0.81 UI, 12.3 to 22.4 ps and 0.37 step, 6.9% and 13.8% | schematic, model | lane-cold (commit fd14837) |
 | Channel loss at 800 MHz | 14.00 dB | model | make channel |
+
+The slicer bench holds the slicer's input common mode at 1.3 V at every corner. In the lane the slicers sit at the summer's output common mode, which differs from corner to corner, and there the threshold and trim ends differ from the two slicer rows above, so those rows do not scale a code in the lane. The model's slicer tables, from which the logic's codes are trained, are measured at the summer's output common mode of each corner.
 
 The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
 
