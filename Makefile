@@ -12,7 +12,7 @@ LAYOUT   := build/mag/dcore.mag
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/iroscan.toml
 
-.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic flow skew clock-idle crossed core-trim test signoff clean
+.PHONY: all setup netlists channel cosim layout layout-figure lane lane-cold figures input dr2 dr2-walk dr3 logic flow skew skew-cold clock-idle crossed core-trim test signoff clean
 
 all: netlists channel cosim layout
 
@@ -128,6 +128,10 @@ skew: all
 	signoff sim $(CONFIG) skew --corner tt --samples 10
 	signoff sim $(CONFIG) skew --corner ss --samples 10
 	signoff sim $(CONFIG) skew --corner ff --samples 10
+
+# The skew row at ss, tt and ff at 1.71 V and -40 C, ten seeds each, from review/skew_cold.toml
+skew-cold: all
+	signoff sim review/skew_cold.toml skew --corner ss_cold,tt_cold,ff_cold --samples 10 --out build/skew-cold
 
 # Converter rest levels with the bench clocks held, at the three corners and the cold slow point
 clock-idle: all
