@@ -69,7 +69,7 @@ N 500 370 500 400 {lab=clk}
 N 500 400 500 430 {lab=clk}
 N 500 400 600 400 {lab=clk}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -60 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {C1 7x7: 0.1 pF, 77% of the swing on ga;
+T {C1 7x7: 0.1 pF, 68% of the swing on ga at tt;
 with R1 sets the bias time constant} -360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 -90 0 0 {name=R1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -120 -90 0 0 {name=l1 lab=vss}
@@ -77,32 +77,34 @@ C {lab_pin.sym} -100 -140 0 0 {name=l2 lab=a1}
 T {R1 W=0.35 L=24: 22 k from a1; no DC current, so its
 drift and match move no edge. Lower settles faster but
 loads the interpolator through C1 and costs supply} -80 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1a L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MP1a L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN1a L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN1a L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l6 lab=vss}
-T {MN1a/MP1a 3/7.5: biased at its own trip point, so its
-threshold offset cancels; its drive mismatch is the largest
-skew term. Wider costs bias current, longer L slows the edge} -40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -60 0 0 {name=MP2a L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN1a 4/0.2, MP1a lvt 12/0.35: biased at its own trip point.
+With a standard pfet Vtn+|Vtp| nearly filled 1.71 V at ss, -40 C,
+and the starved stage turned Vt mismatch into 20 ps of skew; the
+lvt pfet keeps its overdrive there. L=0.2 lowers the nfet's
+mismatch at the same current} -40 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -60 0 0 {name=MP2a L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -90 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 180 -60 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MN2a L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MN2a L=0.2 W=5.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 180 60 0 1 {name=l10 lab=vss}
-T {MN2a/MP2a 2/5: same ratio as stage 1, so both
-trip together; offset seen at a1's steep edge} 120 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MPXa L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN2a 5.3/0.2, MP2a 10/0.15: its nfet sets b2's edge
+from a1's slope; L=0.2 and the width lower its mismatch} 120 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MPXa L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 340 -60 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=MNXa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=MNXa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 90 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 340 60 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l15 lab=b2}
 C {lab_pin.sym} 240 -130 0 1 {name=l42 lab=a2}
-T {MNXa/MPXa 1/2.4: half of stage 2, so the pair
+T {MNXa/MPXa 2/4.8: about half of stage 2, so the pair
 holds a rail at rest but flips on every clock edge} 280 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 0 0 0 {name=l16 lab=a2}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=MP3a L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -121,29 +123,29 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -100 310 0 0 {name=R2 L=24 model=res_high_
 C {lab_pin.sym} -120 310 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -100 260 0 0 {name=l23 lab=b1}
 T {R2 W=0.35 L=24: matches R1, from b1} -80 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MP1b L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=MP1b L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 20 340 0 1 {name=l25 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN1b L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN1b L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 20 460 0 1 {name=l27 lab=vss}
-T {MN1b/MP1b 3/7.5: match MN1a/MP1a} -40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 340 0 0 {name=MP2b L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN1b/MP1b: match MN1a/MP1a} -40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 340 0 0 {name=MP2b L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 310 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 180 340 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 160 460 0 0 {name=MN2b L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 460 0 0 {name=MN2b L=0.2 W=5.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 180 460 0 1 {name=l31 lab=vss}
-T {MN2b/MP2b 2/5: match MN2a/MP2a} 120 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 340 0 0 {name=MPXb L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN2b/MP2b: match MN2a/MP2a} 120 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 340 0 0 {name=MPXb L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 310 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 340 340 0 1 {name=l33 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 460 0 0 {name=MNXb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 460 0 0 {name=MNXb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 340 460 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 380 400 0 1 {name=l36 lab=a2}
 C {lab_pin.sym} 240 270 0 1 {name=l43 lab=b2}
-T {MNXb/MPXb 1/2.4: match MNXa/MPXa} 280 520 0 0 0.2 0.2 {}
+T {MNXb/MPXb 2/4.8: match MNXa/MPXa} 280 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 400 0 0 {name=l37 lab=b2}
 C {sky130_fd_pr/pfet_01v8.sym} 480 340 0 0 {name=MP3b L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 310 0 1 {name=l38 lab=vdd}

@@ -344,6 +344,13 @@ changes. Its findings are given in the following table in the same form.
      - ``make clock-idle`` reads each rest level as a distance from the nearer rail, where a mid-rail
        clock reads 50% (known-answer tests in ``tests/test_c2c_idle.py``): 0.001% at worst.
      - 3
+   * - R6.1
+     - At 1.71 V and -40 C the converters' standard-Vt first stages are starved, and the skew reads
+       -22.6 ps at ss.
+     - high
+     - lvt first-stage pfets and larger nfets (failure note 62).
+     - ``make skew-cold``: ten seeds at ss, tt and ff, 1.71 V, -40 C.
+     - 3
 
 3. Status
 ---------

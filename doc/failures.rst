@@ -736,3 +736,28 @@ then it puts 11 mV rather than the budget's 20 mV into the slicer, so the odd de
 the measured edge never flips. The fix is a gain read at the bench's own level and 20 mV into the
 slicer. It is not made yet, because it changes the bench's figures at tt and ss, and the bench is
 listed in signoff/pending (dr3_bench).
+
+62. Converters starved at low supply and cold
+---------------------------------------------
+
+The sign-off held the skew row at its three corners only. At 1.71 V and -40 C the converters' first
+stages have standard-Vt devices whose thresholds nearly fill the supply, so an input stage at rest
+drew 49 uA at ss against 485 uA at tt, and its weak pull-up turned Vt mismatch straight into delay.
+The skew bench read -22.55 ps at ss, 15.29 ps at tt and 14.05 ps at ff there, and three ss seeds never
+settled (skew_cold, commit 9feb8a9). Linear sensitivities of the skew to each device's threshold, with
+the kit's mismatch (whose nfet_01v8 term grows by about 1.4 at L=0.15), put 7.1 ps of even/odd sigma
+on the converters at ss, 1.71 V, -40 C, most of it on MP1b. A delayed copy of each interpolator
+output showed that a converter takes 70% of its edge from its b side, so single-ended phase errors of
+the interpolator and ckbuf reach the skew too, and they made the spread over codes.
+
+An lvt pfet of 12/0.35 in the first stages took the cold figures to 6.4 to 8.7 ps (scratch runs with
+the slicers as capacitors, ten seeds, eight codes), but left 9.1 ps at ff and made MN2b the largest
+term at ss. A cross-coupled pair as strong as the second stage balanced the two sides' weights (0.46
+and 0.57 at ff) but its own mismatch gave 13.2 ps at ss. The landed converter has the lvt pfet, a
+first-stage nfet of 4/0.2, second stages of 5.3/0.2 and 10/0.15 and a pair of 2/4.8. Its bias
+settles in 9.4 ns at ss, 1.71 V, -40 C against 8.3 ns (c2c_idle, scratch), because the larger gates
+load C1. A 16.5 kohm bias resistor settled in 8.2 ns but raised ff from 7.6 to 9.7 ps (scratch), so the
+resistor stays at 22 kohm and the cold review holds each code two periods longer. The converters
+alone now give 1.33, 1.77 and 1.10 ps of even/odd rms at tt, ss and ff and 1.98 ps at ss, 1.71 V,
+-40 C (ten seeds, code 0, scratch), against 2.37, 2.80, 1.90 and 5.88 ps before, and they draw about
+0.33 mA more each at tt.
