@@ -21,7 +21,7 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
                                 odd half+--[slicer eo]--[SR]                       pclk: APB port, watchdog
     ck I/Q --[ckbuf]--[pi]--[c2c_e, c2c_o]--[clkbuf]--> slicer and deserialiser clocks, div4 --> clk_div
 
-The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The trim and the threshold each drive both gates of that pair in opposite directions, through an R-2R ladder of their lower bits and a separate sign resistor on each gate, all strings of equal 39 kohm units of res_high_po (a plain resistor model that keeps its temperature coefficient in ngspice), so each range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Every pair's source has a weak keeper to the supply and a switch that parks it there while its unit is away, so an idle pair is off rather than floating at its threshold, where its slow charge moved the clock phase for tens of nanoseconds after each step (failure note 56). Each converter is AC-coupled through 0.1 pF into an inverter whose gate is biased from its own output through 22 kohm of res_high_po, so its bias settles within 8.3 ns at every corner and at ss, 1.71 V, -40 C (``make clock-idle``, commit 2a8cfe5), and within 9.3 ns at every crossing of the range (ff, 1.89 V, -40 C with resistors and capacitors high; ``make crossed``, commit 91d4b9d) and no loop holds an odd number of inversions. The input stages carry most of the area, where the slope is lowest. A cross-coupled pair between the two second stages adds hysteresis of 125 to 250 mV (scratch runs on commit 2a8cfe5), so with the clocks stopped both outputs rest at a rail and clk_div stops. The deserialisers and the divider are the project's own clocked-inverter stages with junction areas, 122 and 50 transistors, against 288 and 90 in the kit-cell versions they replaced. A deserialiser's masters are dynamic for one clock phase, which is enough while the clock runs, and the divider's count0 flop and ld latch are static, so a stopped clock leaves clk_div at a rail. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
+The CTLE is one source-degenerated NMOS pair on two 0.75 mA tails, with 420 ohm loads and a degeneration resistor switched by the 3-bit code across a fixed 0.52 pF capacitor. Each summer is degenerated to a gain of about 0.57, so that the chain stays linear at the data level, and its 5-bit tap spans about 75 mV at ss. The StrongARM slicers trim their offset and set their threshold through an auxiliary input pair. The trim and the threshold each drive both gates of that pair in opposite directions, through an R-2R ladder of their lower bits and a separate sign resistor on each gate, all strings of equal 39 kohm units of res_high_po (a plain resistor model that keeps its temperature coefficient in ngspice), so each range is symmetric and its steps are even. A positive trim or threshold code raises the slicer's threshold. The clock buffers slow the bench clocks to a two-pole edge, and the interpolator steers sixteen weighted unit tails between four pairs. Every pair's source has a weak keeper to the supply and a switch that parks it there while its unit is away, so an idle pair is off rather than floating at its threshold, where its slow charge moved the clock phase for tens of nanoseconds after each step (failure note 56). Each converter is AC-coupled through 0.1 pF into an inverter whose gate is biased from its own output through 22 kohm of res_high_po, so no loop holds an odd number of inversions. The input stage's pfet is an lvt device, because with standard-Vt devices the two thresholds nearly fill the supply at 1.71 V and -40 C, where the starved stage turned threshold mismatch into more than 20 ps of skew (failure note 62). Its bias settles within 8.3 ns at tt, ss and ff (``make clock-idle``) and within 9.5 ns at every crossing of the range, of which ss, 1.71 V, -40 C is the slowest (``make crossed``), both on commit 20f253d. The input and second stages carry most of the area, where the slope is lowest, and their nfets are 0.2 um long, where the kit's threshold mismatch is smaller than at the minimum length. A cross-coupled pair between the two second stages, about half as strong as they are, adds hysteresis, so with the clocks stopped both outputs rest at a rail and clk_div stops. The deserialisers and the divider are the project's own clocked-inverter stages with junction areas, 122 and 50 transistors, against 288 and 90 in the kit-cell versions they replaced. A deserialiser's masters are dynamic for one clock phase, which is enough while the clock runs, and the divider's count0 flop and ld latch are static, so a stopped clock leaves clk_div at a rail. The even deserialisers load from clk_div, launched on the rising edge of clk_e, and the odd ones from a load enable that a latch launches on the falling edge, each two periods wide, so that the odd word always holds the bits that follow the even word's.
 
 The logic rx_ctrl (``rtl/``) trains the lane and checks its data. The host reaches its registers through an APB-style port on pclk, which answers with clk_div stopped, and a request and echo heartbeat reports a stopped clk_div. On clk_div the sequencer waits in IDLE until the host writes the start bit after the CTLE code, then calibrates the four slicers with the CTLE inputs tied, picks a coarse interpolator code, centres it by a PRBS-error sweep of all 64 codes, and adapts the tap and the data level by sign-sign LMS. The interpolator lines are walked one step every two clk_div cycles. The registers and the training times are given in ``doc/logic.rst``.
 

@@ -342,7 +342,8 @@ changes. Its findings are given in the following table in the same form.
        second-stage input (ff and ss, 1.71 V, -40 C), against a stage-to-stage trip difference of
        about 6 mV sigma and a swing of 1.6 V at that node (scratch runs on commit 2a8cfe5).
      - ``make clock-idle`` reads each rest level as a distance from the nearer rail, where a mid-rail
-       clock reads 50% (known-answer tests in ``tests/test_c2c_idle.py``): 0.001% at worst.
+       clock reads 50% (known-answer tests in ``tests/test_c2c_idle.py``): 0.014% at worst on commit
+       20f253d.
      - 3
    * - R6.1
      - At 1.71 V and -40 C the converters' standard-Vt first stages are starved, and the skew reads

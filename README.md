@@ -59,7 +59,7 @@ The block benches and the logic give the figures in the following table. The log
 | Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV) | 1.50 mV | extracted | offset, tt |
 | Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 11.23 ps (tt), 11.76 ps (ss), 12.13 ps (ff, seed 4, code 40: missed, listed in `signoff/pending`) | extracted | skew |
 | Even/odd skew without mismatch, worst of eight codes | 0.003 ps (tt), 0.015 ps (ss), 0.008 ps (ff) | schematic | skew, runs without mismatch on commit 8b8b083 |
-| clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2474 and 2525 ps, 4999.6 to 5021.5 ps (tt), 2460 and 2538 ps, 4999.5 to 5020.9 ps (ss), 2487 and 2512 ps, 4999.7 to 5025.2 ps (ff) | schematic | dr2_walk, review/walk.toml (commit ad96444) |
+| clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2575 and 2425 ps, 4999.9 to 5021.7 ps (tt), 2606 and 2394 ps, 4999.9 to 5021.2 ps (ss), 2563 and 2437 ps, 5000.0 to 5027.6 ps (ff) | schematic | dr2_walk, review/walk.toml (commit 20f253d) |
 | Slicer threshold ends on the slicer's own bench, input common mode 1.3 V | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
 | Slicer trim ends on the slicer's own bench, input common mode 1.3 V; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
 | Trim search on the core at tap code 0, other half's decisions held and toggling | code -1 on both data slicers either way | extracted | core, tt, `make core-trim` (commit 4007ba5) |
@@ -72,7 +72,7 @@ The slicer bench holds the slicer's input common mode at 1.3 V at every corner. 
 
 The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
 
-The crossings of the specification's range were each run once outside CI by `make crossed`, with the summer and slicer extracted as in the sign-off (`review/crossed.toml` and `review/crossed_core.toml`; c2c_idle and dr2 on commit 91d4b9d, the rest on commit 09d2f5c, whose cells and decks for those benches are unchanged in commit 085b625). The results are given in the following table, failures too. The corners are ss, 1.71 V, -40 C (ss cold); ff, 1.71 V, 125 C (ff hot); tt, 1.71 V, -40 C (tt cold); ss, 1.71 V, 125 C with resistors and capacitors low; and ff, 1.89 V, -40 C with resistors and capacitors high. The locked corners are unchanged.
+The crossings of the specification's range were each run once outside CI by `make crossed`, with the summer and slicer extracted as in the sign-off (`review/crossed.toml` and `review/crossed_core.toml`; c2c_idle and dr2 on commit 20f253d, the rest on commit 09d2f5c, whose cells and decks for those benches are unchanged in commit 20f253d), and the skew bench at the cold points by `make skew-cold` (`review/skew_cold.toml`, commit 20f253d). The results are given in the following table, failures too. The corners are ss, 1.71 V, -40 C (ss cold); ff, 1.71 V, 125 C (ff hot); tt, 1.71 V, -40 C (tt cold); ss, 1.71 V, 125 C with resistors and capacitors low; and ff, 1.89 V, -40 C with resistors and capacitors high. The locked corners are unchanged.
 
 | Bench | Figure (limit) | ss cold | ff hot | tt cold | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|
@@ -82,11 +82,12 @@ The crossings of the specification's range were each run once outside CI by `mak
 | deser | smallest load-enable margin (at least 200 ps), word timing | 369 ps, met | 359 ps, met | 525 ps, met | 416 ps, met | 357 ps, met |
 | slicer | later SR output, 20 mV (at most 420 ps) | 441.9 ps, missed | 329.0 ps | 377.5 ps | 434.4 ps, missed | 267.3 ps |
 | offset | trimmed offset without mismatch (at most 12 mV) | 0.76 mV | 0.25 mV | 0.75 mV | 1.49 mV | 0.87 mV |
-| c2c_idle | converters' bias settling; rest within 10% of a rail | 8.29 ns, rest | 5.55 ns, rest | 6.91 ns, rest | 4.38 ns, rest | 9.31 ns, rest |
-| dr2 | clk_div periods under the walked codes | 4976.6 to 5003.1 ps | 4976.5 to 5014.6 ps | 4978.9 to 5006.3 ps | 4977.9 to 5008.0 ps | 4978.3 to 5020.1 ps |
+| c2c_idle | converters' bias settling; rest within 10% of a rail | 9.44 ns, rest | 5.59 ns, rest | 8.10 ns, rest | 5.66 ns, rest | 9.32 ns, rest |
+| dr2 | clk_div periods under the walked codes | 4979.6 to 5005.9 ps | 4978.0 to 5007.9 ps | 4976.7 to 5002.4 ps | 4977.7 to 5000.7 ps | 4978.7 to 5005.9 ps |
+| skew | even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 9.31 ps, met | | 6.99 ps, met | | |
 | core | first-tap loop at tap codes 0, 2, 8 and 31 (goal 575 ps) | 615.8, 618.9, 609.3 ps, no flip at 31 | | | | |
 
-Three things missed there. The dr3 bench prints no flip at tt, 1.71 V, -40 C and at ss with the passives low, as it does at the locked tt and ss corners on the extracted core, because it cancels the tap with a gain read where the summer compresses and puts 11 mV rather than 20 mV into the slicer. The slicer's later SR output misses 420 ps at the two slow crossings, as it does at ss (434.1 ps), from the SR latch's slow rising output. The core's loop at the cold slow crossing misses as it does at ss. Each is listed in `signoff/pending`. The converters' bias settles in 9.31 ns at ff with the passives high, above the 8.3 ns of the locked corners, and every deserialiser and offset figure holds.
+Three things missed there. The dr3 bench prints no flip at tt, 1.71 V, -40 C and at ss with the passives low, as it does at the locked tt and ss corners on the extracted core, because it cancels the tap with a gain read where the summer compresses and puts 11 mV rather than 20 mV into the slicer. The slicer's later SR output misses 420 ps at the two slow crossings, as it does at ss (434.1 ps), from the SR latch's slow rising output. The core's loop at the cold slow crossing misses as it does at ss. Each is listed in `signoff/pending`. The converters' bias settles in 9.44 ns at ss cold and 9.32 ns at ff with the passives high, above the 8.3 ns of the locked corners, so `review/skew_cold.toml` holds each code two periods longer than the sign-off, and every deserialiser and offset figure holds. The skew at ff, 1.71 V, -40 C reads 5.51 ps. Before the converters' input pfets were lvt devices (commit 9feb8a9), the same runs read -22.55 ps at ss cold, with three seeds that never settled, 15.29 ps at tt cold and 14.05 ps at ff, 1.71 V, -40 C (failure note 62).
 
 ## 2. Building and testing
 
@@ -97,7 +98,7 @@ make setup lane
 make test
 ```
 
-`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make flow` takes the logic through the stock OpenROAD flow from `review/flow.toml`, `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
+`make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make flow` takes the logic through the stock OpenROAD flow from `review/flow.toml`, `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make skew-cold` runs it at ss, tt and ff at 1.71 V and -40 C from `review/skew_cold.toml`, with each code held two periods longer, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
 The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and, beside other work, its 40 minutes (the run of commit c3de3d0 took 12,288 CPU seconds and 36 minutes on an otherwise idle machine), both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
 
