@@ -291,12 +291,11 @@ changes. Its findings are given in the following table in the same form.
        bench interpolates each flip from the latch's differential output (failure note 50). Within one
        sign-off run the model and lane benches make each block run once, and the skew bench jumps its
        codes once the interpolator's idle pairs no longer drift (failure notes 56 and 57).
-     - ``.ci/run`` prints each configuration's CPU and the whole run's wall time: 12,338 CPU s and
-       45 minutes on eight cores with the skew row in it (CI run of commit 669d904), against 9,446
-       CPU s and 35 minutes without it (commit 2935677), 16,591 CPU s and 64 minutes (commit 4e739ab)
-       and 30,377 CPU s and two hours (commit 3be4916). The skew row's thirty seeds took about 5,500
-       CPU s. The whole run and the model, lane and skew budgets are missed and listed in
-       ``signoff/pending``.
+     - ``.ci/run`` prints each configuration's CPU and the whole run's wall time: 5,040 CPU s and
+       16 minutes on eight cores with the skew row in it (CI run of commit 1cf437f), within the
+       budget; the skew row's thirty seeds took about 2,070 CPU s. Earlier runs of the same benches
+       read 12,338 CPU s (commit 669d904) and 30,377 CPU s (commit 3be4916). The skew seed's budget
+       is missed and listed in ``signoff/pending``.
      - 3
    * - R4.6
      - ngspice drops the temperature coefficients of the kit's 2 kohm/sq poly, so its resistors don't
@@ -312,8 +311,8 @@ changes. Its findings are given in the following table in the same form.
      - high
      - No duty-cycle loop. The converters' bias settles in 8.3 ns and their device area sets the skew.
      - ``skew`` in the sign-off prints each code's settling time and the seed's CPU: every code's
-       edges settle within its six periods and an eighth, and a seed costs 161 to 208 CPU s (CI run of
-       commit 669d904), against 60 s in the plan, listed in ``signoff/pending``.
+       edges settle within its six periods and an eighth, and a seed costs 60 to 77 CPU s (CI run of
+       commit 1cf437f), against 60 s in the plan, listed in ``signoff/pending``.
      - 3
    * - R5.3
      - The per-bench caps left nothing spare in the CI budget.
@@ -322,8 +321,8 @@ changes. Its findings are given in the following table in the same form.
        row of its own is shorter than the model at ss and still holds the summer's route loads, so
        summer_wire_load stays on the model, beside ctle_load (the fault that must move a model row)
        and the listed miss ctle_capacitor.
-     - ``.ci/run`` of commit 669d904: 12,338 CPU s and 45 minutes with the skew row, over the budget
-       and listed in ``signoff/pending``.
+     - ``.ci/run`` of commit 1cf437f: 5,040 CPU s and 16 minutes with the skew row, within the
+       budget.
      - 3
    * - R5.4
      - A bleed on tap_s steers like tap current at code 0, so every data-slicer trim would land one

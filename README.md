@@ -17,32 +17,32 @@ The receiver uses half-rate clocking (1 UI is 625 ps, the sampling clock is 800 
 
 ## 1. Results
 
-The figures below come from transistors, from the model, or from the logic in Icarus and Verilator, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 669d904, 2026-12-22), with the clock converters that rest at a rail when the clocks stop, the project's own deserialisers and divider, the interpolator whose idle pairs are parked, and the model's compression. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
+The figures below come from transistors, from the model, or from the logic in Icarus and Verilator, as each row says, and each names the bench and corner of the run that made it. In a row marked extracted, the summer and the slicer (the second cut, with its trim and threshold converters drawn) are simulated from their extracted layouts with the core's wiring between them, and the other blocks from their schematics; a row marked schematic has no drawn block in it. Unless a row says otherwise, the figures come from one whole sign-off run (`.ci/run` on a clean clone of commit 1cf437f, 2026-12-22), with the clock converters whose input stages have lvt pfets, the project's own deserialisers and divider, the interpolator whose idle pairs are parked, and the model's compression. A row that names an earlier commit has not been rerun on them. The lane compares 128 bits of PRBS7 in one transient, so a count of zero errors proves no error rate. A model figure at 1e-12 is an estimate that assumes the corner's measured input-referred noise (0.98, 1.20 and 0.84 mV rms at tt, ss and ff), the corner's trimmed offset from its own block run (half the largest step of its trim table: 1.57, 1.72 and 1.53 mV), 2.8 ps rms of random jitter, 0.05 UI of deterministic jitter, 12 ps of skew and the larger of half an interpolator step and the centring error.
 
 The lane's figures with the codes that the logic trained on the model are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 128 | 0 of 128 | 0 of 128 | extracted | lane |
-| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 119 mVppd | 181 mVppd | 88 mVppd | extracted | lane |
+| Vertical eye at the summer output, at the sampling instant (at least 60 mVppd at ss) | 119 mVppd | 180 mVppd | 87 mVppd | extracted | lane |
 | Horizontal eye at the summer output (at least 0.40 UI at ss) | 0.90 UI | 0.90 UI | 0.91 UI | extracted | lane |
-| Model eye height and width against the lane's (at most 20%) | 5.9%, 0.9% | 3.3%, 1.2% | 4.8%, 1.0% | model, extracted | lane |
+| Model eye height and width against the lane's (at most 20%) | 5.7%, 1.0% | 2.8%, 1.7% | 4.7%, 0.6% | model, extracted | lane |
 | Chain's compression from the half-drive pulse run: main cursor against twice the half-drive one, limit L, gain at the outer level | -2.1%, 568 mV, 0.986 | -3.2%, 649 mV, 0.980 | -1.8%, 454 mV, 0.987 | extracted blocks | lane, model |
-| Supply energy per bit (9.7 pJ/bit at tt before the converters and deserialisers were redrawn; the plan's 7.5 pJ/bit is listed in `signoff/pending`) | 9.14 pJ/bit | 8.26 pJ/bit | 10.09 pJ/bit | extracted | lane |
-| Sampling instant of the trained code: table, lane, eye centre | 934, 935, 940 ps | 956, 959, 957 ps | 919, 922, 906 ps | extracted | lane (DR1) |
+| Supply energy per bit (9.14 pJ/bit at tt before the converters' input stages took lvt pfets, CI run of commit 669d904; the plan's 7.5 pJ/bit is listed in `signoff/pending`) | 9.91 pJ/bit | 8.85 pJ/bit | 11.16 pJ/bit | extracted | lane |
+| Sampling instant of the trained code: table, lane, eye centre | 938, 941, 939 ps | 336, 341, 340 ps | 904, 903, 905 ps | extracted | lane (DR1) |
 | Worst differential return loss, 50 to 800 MHz | -27.7 dB | -17.8 dB | -19.7 dB | schematic | input |
 
 The model's figures and the training are given in the following table.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.64 UI | 0.65 UI | 0.62 UI | model | model |
-| Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 206 us | 206 us | model, logic | model |
-| PRBS31 bits checked, errors | 65880, 0 | 65992, 0 | 65800, 0 | model, logic | model |
-| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 20, 21, 0 | 2, 2, 14, 27, 0 | 4, 3, 25, 16, 0 | model, logic | model |
+| Eye width at an estimated 1e-12 (at least 0.15 UI at ss) | 0.64 UI | 0.65 UI | 0.63 UI | model | model |
+| Reset to READY after 2^16 PRBS31 bits checked (at most 1 ms) | 206 us | 207 us | 206 us | model, logic | model |
+| PRBS31 bits checked, errors | 65880, 0 | 66488, 0 | 65800, 0 | model, logic | model |
+| Trained codes: CTLE, tap, interpolator, threshold, trims | 3, 3, 20, 21, 0 | 2, 2, 45, 27, 0 | 4, 3, 25, 16, 0 | model, logic | model |
 | Data level and threshold range | 81, 253 mV | 115, 261 mV | 61, 223 mV | extracted blocks | model |
-| Interpolator step, smallest and largest, and DNL | 16.8, 21.8 ps, 0.14 | 16.0, 20.5 ps, 0.18 | 12.9, 27.8 ps, 0.42 | schematic | model |
-| Code table: latest settling of an edge to 1 ps a period, and of the load delay to 0.25 ps a clk_div cycle | 6.9, 10.6 ns | 7.6, 7.0 ns | 6.1, 9.2 ns | schematic | model |
+| Interpolator step, smallest and largest, and DNL | 15.9, 21.7 ps, 0.19 | 15.5, 21.1 ps, 0.21 | 12.1, 27.4 ps, 0.40 | schematic | model |
+| Code table: latest settling of an edge to 1 ps a period, and of the load delay to 0.25 ps a clk_div cycle | 6.9, 13.1 ns | 7.7, 13.3 ns | 6.1, 11.7 ns | schematic | model |
 
 The CTLE code is the host's setting, which the model picks as the lowest code whose worst-case eye is within 10% of the widest. The same trim code was trained on all four slicers, because the four slicers are one drawn cell and these runs have no mismatch.
 
@@ -57,8 +57,8 @@ The block benches and the logic give the figures in the following table. The log
 | First-tap loop at ss, 20 mV in: clock edge until the other summer stays within 5% of the tap step or 1 mV, at tap codes 0, 2, 8 and 31 (goal at most 575 ps); later SR output; lowest tap_s | 641.6, 641.6, 625.3 ps and no flip at code 31; 452.6, 452.1, 488.2 ps; 1.22, 0.86, 0.70, 0.36 V | extracted | core, ss, no mismatch |
 | Slicer offset before trim, one sigma, twenty seeds (even data slicer; even error, odd data and odd error slicers) | 19.8 mV (17.3, 18.3, 17.5 mV) | extracted | offset, tt |
 | Slicer offset after trim, worst of four slicers in twenty seeds (at most 12 mV) | 1.50 mV | extracted | offset, tt |
-| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 11.23 ps (tt), 11.76 ps (ss), 12.13 ps (ff, seed 4, code 40: missed, listed in `signoff/pending`) | extracted | skew |
-| Even/odd skew without mismatch, worst of eight codes | 0.003 ps (tt), 0.015 ps (ss), 0.008 ps (ff) | schematic | skew, runs without mismatch on commit 8b8b083 |
+| Even/odd skew with mismatch, worst of ten seeds (at most 12 ps) | 5.42 ps (tt), 6.44 ps (ss), 6.50 ps (ff) | extracted | skew |
+| Even/odd skew without mismatch, worst of eight codes | 0.004 ps (tt), 0.014 ps (ss), 0.001 ps (ff) | schematic | skew, runs without mismatch on commit 20f253d |
 | clk_div under the walked codes 63 to 20 and 8 to 16: shortest high and low, periods | 2575 and 2425 ps, 4999.9 to 5021.7 ps (tt), 2606 and 2394 ps, 4999.9 to 5021.2 ps (ss), 2563 and 2437 ps, 5000.0 to 5027.6 ps (ff) | schematic | dr2_walk, review/walk.toml (commit 20f253d) |
 | Slicer threshold ends on the slicer's own bench, input common mode 1.3 V | +293 and -298 mV (tt), +238.5 and -241.5 mV (ss), +351.5 and -358.5 mV (ff) | extracted | slicer (commit 021da44) |
 | Slicer trim ends on the slicer's own bench, input common mode 1.3 V; smallest and largest trim step (each within 25% of the corner's mean) | -105.5 to +102 mV, 3.13 and 3.45 mV (tt); -87.5 to +85.5 mV, 2.51 and 2.87 mV (ss); -125.5 to +120 mV, 3.60 and 4.07 mV (ff) | extracted | slicer (commit 021da44) |
@@ -100,23 +100,24 @@ make test
 
 `make` alone builds the leaf netlists into `build/cells/`, the channel netlist into `build/channel/` and the decision core's layout into `build/mag/` (Magic, from `layout/dcore.tcl`), and `make layout-figure` redraws `doc/figures/dcore_layout.png` with KLayout's Python module (`$PYTHON_EXE` on this machine). `make figures` reruns the lane at tt and the model bench at tt and ss, and redraws the eye, the training trace and the bathtub. `make logic` runs the logic bench, and `make input`, `make dr2` and `make dr3` run the return-loss bench and the review runs at the typical corner. `make flow` takes the logic through the stock OpenROAD flow from `review/flow.toml`, `make lane-cold` runs the lane at ss, 1.71 V and -40 C from `review/cold.toml`, `make skew` runs the skew bench with its ten mismatch seeds at tt, ss and ff as the sign-off does, `make skew-cold` runs it at ss, tt and ff at 1.71 V and -40 C from `review/skew_cold.toml`, with each code held two periods longer, `make crossed` runs the block benches once at the five crossings of the range from `review/crossed.toml` and the core's loop at ss, 1.71 V, -40 C from `review/crossed_core.toml`, `make clock-idle` holds and stops the bench clocks at tt, ss, ff and ss, 1.71 V, -40 C from `review/idle.toml`, and `make dr2-walk` runs the walked interpolator sequences at tt, ss and ff from `review/walk.toml`. `make core-trim` runs the trim search on the core at tap code 0, tt, with the other half's decisions held and then toggling, and passes only if both data slicers find the same code either way. `make` also builds the walker that the dr2_walk deck runs beside ngspice, so Icarus Verilog is needed.
 
-The CPU time of each bench in the sign-off run of section 1 (commit 669d904) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side. The whole of `.ci/run` took 12,338 CPU seconds (206 CPU minutes) and 2,687 s (45 minutes) on eight cores (build and tests in about 2.5 minutes, sign-off 2,542 s: dcore.toml 659 CPU s and iroscan.toml 11,510 CPU s), over the plan's 180 CPU minutes and, beside other work, its 40 minutes (the run of commit c3de3d0 took 12,288 CPU seconds and 36 minutes on an otherwise idle machine), both listed in `signoff/pending`; the skew row's thirty seeds took about 5,500 CPU s of it. On a two-core machine it would take at least 103 minutes, the CPU seconds over two cores. The run of commit 2935677 took 9,446 CPU seconds and 35 minutes without the skew row, the run of commit 4e739ab 16,591 CPU seconds and 64 minutes, and the one before the second cut (commit 3be4916) 30,377 CPU seconds and two hours.
+The CPU time of each bench in the sign-off run of section 1 (commit 1cf437f) is given in the following table, as each bench's script or `.ci/run` printed it. Those runs shared the machine's eight cores, with the two configurations side by side and almost nothing else running. The whole of `.ci/run` took 5,040 CPU seconds (84 CPU minutes) and 936 s (16 minutes) on eight cores (build and tests in about 1.5 minutes, sign-off 847 s: dcore.toml 263 CPU s and iroscan.toml 4,672 CPU s), within the plan's 180 CPU minutes and 40 minutes; the skew row's thirty seeds took about 2,070 CPU s of it. On a two-core machine it would take at least 42 minutes, the CPU seconds over two cores. The same benches read two to three times as many CPU seconds in the earlier CI runs, such as 12,288 CPU seconds and 36 minutes for commit c3de3d0, so a bench's CPU time depends on the machine as much as on its deck.
 
 Within one sign-off run the model and lane benches of a corner make each block run once: the first bench to reach a run makes it and keeps its files, and the other waits for it and copies them. A run is known by its deck and the lines of every file it includes, so a fault's patched copy, another corner or another seed never shares one. In the run of section 1 the lane made them.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lane | 1,012 s | 937 s | 1,145 s | of which the block runs 629, 602 and 700 s (the code table 339 to 373 s, the pulse runs and the half-drive run 93 to 98 s) and the transistor deck 373, 326 and 435 s |
-| model | 13 s | 12 s | 12 s | block runs copied from the lane's, training 5 to 6 s; the model alone makes them in about 570 to 590 s at ss (the fault runs) |
-| skew | 174 to 189 s a seed | 161 to 175 s a seed | 193 to 208 s a seed | ten seeds a corner, 63.8 ns simulated a seed |
-| core (dcore.toml) | 47 to 65 s a seed | 51.5 s a seed | 114 s a seed | 659 CPU s for the whole of dcore.toml: ten seeds at tt, one loop run at ss, DRC, LVS, extraction and one fault; a seed at ss and ff timed on commit db93807 |
+| lane | 419 s | 417 s | 501 s | of which the block runs 258, 229 and 282 s (the code table 123 to 138 s, the pulse runs and the half-drive run 38 to 44 s) and the transistor deck 155, 184 and 215 s |
+| model | 7 s | 7 s | 7 s | block runs copied from the lane's, training 3 s; the model alone makes them in 218 to 230 s at ss (the fault runs) |
+| skew | 64 to 76 s a seed | 60 to 76 s a seed | 63 to 77 s a seed | ten seeds a corner, 63.8 ns simulated a seed |
+| skew-cold | 102 s a seed | 93 s a seed | 88 s a seed | outside CI (`make skew-cold`, commit 20f253d), the mean of ten seeds at tt, ss and ff at 1.71 V, -40 C, 83.8 ns simulated a seed; 2,807 CPU s in all |
+| core (dcore.toml) | 47 to 65 s a seed | 51.5 s a seed | 114 s a seed | 263 CPU s for the whole of dcore.toml in the run of section 1 (659 CPU s in the run of commit 669d904): ten seeds at tt, one loop run at ss, DRC, LVS, extraction and one fault; a seed at ss and ff timed on commit db93807 |
 | offset | 48 s a seed | | | twenty seeds at tt; one seed timed alone (commit 4007ba5) |
 | slicer | about 1,100 s | about 1,100 s | about 1,100 s | outside CI, wall time with the three corners at once (commit 021da44) |
-| logic | 202 s | | | once, no corner: Icarus 148 s, Verilator 54 s of which its build 27.5 s (logic, commit 9fcfc78) |
+| logic | 114 s | | | once, no corner: Icarus 83 s, Verilator 31 s of which its build 15 s |
 | flow | 2,305 s | | | outside CI (`make flow`), once, no corner; 1,295 s wall with two router threads (flow, commit e500ea0) |
 | input | under 10 s | under 10 s | under 10 s | |
-| faults | | about 1,800 s | | ctle_load, ctle_capacitor and summer_wire_load rerun the model at ss (576 to 596 s each), lms_sign the logic bench, termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml) |
-| clock-idle | 54 s | 54 s | 59 s | outside CI (`make clock-idle`, commit 2a8cfe5), and 55 s at ss, 1.71 V, -40 C |
+| faults | | about 800 s | | ctle_load, ctle_capacitor and summer_wire_load rerun the model at ss (218 to 230 s each), lms_sign the logic bench, termination_leg the input bench, tap_route_crossed the core's LVS (dcore.toml) |
+| clock-idle | 54 s | 54 s | 59 s | outside CI (`make clock-idle`, commit 2a8cfe5, before the lvt input stages), and 55 s at ss, 1.71 V, -40 C |
 | crossed | | | | outside CI (`make crossed`), about 5,530 CPU s for 41 runs (slicer 377 to 536 s, dr2 about 220 s, deser 156 to 195 s) |
 | core-trim | 291 s | | | outside CI (`make core-trim`, commit 5b6554b) |
 | dr2_walk | 672 s | 567 s | 555 s | outside CI (`make dr2-walk`, commit ad96444) |
@@ -127,7 +128,7 @@ The Python packages are listed in `requirements.txt` (numpy, scipy, scikit-rf, m
 
 The project is signed off by the `signoff` command, which must be installed on the machine together with ngspice, xschem, Magic, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`. It has two configurations. `signoff run signoff/iroscan.toml` runs every bench of the receiver at the typical, slow and fast corners, with the summer and slicer extracted from their layouts, and holds each figure to the specification's limits, which are copied unchanged into `signoff/iroscan.limits.toml`. `signoff run signoff/dcore.toml` checks the drawn decision core (DRC, LVS and extraction of the summer, the slicer and the core) and runs the `core` bench on its extraction against `signoff/dcore.limits.toml`. Each plants the faults of `tests/faults/` that it lists. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict is SIGNOFF OPEN. Continuous integration (`.ci/run`) builds everything, runs the tests and both sign-off runs, prints the pending list, and fails on any verdict other than PASS or OPEN.
 
-Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 669d904, on a clean clone with an empty HOME, passed its build and its tests, and both configurations ended SIGNOFF OPEN on their pending items alone: `signoff/dcore.toml` on the first-tap loop's goal, `signoff/iroscan.toml` on the skew row at ff (12.13 ps against at most 12 ps), the flow rows and the ctle_capacitor fault. Every other row of the specification was met at every corner, with the model's eye height within 5.9% of the lane's. The whole `.ci/run` of commit c3de3d0, which adds the logic bench on Verilator, the flow bench outside CI and these documents, passed the same way on a clean clone with an empty HOME: 471 tests and one listed miss, every figure of `spec/values.csv` equal to the run of commit 669d904, 12,288 CPU seconds and 2,177 s on an otherwise idle machine.
+Continuous integration runs the two configurations side by side and prints each one's CPU seconds and the whole run's wall time. The whole `.ci/run` of commit 1cf437f, on a clean clone with an empty HOME, passed its build and its tests (471 tests and one listed miss), and both configurations ended SIGNOFF OPEN on their pending items alone: `signoff/dcore.toml` on the first-tap loop's goal, and `signoff/iroscan.toml` on the flow rows and the ctle_capacitor fault. Every row of the specification that runs in CI was met at every corner, the skew at worst 6.50 ps (ff), with the model's eye height within 5.7% of the lane's.
 
 The planted faults are given in the following table. A fault that is not caught stays in as a listed miss in `signoff/pending`.
 
@@ -144,7 +145,6 @@ The planted faults are given in the following table. A fault that is not caught 
 
 The following parts of the specification are not built in this release. Each has a row in `signoff/pending`.
 
-- The skew row at ff: its seed 4 reads 12.13 ps at code 40 against at most 12 ps, and the worst seeds at tt and ss read 11.23 and 11.76 ps. The static trim on clk_o that the design review's DR4 names as the fallback is not built.
 - The first-tap loop within 575 ps at ss with a make-before-break tap drive: three attempts on the latch and the summer did not meet it, and none of them is in the landed circuits; the second-cut core reads 641.6 ps at tap codes 0 and 2 and does not flip at code 31 (core, ss).
 - The logic's setup time at 200 MHz: the stock OpenROAD flow (`make flow`, outside CI for its cost) routes it with no violation and +0.115 ns of hold slack, but reads -10.128 ns of setup slack at the slow corner (flow, commit e500ea0), because each clk_div module does a byte's work in one cycle.
 - The eye scan and the datasheet.
