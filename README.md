@@ -70,7 +70,7 @@ The block benches and the logic give the figures in the following table. The log
 
 The slicer bench holds the slicer's input common mode at 1.3 V at every corner. In the lane the slicers sit at the summer's output common mode, which differs from corner to corner, and there the threshold and trim ends differ from the two slicer rows above, so those rows do not scale a code in the lane. The model's slicer tables, from which the logic's codes are trained, are measured at the summer's output common mode of each corner.
 
-The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by the commands of `make figures` from the runs of the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
+The skew bench puts the extracted slicers on both clocks and the deserialisers and dividers as the charge that their clock pins draw on an edge (26 fF a deserialiser and 3.8 fF a divider at tt, from a scratch run on commit 14c2cf5). It moves the eight unit lines of each code step together, the sign line a step later, and holds code 0 for 10.2 ns from the operating point and each later code for six periods and an eighth. Each code's skew is read from its last edges once the edges move under 0.3 ps a period and the skew under 0.2 ps, and the bench prints when each code's edges settled and the seed's CPU seconds. The lane's eye at tt is drawn in `doc/figures/eye_tt.png` (lane, tt), the training on the model in `doc/figures/training_trace.png` (model, tt) and the model's bathtub in `doc/figures/bathtub_ss.png` (model, ss), each drawn by `make figures` on commit 9dd9f9d, whose lane and model runs give the same figures as the sign-off run of section 1; the channel's loss is in `doc/figures/channel_loss.png` (model, `make channel`) and the drawn core in `doc/figures/dcore_layout.png` (`make layout-figure`, commit 4e739ab).
 
 The crossings of the specification's range were each run once outside CI by `make crossed`, with the summer and slicer extracted as in the sign-off (`review/crossed.toml` and `review/crossed_core.toml`; c2c_idle and dr2 on commit 20f253d, the rest on commit 09d2f5c, whose cells and decks for those benches are unchanged in commit 20f253d), and the skew bench at the cold points by `make skew-cold` (`review/skew_cold.toml`, commit 20f253d). The results are given in the following table, failures too. The corners are ss, 1.71 V, -40 C (ss cold); ff, 1.71 V, 125 C (ff hot); tt, 1.71 V, -40 C (tt cold); ss, 1.71 V, 125 C with resistors and capacitors low; and ff, 1.89 V, -40 C with resistors and capacitors high. The locked corners are unchanged.
 
