@@ -94,8 +94,9 @@ C {lab_pin.sym} 180 -60 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MN2a L=0.2 W=5.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 180 60 0 1 {name=l10 lab=vss}
-T {MN2a 5.3/0.2, MP2a 10/0.15: its nfet sets b2's edge
-from a1's slope; L=0.2 and the width lower its mismatch} 120 120 0 0 0.2 0.2 {}
+T {MN2a 5.3/0.2, MP2a 10/0.15: the nfet pulls a2 down on
+a1's rising slope, where its mismatch was the largest
+term at ss; L=0.2 and the width lower that mismatch} 120 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MPXa L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 340 -60 0 1 {name=l12 lab=vdd}

@@ -760,4 +760,6 @@ load C1. A 16.5 kohm bias resistor settled in 8.2 ns but raised ff from 7.6 to 9
 resistor stays at 22 kohm and the cold review holds each code two periods longer. The converters
 alone now give 1.33, 1.77 and 1.10 ps of even/odd rms at tt, ss and ff and 1.98 ps at ss, 1.71 V,
 -40 C (ten seeds, code 0, scratch), against 2.37, 2.80, 1.90 and 5.88 ps before, and they draw about
-0.33 mA more each at tt.
+0.33 mA more each at tt. The slower settling also shows in the model's code table, whose loaded run
+now settles its load delay in 13.1, 13.3 and 11.7 ns of its 15 ns at tt, ss and ff, against 10.6, 7.0
+and 9.2 ns (model, CI runs of commits 1cf437f and 669d904).
